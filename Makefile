@@ -1,0 +1,61 @@
+# Hesper-Trim build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := input_stage splitter comparator trim_dac ota integrator bias
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+
+.PHONY: all netlists clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one schematic; xschem comments out its top subcircuit, so restore it
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/home/.xschem build/xschem/raw
+	HOME=$(abspath build/xschem/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(abspath build/xschem/raw) $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/raw/$*.spice > $@
+
+clean:
+	rm -rf build
+
+# Logic for the transistor benches, run by d_cosim
+VVP := build/ctrl_bench.vvp build/cal_bench.vvp
+build/ctrl_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/ctrl_bench.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+build/cal_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+rtl: $(VVP)
+
+# Short tests of the project's own measurements and logic
+PYTHON := /usr/bin/python3
+.PHONY: rtl unit signoff sim test
+unit: $(VVP)
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/ctrl_test.vvp rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv tests/rtl/ctrl_test.sv
+	vvp -n build/rtl/ctrl_test.vvp
+
+# Sign-off: SIGNOFF OPEN passes while every miss is on the pending list
+signoff: netlists $(VVP)
+	signoff run signoff/hesper_trim.toml 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+
+sim: netlists $(VVP)
+	signoff sim signoff/hesper_trim.toml channel --corner tt
+
+test:
+	@passed=0; failed=0; \
+	for stage in netlists rtl unit signoff; do \
+	    echo "== $$stage"; \
+	    if $(MAKE) --no-print-directory $$stage; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "stage $$stage failed"; fi; \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]

@@ -1,0 +1,31 @@
+// Control logic for transistor benches
+
+`timescale 1ns / 1ps
+
+// Pack the ports into one vector each for d_cosim
+module ctrl_bench (
+    input  logic [4:0]  din,
+    output logic [11:0] dout
+);
+
+    logic [5:0] trim;
+    logic thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done;
+
+    hesper_ctrl control (
+        .clk        (din[3]),
+        .rst_n      (din[4]),
+        .trig       (din[2]),
+        .cfg_thr_en (din[1]),
+        .cfg_hyst_en(din[0]),
+        .trim       (trim),
+        .thr_en     (thr_en),
+        .hyst_en    (hyst_en),
+        .cmp_rst    (cmp_rst),
+        .int_gate   (int_gate),
+        .int_rst    (int_rst),
+        .cal_done   (cal_done)
+    );
+
+    assign dout = {trim, thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done};
+
+endmodule
