@@ -16,7 +16,7 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/home/.xschem build/xschem/raw
 	HOME=$(abspath build/xschem/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(abspath build/xschem/raw) $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/raw/$*.spice > $@
 
 clean:
@@ -59,3 +59,9 @@ test:
 	done; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
+
+# Start-up robustness: SiPM bias on 1 us and 6 ms before reset release
+.PHONY: robustness
+robustness: netlists $(VVP)
+	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt
+	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt --at trel=6m

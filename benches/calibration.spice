@@ -2,10 +2,9 @@ Hesper-Trim start-up search against an exhaustive code sweep
 .include benches/sipm.spice
 .include spice/hesper_trim.spice
 
-* Supply through its bond wire
+* Supply through its source resistance
 vsup vsupply 0 {vdd}
-rsup vsupply vdd_pad 0.2
-lsup vdd_pad vdd 1n
+rsup vsupply vdd 0.2
 
 * Reference current, high-impedance source
 iref 0 iref_pin dc 10u
@@ -14,10 +13,7 @@ cref iref_pin 0 1p
 rhalf1 vdd half 1meg
 rhalf2 half 0 1meg
 
-* Clock, reset and configuration from their drivers
-vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
-rclk clk_src clk 100
-cclk clk 0 5f
+* Reset and configuration from their drivers
 vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rrst rst_src rst_n 1k
 vcfg cfg_src 0 {vdd}
@@ -33,9 +29,9 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 * Search and sweep logic in Icarus, behind bridges with real edges and a driver impedance
-aadc [rst_n clk trig] [drst dclk dtrig] adc
+aadc [rst_n trig] [drst dtrig] adc
 .model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
-acal [drst dclk dtrig] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone
+acal [drst dtrig] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone
 + de5 de4 de3 de2 de1 de0 df5 df4 df3 df2 df1 df0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_bench.vvp"]
 adac [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone

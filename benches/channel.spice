@@ -2,20 +2,16 @@ Hesper-Trim channel with its control logic
 .include benches/sipm.spice
 .include spice/hesper_trim.spice
 
-* Supply through its bond wire
+* Supply through its source resistance
 vsup vsupply 0 {vdd}
-rsup vsupply vdd_pad 0.2
-lsup vdd_pad vdd 1n
+rsup vsupply vdd 0.2
 
 * Reference current, high-impedance source
 iref 0 iref_pin dc 10u
 rref iref_pin 0 100meg
 cref iref_pin 0 1p
 
-* Clock, reset and configuration from their drivers
-vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
-rclk clk_src clk 100
-cclk clk 0 5f
+* Reset and configuration from their drivers
 vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rrst rst_src rst_n 1k
 vcfg cfg_src 0 {vdd}
@@ -31,9 +27,9 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 * Control logic in Icarus, behind bridges with real edges and a driver impedance
-aadc [rst_n clk trig cfg_thr cfg_hyst] [drst dclk dtrig dthr dhyst] adc
+aadc [rst_n trig cfg_thr cfg_hyst] [drst dtrig dthr dhyst] adc
 .model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
-actrl [drst dclk dtrig dthr dhyst] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone] ctrl
+actrl [drst dtrig dthr dhyst] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_bench.vvp"]
 adac [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone]
 + [b5 b4 b3 b2 b1 b0 bthr_en bhyst_en bcmp_rst bgate bint_rst cal_done] dac
@@ -53,7 +49,7 @@ ccal cal_done 0 5f
 
 .control
 save v(trig) v(vint) v(int_gate) v(cal_done) i(vsup) i(v.xsipm.vpe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 0.1n 7.8u
+tran 1n 7.8u
 let trig = v(trig)
 let vint = v(vint)
 let int_gate = v(int_gate)

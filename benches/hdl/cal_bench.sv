@@ -5,18 +5,22 @@
 module cal_bench #(
     parameter int SAMPLE_WAIT = 4
 ) (
-    input  logic [2:0]  din,
+    input  logic [1:0]  din,
     output logic [23:0] dout
 );
 
-    logic clk, rst_n, trig;
+    logic rst_n, trig;
+
+    // Make the 100 MHz clock here, as in ctrl_bench
+    logic clk = 1'b0;
+    always #5 clk = ~clk;
     logic [5:0] ctrl_trim, found, code;
     logic ctrl_thr_en, ctrl_hyst_en, ctrl_cmp_rst, int_gate, int_rst, cal_done;
     logic sweeping, sweep_done, sweep_rst, tripped;
     logic [2:0] wait_count;
     logic [6:0] first_trip, error;
 
-    assign {rst_n, clk, trig} = din;
+    assign {rst_n, trig} = din;
 
     hesper_ctrl control (
         .clk        (clk),

@@ -4,16 +4,24 @@
 
 // Pack the ports into one vector each for d_cosim
 module ctrl_bench (
-    input  logic [4:0]  din,
+    input  logic [3:0]  din,
     output logic [11:0] dout
 );
+
+    logic rst_n;
+    assign rst_n = din[3];
+
+    // Make the 100 MHz clock here: it reaches no analog block, and an analog
+    // clock source with real edges quadruples the transistor run time
+    logic clk = 1'b0;
+    always #5 clk = ~clk;
 
     logic [5:0] trim;
     logic thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done;
 
     hesper_ctrl control (
-        .clk        (din[3]),
-        .rst_n      (din[4]),
+        .clk        (clk),
+        .rst_n      (rst_n),
         .trig       (din[2]),
         .cfg_thr_en (din[1]),
         .cfg_hyst_en(din[0]),

@@ -29,7 +29,7 @@ module ctrl_test;
     always_comb cal_trim = cal_out[23:18];
     logic cal_trig;
     always @(posedge clk) cal_trig <= !cal_out[15] && (int'(cal_trim) > trip_code);
-    cal_bench sweep (.din({rst_n, clk, cal_trig}), .dout(cal_out));
+    cal_bench sweep (.din({rst_n, cal_trig}), .dout(cal_out));
 
     always #5 clk = ~clk;
 
