@@ -56,8 +56,8 @@ save v(half) v(sweep_done) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3)
 tran 1n 8.8u
 let high = 0.5 * v(vdd)
 meas tran done_at when v(sweep_done)=v(half) rise=1
-let e = 32*(v(e5) > high) + 16*(v(e4) > high) + 8*(v(e3) > high) + 4*(v(e2) > high) + 2*(v(e1) > high) + (v(e0) > high)
-let f = 32*(v(f5) > high) + 16*(v(f4) > high) + 8*(v(f3) > high) + 4*(v(f2) > high) + 2*(v(f1) > high) + (v(f0) > high)
+let e = 32*(v(e5) gt high) + 16*(v(e4) gt high) + 8*(v(e3) gt high) + 4*(v(e2) gt high) + 2*(v(e1) gt high) + (v(e0) gt high)
+let f = 32*(v(f5) gt high) + 16*(v(f4) gt high) + 8*(v(f3) gt high) + 4*(v(f2) gt high) + 2*(v(f1) gt high) + (v(f0) gt high)
 meas tran code_error_lsb find e at=8.79u
 meas tran code find f at=8.79u
 .endc

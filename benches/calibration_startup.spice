@@ -54,21 +54,21 @@ rdrst bcmp_rst cmp_rst 500
 rdgate bgate int_gate 500
 rdint bint_rst int_rst 500
 
+.tran 1n {trel+8.8u}
+
+* Run the tran card: an op before it would start the co-simulator twice
 .control
 save v(half) v(sweep_done) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(vdd) v(ntrel) v(xsipm.railf) v(xsipm.kt)
-op
-let tstop = v(ntrel) + 8.8u
-let tread = v(ntrel) + 8.79u
-let tbefore = v(ntrel) - 1n
-set tstop = "$&tstop"
+run
+let tread = v(ntrel)[0] + 8.79u
+let tbefore = v(ntrel)[0] - 1n
 set tread = "$&tread"
 set tbefore = "$&tbefore"
-tran 1n $tstop
 let high = 0.5 * v(vdd)
 meas tran done_at when v(sweep_done)=v(half) rise=1
-let e = 32*(v(e5) > high) + 16*(v(e4) > high) + 8*(v(e3) > high) + 4*(v(e2) > high) + 2*(v(e1) > high) + (v(e0) > high)
-let f = 32*(v(f5) > high) + 16*(v(f4) > high) + 8*(v(f3) > high) + 4*(v(f2) > high) + 2*(v(f1) > high) + (v(f0) > high)
-let bias_ua = -v(xsipm.railf) v(xsipm.kt) * 1e6
+let e = 32*(v(e5) gt high) + 16*(v(e4) gt high) + 8*(v(e3) gt high) + 4*(v(e2) gt high) + 2*(v(e1) gt high) + (v(e0) gt high)
+let f = 32*(v(f5) gt high) + 16*(v(f4) gt high) + 8*(v(f3) gt high) + 4*(v(f2) gt high) + 2*(v(f1) gt high) + (v(f0) gt high)
+let bias_ua = (v(xsipm.railf) - v(xsipm.kt)) / 10k * 1e6
 meas tran bias_current_ua find bias_ua at=$tbefore
 meas tran code_error_lsb find e at=$tread
 meas tran code find f at=$tread

@@ -12,7 +12,7 @@ rhalf1 vdd half 1meg
 rhalf2 half 0 1meg
 
 * Differential test current: into the anode pin, out of the cathode pin
-itest cathode anode dc 0
+itest cathode anode dc 0 ac 1
 xsipm anode cathode sipm q1={qpe} t1=20n
 
 * Control levels through their drivers
@@ -45,7 +45,7 @@ cvint vint 0 1p
 
 .control
 * Noise at the comparator input, quiet channel at code 32
-noise v(xdut.tim_c, xdut.tim_a) vsup dec 20 1k 10g
+noise v(xdut.tim_c, xdut.tim_a) itest dec 20 1k 10g
 let noise_rms = noise2.onoise_total
 set noise_rms = "$&noise_rms"
 

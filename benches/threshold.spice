@@ -53,13 +53,13 @@ foreach k 5 4 3 2 1 0
   alterparam b$k = 1
   reset
   op
-  if v(trig) > v(half)
+  if v(trig) gt v(half)
     alterparam b$k = 0
   end
 end
 reset
 op
-let code = 32*(v(t5) > v(half)) + 16*(v(t4) > v(half)) + 8*(v(t3) > v(half)) + 4*(v(t2) > v(half)) + 2*(v(t1) > v(half)) + (v(t0) > v(half))
+let code = 32*(v(t5) gt v(half)) + 16*(v(t4) gt v(half)) + 8*(v(t3) gt v(half)) + 4*(v(t2) gt v(half)) + 2*(v(t1) gt v(half)) + (v(t0) gt v(half))
 print code
 
 * Scale: DC transimpedance from the pins, peak of one photoelectron
@@ -84,12 +84,19 @@ let ipe = vpe / zdc
 print zdc vpe ipe
 set ipe = "$&ipe"
 
-* Trimmed threshold: threshold current and hysteresis on
+* Trimmed threshold: threshold current and hysteresis on, coarse then fine from
+* well below the trip, so the sweep starts on the low branch of the hysteresis
 alterparam qpe = 0
 alterparam thr = 1
 alterparam hyst = 1
 reset
-dc itest -4u 6u 2n
+dc itest -15u 15u 50n
+meas dc coarse_trimmed when v(trig)=v(half) rise=1
+let low = coarse_trimmed - 0.6u
+let high = coarse_trimmed + 0.1u
+set low = "$&low"
+set high = "$&high"
+dc itest $low $high 2n
 meas dc trip_trimmed when v(trig)=v(half) rise=1
 let trimmed_pe = trip_trimmed / $ipe
 print trimmed_pe
@@ -100,7 +107,13 @@ foreach k 4 3 2 1 0
   alterparam b$k = 0
 end
 reset
-dc itest -30u 30u 10n
+dc itest -25u 25u 50n
+meas dc coarse_untrimmed when v(trig)=v(half) rise=1
+let low = coarse_untrimmed - 0.6u
+let high = coarse_untrimmed + 0.1u
+set low = "$&low"
+set high = "$&high"
+dc itest $low $high 2n
 meas dc trip_untrimmed when v(trig)=v(half) rise=1
 let untrimmed_pe = trip_untrimmed / $ipe
 print untrimmed_pe

@@ -53,13 +53,13 @@ foreach k 5 4 3 2 1 0
   alterparam b$k = 1
   reset
   op
-  if v(trig) > v(half)
+  if v(trig) gt v(half)
     alterparam b$k = 0
   end
 end
 reset
 op
-let code = 32*(v(t5) > v(half)) + 16*(v(t4) > v(half)) + 8*(v(t3) > v(half)) + 4*(v(t2) > v(half)) + 2*(v(t1) > v(half)) + (v(t0) > v(half))
+let code = 32*(v(t5) gt v(half)) + 16*(v(t4) gt v(half)) + 8*(v(t3) gt v(half)) + 4*(v(t2) gt v(half)) + 2*(v(t1) gt v(half)) + (v(t0) gt v(half))
 print code
 
 * Threshold level at the loads from one photoelectron

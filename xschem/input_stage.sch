@@ -63,8 +63,8 @@ C {lab_pin.sym} 420 270 0 1 {name=l29 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {common gate, wide for gm, well on source} 760 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MCA l=0.2u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {common gate, wide for near-weak-inversion gm and a small swing at 4.5mA, well on source} 760 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MCA l=0.2u w=2400u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 820 270 0 1 {name=l35 sig_type=std_logic lab=anode}
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1620 270 0 1 {name=l41 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {dominant pole of the boost loop, 12p} 1960 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCA model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
+T {dominant pole of the boost loop, 24p for damping with the 320p input} 1960 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCA model=cap_cmim w=127u l=127u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l45 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 2000 330 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {cathode bias unit, 1 of 4, L=2u for matching} -40 645 0 0 0 0.15 0.15 {}
@@ -133,8 +133,8 @@ C {lab_pin.sym} 420 930 0 1 {name=l75 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 380 900 0 0 {name=l76 sig_type=std_logic lab=gate_pc}
 C {lab_pin.sym} 420 870 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {common gate, wide for gm} 760 945 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MCC l=0.2u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common gate, wide for near-weak-inversion gm and a small swing at 4.5mA} 760 945 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MCC l=0.2u w=1200u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 820 930 0 1 {name=l81 sig_type=std_logic lab=cathode}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 1620 930 0 1 {name=l87 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 1580 900 0 0 {name=l88 sig_type=std_logic lab=gate_pc}
 C {lab_pin.sym} 1620 870 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 900 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {dominant pole of the boost loop, 12p} 1960 945 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCC model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
+T {dominant pole of the boost loop, 24p for damping with the 320p input} 1960 945 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCC model=cap_cmim w=127u l=127u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l91 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 2000 930 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {pad and wire estimate} -40 1245 0 0 0 0.15 0.15 {}

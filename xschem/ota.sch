@@ -23,61 +23,61 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {tail 60 uA, 6:1 from the diode} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {input pair, weak inversion for gm} 640 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, weak inversion for gm, short L keeps Cgs off vref} 640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {input pair, weak inversion for gm} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA l=1u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, weak inversion for gm, short L keeps Cgs off vref} 940 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA l=1u w=84u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {50 uA fold source, 5:1} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPB l=1u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {70 uA fold source, 7:1, above the tail so the fold never starves} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPB l=1u w=84u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {50 uA fold source, 5:1} 1540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCA l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {70 uA fold source, 7:1, above the tail so the fold never starves} 1540 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCA l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=first}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {cascode, 20 uA branch} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MCB l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 40 uA branch} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MCB l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 1 {name=l29 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 270 0 1 {name=l31 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {cascode, 20 uA branch} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNA l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 40 uA branch} 340 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l33 sig_type=std_logic lab=first}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 620 330 0 1 {name=l35 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 620 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {mirror cascode, wide for swing} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNB l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror cascode, 40 uA, wide for swing} 640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNB l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l37 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 330 0 1 {name=l39 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 920 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {mirror cascode, wide for swing} 940 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MMA l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror cascode, 40 uA, wide for swing} 940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MMA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l41 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 330 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {mirror output, first-stage output side} 1240 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MMB l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MMB l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l45 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1480 300 0 0 {name=l46 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1520 330 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -142,3 +142,11 @@ T {low-density diode keeps mirror out of triode} 940 830 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1200 900 0 0 {name=CW1 gnd=vss value=10f m=1}
 C {lab_pin.sym} 1200 890 0 1 {name=l85 sig_type=std_logic lab=out}
 T {wire estimate, output route} 1240 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=CBPC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 870 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 930 0 1 {name=l87 sig_type=std_logic lab=vbpc}
+T {1 pF holds the cascode gate while the fold nodes slew after a reset} 1540 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CBNC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l88 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 0 1230 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {1 pF holds the mirror cascode gate for the same reason} 40 1130 0 0 0.2 0.2 {}

@@ -44,8 +44,8 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {cascode} 1560 45 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MKEA l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cascode, wide to stay saturated at 45u} 1560 45 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MKEA l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=vk_na}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=ea}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=tim_a}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=vk_pa}
 C {lab_pin.sym} 820 270 0 1 {name=l35 sig_type=std_logic lab=xta}
 C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {energy cancel, 1/425 of a subtraction unit} 1160 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MYA l=2u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cancel, width trimmed for zero quiet ener at tt} 1160 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MYA l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 420 630 0 1 {name=l53 sig_type=std_logic lab=ec}
 C {lab_pin.sym} 380 600 0 0 {name=l54 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 420 570 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {cascode} 760 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MKEC l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {energy cascode, wide to stay saturated at 45u} 760 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MKEC l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l57 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 780 600 0 0 {name=l58 sig_type=std_logic lab=vk_pc}
 C {lab_pin.sym} 820 570 0 1 {name=l59 sig_type=std_logic lab=ec}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 1620 570 0 1 {name=l65 sig_type=std_logic lab=tim_c}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=vk_nc}
 C {lab_pin.sym} 1620 630 0 1 {name=l67 sig_type=std_logic lab=xtc}
 C {lab_pin.sym} 1620 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {energy cancel, 1/450 of a bias unit} 1960 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MYC l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cancel, width trimmed for zero quiet ener at tt} 1960 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MYC l=2u w=0.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l69 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 sig_type=std_logic lab=vss}

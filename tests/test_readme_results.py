@@ -1,0 +1,56 @@
+# README results table
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import readme_results as rr
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply power | at most 10 | 7.5 | mW | tt | 7.5 | 7.5 | met on the schematic |
+"""
+README = f"# Title\n\n## Results\n\n{rr.BEGIN}\nold\n{rr.END}\n\n## Ports\n"
+
+
+def written(text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".md", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
+
+
+class ReadmeResults(unittest.TestCase):
+    def test_renews_between_markers(self):
+        print("the table replaces the old one and nothing else")
+        path = written(TABLE)
+        try:
+            text = rr.renew(README, rr.table_text(path), "From the run.")
+        finally:
+            os.unlink(path)
+        self.assertIn("| supply power | at most 10 | 7.5 |", text)
+        self.assertNotIn("old", text)
+        self.assertTrue(text.startswith("# Title"))
+        self.assertTrue(text.endswith("## Ports\n"))
+
+    def test_garbled_table(self):
+        print("a garbled or missing table fails")
+        path = written(TABLE.replace("| mW |", "mW"))
+        try:
+            with self.assertRaises(rr.TableError):
+                rr.table_text(path)
+        finally:
+            os.unlink(path)
+        with self.assertRaises(rr.TableError):
+            rr.table_text("/nonexistent/table.md")
+
+    def test_missing_markers(self):
+        print("a README without markers fails")
+        with self.assertRaises(rr.TableError):
+            rr.renew("# Title\n", TABLE, "From the run.")
+
+
+if __name__ == "__main__":
+    unittest.main()

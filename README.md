@@ -13,7 +13,9 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-RESULTS_TABLE
+<!-- results begin: written by scripts/readme_results.py -->
+Not run yet.
+<!-- results end -->
 
 ## Ports
 
