@@ -18,10 +18,16 @@ module ctrl_test;
     int passes = 0;
     real gate_start, gate_length;
 
-    // Comparator stand-in that fires above a trip code, cleared by its reset
+    // Comparator stand-in that fires above a trip code, cleared by its reset,
+    // with 3 of 16 samples flipped during calibration while noisy is set
     logic trig;
+    logic noisy = 1'b0;
+    logic [15:0] lfsr = 16'hace1;
     always_comb trig = pulse | trig_cmp;
-    always @(posedge clk) trig_cmp <= !cmp_rst && (int'(trim) > trip_code);
+    always @(posedge clk) begin
+        lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        trig_cmp <= (!cmp_rst && (int'(trim) > trip_code)) ^ (noisy && !cal_done && !cmp_rst && lfsr[3:0] < 4'd3);
+    end
 
     hesper_ctrl dut (.*);
 
@@ -62,6 +68,12 @@ module ctrl_test;
         calibrate(40, 40);
         calibrate(-5, 0);
         calibrate(70, 63);
+
+        // Vote through a noisy comparator
+        noisy = 1'b1;
+        calibrate(27, 27);
+        calibrate(44, 44);
+        noisy = 1'b0;
 
         // Time an event gate from its trig edge
         #200;
