@@ -8,11 +8,28 @@ rsupply supply vdd 0.5
 iota vdd ib_ota dc 10u
 iaux vdd ib_aux dc 10u
 
-* Reference, rppd divider with cap_cmim filter
-xrtop vdd vref_tap 0 rppd w=0.5e-6 l=63e-6 m=1 b=0
-xrbot vref_tap 0 0 rppd w=0.5e-6 l=118e-6 m=1 b=0
-xrfilter vref_tap vref 0 rppd w=0.5e-6 l=40e-6 m=1 b=0
-xcfilter vref 0 cap_cmim w=40e-6 l=40e-6 m=1
+* Reference, the bias block's divider and 12 pF filter
+xrv1 vdd rt1 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv2 rt1 rt2 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv3 rt2 rt3 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv4 rt3 rt4 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv5 rt4 rt5 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv6 rt5 rt6 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv7 rt6 vref 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv8 vref rb1 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv9 rb1 rb2 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv10 rb2 rb3 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv11 rb3 rb4 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv12 rb4 rb5 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv13 rb5 rb6 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv14 rb6 rb7 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv15 rb7 rb8 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv16 rb8 rb9 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv17 rb9 rb10 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv18 rb10 rb11 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv19 rb11 rb12 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrv20 rb12 0 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xcvref vref 0 cap_cmim w=90e-6 l=90e-6 m=1
 
 * Controls, static per state
 vgate gate_src 0 {gate*vdd}
@@ -96,7 +113,7 @@ let pm_reset = 180 + ph_cross_reset
 let dc_gain = db(mag_reset[0])
 
 * Report the worse state
-let pm_worst = min(ac2.pm_integrate, pm_reset)
+let pm_worst = min(min(ac2.pm_integrate, ac4.pm_hold), pm_reset)
 echo "pm_integrate_deg = $&ac2.pm_integrate"
 echo "ugf_integrate_hz = $&ac2.ugf_integrate_hz"
 echo "pm_hold_deg = $&ac4.pm_hold"

@@ -40,23 +40,23 @@ C {parax_cap.sym} 400 1200 0 0 {name=CWIREN gnd=vss value=20f m=1}
 C {lab_pin.sym} 400 1190 0 1 {name=l20 sig_type=std_logic lab=inn}
 T {wire estimate, load n to preamp and DAC} 450 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MBIAS l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l21 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 380 1400 0 0 {name=l22 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 420 1370 0 1 {name=l21 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 380 1400 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1430 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1400 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {bias diode for the 10 uA from ib_cmp} 450 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MTAIL1 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias diode for the 10 uA from ib_cmp, fed through RBIAS} 450 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MTAIL1 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l25 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 380 1600 0 0 {name=l26 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 1600 0 0 {name=l26 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1630 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1600 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {preamp tail, 12x the diode for 120 uA} 450 1640 0 0 0.15 0.15 {}
+T {preamp tail, 16 fingers of the diode for 160 uA} 450 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MTAIL2 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l29 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 380 1800 0 0 {name=l30 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 1800 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1830 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1800 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {second stage tail, 8x the diode for 80 uA, current sets the slew of s2} 450 1840 0 0 0.15 0.15 {}
+T {second stage tail, 8x the diode for 80 uA} 450 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MINP l=0.6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 1 {name=l33 sig_type=std_logic lab=pan}
 C {lab_pin.sym} 380 2000 0 0 {name=l34 sig_type=std_logic lab=inp}
@@ -69,11 +69,11 @@ C {lab_pin.sym} 380 2200 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 2230 0 1 {name=l39 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 420 2200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {input pair, same as MINP} 450 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=RPAN w=0.5e-6 l=12.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=RPAN w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l42 sig_type=std_logic lab=pan}
-T {preamp load, 6.7 kohm, gain near 8 with a fast output pole} 870 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=RPAP w=0.5e-6 l=12.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {preamp load, 5 kohm at 80 uA, gain near 7 with a faster output pole} 870 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=RPAP w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 170 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l44 sig_type=std_logic lab=pap}
 T {preamp load, same as RPAN} 870 240 0 0 0.15 0.15 {}
@@ -137,49 +137,49 @@ C {lab_pin.sym} 800 2200 0 0 {name=l82 sig_type=std_logic lab=hyst_en}
 C {lab_pin.sym} 840 2230 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 2200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {own hysteresis enable buffer} 870 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MNOR1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MNOR1A l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 30 0 1 {name=l85 sig_type=std_logic lab=nor1x}
 C {lab_pin.sym} 1220 0 0 0 {name=l86 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1260 -30 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {NOR of s2 and reset, series PMOS doubled} 1290 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MNOR1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of MS2D, carries its 40 uA when s2 is at balance} 1290 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MNOR1B l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 1 {name=l89 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1220 200 0 0 {name=l90 sig_type=std_logic lab=rst_i}
 C {lab_pin.sym} 1260 170 0 1 {name=l91 sig_type=std_logic lab=nor1x}
 C {lab_pin.sym} 1260 200 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {NOR series PMOS} 1290 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MNOR1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset PMOS, wide to keep its drop small} 1290 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MNOR1C l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 1 {name=l93 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 1220 400 0 0 {name=l94 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1220 400 0 0 {name=l94 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 430 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 400 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {NOR pull-down} 1290 440 0 0 0.15 0.15 {}
+T {sink of 6 diode fingers (30 uA). 3/4 of MNOR1A puts the trip at the s2 balance point across corners} 1290 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MNOR1D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 570 0 1 {name=l97 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1220 600 0 0 {name=l98 sig_type=std_logic lab=rst_i}
 C {lab_pin.sym} 1260 630 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 600 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {NOR pull-down, reset} 1290 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 800 0 0 {name=MPFIRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 800 0 0 {name=MPFIRE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 830 0 1 {name=l101 sig_type=std_logic lab=fire_n}
 C {lab_pin.sym} 1220 800 0 0 {name=l102 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1260 770 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {output buffer} 1290 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MNFIRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter, sized for the trig driver load} 1290 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MNFIRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 970 0 1 {name=l105 sig_type=std_logic lab=fire_n}
 C {lab_pin.sym} 1220 1000 0 0 {name=l106 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1260 1030 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {output buffer} 1290 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPTRIG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter, sized for the trig driver load} 1290 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPTRIG l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1230 0 1 {name=l109 sig_type=std_logic lab=trig}
 C {lab_pin.sym} 1220 1200 0 0 {name=l110 sig_type=std_logic lab=fire_n}
 C {lab_pin.sym} 1260 1170 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1200 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {drives the logic input and wire} 1290 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MNTRIG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MNTRIG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1370 0 1 {name=l113 sig_type=std_logic lab=trig}
 C {lab_pin.sym} 1220 1400 0 0 {name=l114 sig_type=std_logic lab=fire_n}
 C {lab_pin.sym} 1260 1430 0 1 {name=l115 sig_type=std_logic lab=vss}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 1680 200 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {complement for the dump switch} 1710 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=MHYS l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 370 0 1 {name=l141 sig_type=std_logic lab=hys}
-C {lab_pin.sym} 1640 400 0 0 {name=l142 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1640 400 0 0 {name=l142 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1680 430 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 400 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {hysteresis current, about 0.2 V_pe, long L to scale down from the diode} 1710 440 0 0 0.15 0.15 {}
@@ -245,3 +245,13 @@ C {lab_pin.sym} 1640 1000 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 1030 0 1 {name=l155 sig_type=std_logic lab=hys}
 C {lab_pin.sym} 1680 1000 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {always off, matches the junction load on inp} 1710 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1660 1200 0 0 {name=RBIAS w=0.5e-6 l=10e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
+C {lab_pin.sym} 1660 1170 0 1 {name=l157 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1660 1230 0 1 {name=l158 sig_type=std_logic lab=nb}
+T {5 kohm lifts the ib pin about 50 mV above the diode, so it stays above 0.3 V at ff_cold without more tail overdrive} 1710 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1400 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1370 0 1 {name=l159 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1640 1400 0 0 {name=l160 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1680 1430 0 1 {name=l161 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1680 1400 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {clamps s2 near 0.8 V while idle to shorten its recovery. Off at balance (VGS about 0.2 V)} 1710 1440 0 0 0.15 0.15 {}

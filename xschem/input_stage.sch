@@ -69,20 +69,20 @@ C {lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 820 270 0 1 {name=l35 sig_type=std_logic lab=anode}
 C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=anode}
-T {booster, sets anode at VDD-VSG} 1160 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MBA l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {booster at 60uA for Zin at 1MHz, 5u fingers as in the bias replica} 1160 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MBA l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l37 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=anode}
 C {lab_pin.sym} 1220 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {booster load, 10uA from the filtered gate} 1560 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MLA l=2u w=2.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster load, 60uA from the filtered gate} 1560 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MLA l=2u w=14.1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l41 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {dominant pole of the boost loop, 24p for damping with the 320p input} 1960 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCA model=cap_cmim w=127u l=127u m=1 spiceprefix=X}
+T {dominant pole of the boost loop, 96p so booster noise scaled by 320p/96p stays small} 1960 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCA model=cap_cmim w=127u l=127u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l45 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 2000 330 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {cathode bias unit, 1 of 4, L=2u for matching} -40 645 0 0 0 0.15 0.15 {}
@@ -139,20 +139,20 @@ C {lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 820 930 0 1 {name=l81 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 820 900 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {booster, sets cathode at VGS} 1160 945 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MBC l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster at 60uA for Zin at 1MHz, 4u fingers as in the bias replica} 1160 945 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MBC l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l83 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 1180 900 0 0 {name=l84 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 1220 930 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {booster load, 10uA from the filtered gate} 1560 945 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MLC l=2u w=9.41u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {booster load, 60uA from the filtered gate} 1560 945 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MLC l=2u w=56.46u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 1 {name=l87 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 1580 900 0 0 {name=l88 sig_type=std_logic lab=gate_pc}
 C {lab_pin.sym} 1620 870 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 900 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {dominant pole of the boost loop, 24p for damping with the 320p input} 1960 945 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCC model=cap_cmim w=127u l=127u m=1 spiceprefix=X}
+T {dominant pole of the boost loop, 96p so booster noise scaled by 320p/96p stays small} 1960 945 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCC model=cap_cmim w=127u l=127u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l91 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 2000 930 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {pad and wire estimate} -40 1245 0 0 0 0.15 0.15 {}

@@ -22,10 +22,10 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {bias diode, 10 uA from ib pin} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MLS l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=servo}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {follower shifts vref down one NMOS Vgs} 340 -70 0 0 0.2 0.2 {}
+T {follower shifts the servo output down one NMOS Vgs} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MLB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ib}
@@ -153,3 +153,37 @@ T {wire estimate, output to sampler} 1540 830 0 0 0.2 0.2 {}
 C {parax_cap.sym} 0 1200 0 0 {name=CW3 gnd=vss value=20f m=1}
 C {lab_pin.sym} 0 1190 0 1 {name=l89 sig_type=std_logic lab=iin}
 T {wire estimate, energy input} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MSA l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l90 sig_type=std_logic lab=sdiode}
+C {lab_pin.sym} 280 1200 0 0 {name=l91 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 320 1230 0 1 {name=l92 sig_type=std_logic lab=stail}
+C {lab_pin.sym} 320 1200 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {servo pair, 4 um L for gain and 32 um2 against mismatch} 340 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MSB l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l94 sig_type=std_logic lab=servo}
+C {lab_pin.sym} 580 1200 0 0 {name=l95 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 620 1230 0 1 {name=l96 sig_type=std_logic lab=stail}
+C {lab_pin.sym} 620 1200 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {servo pair, senses dump} 640 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MST l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 1 {name=l98 sig_type=std_logic lab=stail}
+C {lab_pin.sym} 880 1200 0 0 {name=l99 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 1230 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1200 0 1 {name=l101 sig_type=std_logic lab=vss}
+T {5 uA servo tail} 940 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MSPA l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=sdiode}
+C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=sdiode}
+C {lab_pin.sym} 1220 1170 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1200 0 1 {name=l105 sig_type=std_logic lab=vdd}
+T {servo mirror diode, wide so its Vsg leaves the diode near vref and the pair sees equal Vds} 1240 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MSPB l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1230 0 1 {name=l106 sig_type=std_logic lab=servo}
+C {lab_pin.sym} 1480 1200 0 0 {name=l107 sig_type=std_logic lab=sdiode}
+C {lab_pin.sym} 1520 1170 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1200 0 1 {name=l109 sig_type=std_logic lab=vdd}
+T {servo mirror output} 1540 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=CS model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 1 {name=l110 sig_type=std_logic lab=servo}
+C {lab_pin.sym} 300 1530 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {2 pF dominant pole, servo crossover a few MHz, far below the follower poles} 340 1430 0 0 0.2 0.2 {}

@@ -150,3 +150,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CBNC model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 0 1170 0 1 {name=l88 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 0 1230 0 1 {name=l89 sig_type=std_logic lab=vss}
 T {1 pF holds the mirror cascode gate for the same reason} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CBP model=cap_cmim w=82u l=82u m=2 spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 1230 0 1 {name=l91 sig_type=std_logic lab=vbp}
+T {20 pF decouples vbp from vdd. The output edge at reset kicks vbp through the Cgd of MPO, and the pull-up current error then settles with the diode's 10 ns, so the bigger cap keeps the 40 ns residue under 0.3 mV} 340 1130 0 0 0.2 0.2 {}

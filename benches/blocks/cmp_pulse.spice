@@ -146,9 +146,9 @@ echo "reset_to_trig_low_ps = $&out"
 echo "trig_in_reset_v = $trigreset"
 let out = ($edge2 - 110n)*1e9
 echo "rearm_after_reset_ns = $&out"
-let out = -$icmp*1e6
+let out = $icmp*1e6
 echo "cmp_supply_ua = $&out"
-let out = -$idac*1e6
+let out = $idac*1e6
 echo "dac_supply_ua = $&out"
 .endc
 .end
