@@ -12,8 +12,17 @@ Reference mirror ratio
 Quiet residue at the loads
    The standing current I_s is the difference of a 1.8 mA and a 1.7 mA source, so a 27 mV drain mismatch between the two gave 18 uA at ``tim_a`` and 10 uA at ``tim_c``. Each reference now holds its drain at the level of the node its copies drive, through a low-voltage cascode, and the subtraction ratio was set at tt. About 2 uA of systematic residue is left.
 
-Slow booster
-   Each common gate is regulated by a booster of 10 uA with a 12 pF dominant pole. It slews slowly after a large pulse, so only 69 % of the charge of 200 pC reached ``ener`` within 400 ns, and in the channel the timing copy came back above the threshold 530 ns after onset, giving a second ``trig`` edge.
+Second trig edge after 200 pC
+   In the channel the timing copy came back above the threshold 530 ns after a 200 pC onset and gave a second ``trig`` edge. The subtraction drains swing about 250 mV in such a pulse and couple through Cgd into the mA gate filters, which then recovered with 10 kohm and 49 pF (0.5 us) and put 2 to 3 uA on the cathode copy. The filter resistors were cut to 2 kohm. The booster loop then still rang (damping about 0.8), so its capacitor was doubled, which left only a negative tail.
+
+Energy copy compressed
+   The energy cascodes (0.4 and 1 um wide) were starved at 15 to 37 uA in a large pulse, the copy's node fell to 0.11 V and the copy device entered triode. Only 71 % of the charge of 200 pC reached ``ener``. Wider cascodes (4 and 10 um) raised it to 88 %.
+
+Noise and input impedance at ss_hot
+   The SNR at ss_hot was 18.1 dB with 2.08 mV rms at the loads, and the anode's Zin was 49.8 ohm. A device-by-device ``.noise`` breakdown put the kT/C noise of the four 49 pF gate filters first and the boosters next. The filters were raised to 196 pF and the boosters to 60 uA with 96 pF loop capacitors, which gives 20.6 dB and 33.9 ohm at ss_hot.
+
+Booster replica fingers
+   A booster device moved to 6 um fingers while its bias replica kept 4 um fingers, which moved the cathode's level off the reference drain level and the cathode residue from 0.3 to -3.5 uA. Both now have the same finger width.
 
 Timing path
 -----------
@@ -26,6 +35,9 @@ Load pole at 60 MHz
 
 Delay change
    With the threshold current on, the quiet input sits 0.5 V_pe below the trip, so the second stage slews from its rail and the delay changed by 28 to 30 ps from 160 to 240 pC. More current in the preamplifier (120 uA) and second stage (80 uA) brought it to 25.7 ps at tt.
+
+Comparator offset
+   The second stage balanced with its output near 0.67 V while the following logic gate switched at 0.55 to 0.6 V, which the preamplifier's gain of about 7 referred back as -2.2 mV at tt and -4.4 mV at ss_hot. The gate's NMOS is now a current sink from the bias diode, so the gate trips where the second stage balances, within 0.6 mV at every corner. The sink made the stage slower, and the delay change from 160 to 240 pC rose to 31 to 37 ps against 30 ps.
 
 Mid-scale DNL
    DAC switches of one size left the MSB units about 70 mV less drain voltage, which with the units' finite output resistance gave 0.28 LSB of DNL at mid-scale. Switch width now scales with the bit weight, giving 0.014 LSB.
@@ -45,8 +57,20 @@ Dump offset
 Incomplete reset
    The reset gate of about 2 kohm with the 12 pF feedback capacitor left ``vint`` 50 mV short of V_ref after a 40 ns reset at ss_cold. The reset gate, its buffers and the output pull-up were made stronger.
 
+Reference kicked during reset
+   The OTA's 60 uA tail was larger than each 50 uA fold source, so in a reset the fold node collapsed, the input pair entered triode and kicked V_ref by 30 mV through its gate capacitance. The fold sources are now 70 uA and the input pair a quarter of its area.
+
+Reset residue
+   After a 250 pC event ``vint`` stood 1.36 mV off its reset level 40 ns into the reset at tt. The output edge kicked the pull-up's bias line by 3.5 mV through its Cgd, and the line recovered with the diode's 10 ns. A 20 pF cap_cmim on that line gives 0.06 mV at tt. At the ss corners about 1 mV is left.
+
+Dump offset
+   The two followers that make the dump node could not match over corners (+16 mV at ss_cold, -12 mV at ff_cold). A servo now compares the dump with V_ref and drives the NMOS follower, which holds the dump within 2.6 mV of V_ref at every corner.
+
 Channel and benches
 -------------------
+
+Single photoelectron read short
+   In the first joined channel the single photoelectron gave a net step of 31 % of the expected one. Its small signal crossed the threshold late, 40 ns after onset, so much of its energy had already gone to the dump, and a pedestal of -8.6 mV, mostly a 0.24 uA energy residue, moves by 0.27 mV for each clock of gate length, which is one photoelectron. The faster energy copies and the front end's later fixes gave 78 % with a -3.8 mV pedestal.
 
 Clock cost
    An analog 100 MHz clock source with 100 ps edges made ngspice resolve every edge, and a 300 ns slice of the channel took 41 s, a quarter of it for the clock alone. The clock only reaches the logic, so the bench wrappers now make it in Icarus.
@@ -62,3 +86,9 @@ Values lost between analyses
 
 Comparisons in ``.control``
    ``if v(trig) > v(half)`` stopped every run with "ambiguous output redirect", because the control language reads ``>`` as a redirection. The benches use ``gt`` and ``lt``.
+
+Co-simulator started twice
+   A deck that ran ``op`` before ``tran`` to compute its stop time failed with "mismatched XSPICE/co-simulator input counts: 2/0", because the second analysis loads Icarus again. The deck now runs its own ``.tran`` card, whose stop time is a parameter expression.
+
+Long reset in the co-simulation
+   A free-running clock in Icarus made a run whose reset lasts 6 ms step through 1.2 million clock edges. A clock that stops during reset never clocked the reset in, because Icarus sees no falling edge on an input that starts low, and the logic stayed unknown. The wrappers now give two clock edges at start and then run the clock only out of reset.

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""Copy the results table of a sign-off run into README.md
+"""Copy the results of a sign-off run into README.md
 
-Takes spec/table.md that `signoff run` leaves in its out folder and puts it
-between the README's results markers, with a line naming the run.
+Takes spec/table.md and spec/values.csv that `signoff run` leaves in its out
+folder and puts them between the README's results markers, with a line naming
+the run: signoff's own table first, then each row's values by corner.
 """
 
 import argparse
+import csv
+import os
 import sys
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 BEGIN = "<!-- results begin: written by scripts/readme_results.py -->"
 END = "<!-- results end -->"
@@ -30,6 +35,42 @@ def table_text(path):
     return "\n".join(lines)
 
 
+def corner_table(path):
+    """Each row's values by corner: one value, or the range over its samples."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}")
+    if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise TableError(f"{path} is not a signoff values table")
+    found, units, sources = {}, {}, {}
+    for number, record in enumerate(records, start=2):
+        corner = record["where"].split()[0] if record["where"] else ""
+        if corner not in CORNERS:
+            raise TableError(f"{path}:{number}: unknown corner {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise TableError(f"{path}:{number}: {record['value']!r} is no number")
+        found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+        units[record["row"]] = record["unit"]
+        sources[record["row"]] = record["netlist"]
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row, by_corner in found.items():
+        cells = []
+        for corner in CORNERS:
+            values = by_corner.get(corner, [])
+            if not values:
+                cells.append("")
+            elif len(values) == 1:
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
+        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + f" | {sources[row]} |")
+    return "\n".join(lines)
+
+
 def renew(readme, table, run):
     if readme.count(BEGIN) != 1 or readme.count(END) != 1 or readme.index(BEGIN) > readme.index(END):
         raise TableError("the README lacks one pair of results markers")
@@ -40,12 +81,13 @@ def renew(readme, table, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("table", help="spec/table.md of the run")
+    parser.add_argument("spec", help="the run's spec folder, holding table.md and values.csv")
     parser.add_argument("--run", required=True, help="sentence naming the run")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     try:
-        table = table_text(args.table)
+        table = table_text(os.path.join(args.spec, "table.md")) + "\n\nValues by corner:\n\n" + \
+            corner_table(os.path.join(args.spec, "values.csv"))
         with open(args.readme) as handle:
             text = renew(handle.read(), table, args.run)
     except (OSError, TableError) as error:
@@ -53,7 +95,7 @@ def main(argv=None):
         return 1
     with open(args.readme, "w") as handle:
         handle.write(text)
-    print(f"readme_results: {table.count(chr(10)) - 1} rows written to {args.readme}")
+    print(f"readme_results: results written to {args.readme}")
     return 0
 
 

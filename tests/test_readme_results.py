@@ -12,6 +12,12 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | supply power | at most 10 | 7.5 | mW | tt | 7.5 | 7.5 | met on the schematic |
 """
+VALUES = """row,where,value,unit,netlist
+power,tt,7.5,mW,schematic
+threshold_spread,tt sample 1,0.4,photoelectron,schematic
+threshold_spread,tt sample 2,0.6,photoelectron,schematic
+threshold_spread,ss_hot sample 1,0.7,photoelectron,schematic
+"""
 README = f"# Title\n\n## Results\n\n{rr.BEGIN}\nold\n{rr.END}\n\n## Ports\n"
 
 
@@ -45,6 +51,26 @@ class ReadmeResults(unittest.TestCase):
             os.unlink(path)
         with self.assertRaises(rr.TableError):
             rr.table_text("/nonexistent/table.md")
+
+    def test_corner_table(self):
+        print("values land under their corners, samples as a range")
+        path = written(VALUES)
+        try:
+            text = rr.corner_table(path)
+        finally:
+            os.unlink(path)
+        self.assertIn("| power | mW | 7.5 |  |  |  | schematic |", text)
+        self.assertIn("| threshold_spread | photoelectron | 0.4 to 0.6 (2 samples) | 0.7 |  |  | schematic |", text)
+
+    def test_garbled_values(self):
+        print("a garbled value or corner fails")
+        for bad in (VALUES.replace("7.5", "7.x"), VALUES.replace("ss_hot", "hot")):
+            path = written(bad)
+            try:
+                with self.assertRaises(rr.TableError):
+                    rr.corner_table(path)
+            finally:
+                os.unlink(path)
 
     def test_missing_markers(self):
         print("a README without markers fails")

@@ -11,9 +11,16 @@ module cal_bench #(
 
     logic rst_n, trig;
 
-    // Make the 100 MHz clock here, as in ctrl_bench
+    // Make the 100 MHz clock here, as in ctrl_bench: two edges to clock the
+    // reset in, then running only out of reset
     logic clk = 1'b0;
-    always #5 clk = ~clk;
+    initial begin
+        repeat (4) #5 clk = ~clk;
+        forever begin
+            wait (rst_n);
+            #5 clk = ~clk;
+        end
+    end
     logic [5:0] ctrl_trim, found, code;
     logic ctrl_thr_en, ctrl_hyst_en, ctrl_cmp_rst, int_gate, int_rst, cal_done;
     logic sweeping, sweep_done, sweep_rst, tripped;
