@@ -60,8 +60,9 @@ test:
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
-# Start-up robustness: SiPM bias on 1 us and 6 ms before reset release
+# Start-up robustness: cathode coupling charging at reset release, just after
+# the SiPM bias came up and 6 ms after it
 .PHONY: robustness
 robustness: netlists $(VVP)
 	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt
-	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt --at trel=6m
+	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt --at vdef=0.074

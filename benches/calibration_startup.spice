@@ -1,4 +1,4 @@
-Hesper-Trim calibration with the SiPM bias switched on before reset release
+Hesper-Trim calibration with the cathode coupling still charging at reset release
 .include benches/sipm.spice
 .include spice/hesper_trim.spice
 
@@ -20,9 +20,11 @@ vcfg cfg_src 0 {vdd}
 rcfgt cfg_src cfg_thr 1k
 rcfgh cfg_src cfg_hyst 1k
 
-* SiPM bias switched on at ton, reset released at trel
-.param ton=0 trel=1u
-xsipm anode cathode sipm ton={ton}
+* Cathode coupling short of its settled charge by vdef at the start: 30 V is
+* a bias switched on at power-up, 30 V x exp(-6) = 74 mV is 6 ms after it
+.param vdef=30 trel=1u
+xsipm anode cathode sipm
+.ic v(xsipm.kt)={30-vdef}
 vtrel ntrel 0 {trel}
 rtrel ntrel 0 1meg
 

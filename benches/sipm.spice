@@ -4,7 +4,7 @@
 *   i(t) = q (exp(-t/38n) - exp(-t/7n)) / 31n, one term a pulse
 * Coupling capacitors settled at the bias point unless a deck sets .ic
 .subckt sipm anode cathode
-+ q1=0 t1=1 q2=0 t2=1 q3=0 t3=1 vbias=30 ton=-1
++ q1=0 t1=1 q2=0 t2=1 q3=0 t3=1 vbias=30
 vpe k kp 0
 bpe kp a i = q1/31n*(exp(-max(time-t1,0)/38n)-exp(-max(time-t1,0)/7n))
 +         + q2/31n*(exp(-max(time-t2,0)/38n)-exp(-max(time-t2,0)/7n))
@@ -15,8 +15,8 @@ cdet k a 320p
 rsk k kt 5
 rsa a at 5
 
-* Bias network, rail decoupled on the board; ton >= 0 switches the rail on then
-vbias rail 0 pwl(0 {ton < 0 ? vbias : 0} {max(ton, 0) + 1n} {ton < 0 ? vbias : 0} {max(ton, 0) + 10u} {vbias})
+* Bias network, rail decoupled on the board
+vbias rail 0 {vbias}
 rrail rail railf 10
 crail railf 0 1u
 rbk kt railf 10k

@@ -44,7 +44,10 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 .control
+* Drop the last analysis before each new one, so a failed analysis leaves
+* no old vectors for the measures to read
 * Noise at the comparator input, quiet channel at code 32
+destroy all
 noise v(xdut.tim_c, xdut.tim_a) itest dec 20 1k 10g
 let noise_rms = noise2.onoise_total
 set noise_rms = "$&noise_rms"
@@ -52,6 +55,7 @@ set noise_rms = "$&noise_rms"
 * Peak of one photoelectron and the slope at half of it
 alterparam qpe = 160f
 reset
+destroy all
 tran 50p 150n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n

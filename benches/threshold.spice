@@ -44,6 +44,8 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 .control
+* Drop the last analysis before each new one, so a failed analysis leaves
+* no old vectors for the measures to read
 * Search the code with the input quiet, threshold and hysteresis off
 foreach k 4 3 2 1 0
   alterparam b$k = 0
@@ -52,28 +54,33 @@ alterparam b5 = 0
 foreach k 5 4 3 2 1 0
   alterparam b$k = 1
   reset
+  destroy all
   op
   if v(trig) gt v(half)
     alterparam b$k = 0
   end
 end
 reset
+destroy all
 op
 let code = 32*(v(t5) gt v(half)) + 16*(v(t4) gt v(half)) + 8*(v(t3) gt v(half)) + 4*(v(t2) gt v(half)) + 2*(v(t1) gt v(half)) + (v(t0) gt v(half))
 print code
 
 * Scale: DC transimpedance from the pins, peak of one photoelectron
 alter itest dc = 1u
+destroy all
 op
 let vplus = v(xdut.tim_c) - v(xdut.tim_a)
 set vplus = "$&vplus"
 alter itest dc = -1u
+destroy all
 op
 let vminus = v(xdut.tim_c) - v(xdut.tim_a)
 set vminus = "$&vminus"
 alter itest dc = 0
 alterparam qpe = 160f
 reset
+destroy all
 tran 50p 150n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n
@@ -90,12 +97,14 @@ alterparam qpe = 0
 alterparam thr = 1
 alterparam hyst = 1
 reset
+destroy all
 dc itest -15u 15u 50n
 meas dc coarse_trimmed when v(trig)=v(half) rise=1
 let low = coarse_trimmed - 0.6u
 let high = coarse_trimmed + 0.1u
 set low = "$&low"
 set high = "$&high"
+destroy all
 dc itest $low $high 2n
 meas dc trip_trimmed when v(trig)=v(half) rise=1
 let trimmed_pe = trip_trimmed / $ipe
@@ -107,12 +116,14 @@ foreach k 4 3 2 1 0
   alterparam b$k = 0
 end
 reset
+destroy all
 dc itest -25u 25u 50n
 meas dc coarse_untrimmed when v(trig)=v(half) rise=1
 let low = coarse_untrimmed - 0.6u
 let high = coarse_untrimmed + 0.1u
 set low = "$&low"
 set high = "$&high"
+destroy all
 dc itest $low $high 2n
 meas dc trip_untrimmed when v(trig)=v(half) rise=1
 let untrimmed_pe = trip_untrimmed / $ipe

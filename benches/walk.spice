@@ -44,6 +44,8 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 .control
+* Drop the last analysis before each new one, so a failed analysis leaves
+* no old vectors for the measures to read
 * Search the code with the input quiet, threshold and hysteresis off
 foreach k 4 3 2 1 0
   alterparam b$k = 0
@@ -52,12 +54,14 @@ alterparam b5 = 0
 foreach k 5 4 3 2 1 0
   alterparam b$k = 1
   reset
+  destroy all
   op
   if v(trig) gt v(half)
     alterparam b$k = 0
   end
 end
 reset
+destroy all
 op
 let code = 32*(v(t5) gt v(half)) + 16*(v(t4) gt v(half)) + 8*(v(t3) gt v(half)) + 4*(v(t2) gt v(half)) + 2*(v(t1) gt v(half)) + (v(t0) gt v(half))
 print code
@@ -65,6 +69,7 @@ print code
 * Threshold level at the loads from one photoelectron
 alterparam qpe = 160f
 reset
+destroy all
 tran 50p 150n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n
@@ -78,6 +83,7 @@ alterparam hyst = 1
 foreach q 160p 180p 200p 220p 240p
   alterparam qpe = $q
   reset
+  destroy all
   tran 5p 60n 0 5p
   let vload = v(xdut.tim_c) - v(xdut.tim_a)
   meas tran ttrig when v(trig)=v(half) rise=1

@@ -77,25 +77,25 @@ C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=RPAP w=0.5e-6 l=9.6e-6 model=rppd body=
 C {lab_pin.sym} 820 170 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l44 sig_type=std_logic lab=pap}
 T {preamp load, same as RPAN} 870 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 0 0 {name=MS2P l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 0 0 {name=MS2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 370 0 1 {name=l45 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 800 400 0 0 {name=l46 sig_type=std_logic lab=pap}
 C {lab_pin.sym} 840 430 0 1 {name=l47 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 840 400 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {second pair, short L for speed} 870 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 600 0 0 {name=MS2N l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 600 0 0 {name=MS2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 570 0 1 {name=l49 sig_type=std_logic lab=s2m}
 C {lab_pin.sym} 800 600 0 0 {name=l50 sig_type=std_logic lab=pan}
 C {lab_pin.sym} 840 630 0 1 {name=l51 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 840 600 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {second pair, same as MS2P} 870 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 800 0 0 {name=MS2D l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 800 0 0 {name=MS2D l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 830 0 1 {name=l53 sig_type=std_logic lab=s2m}
 C {lab_pin.sym} 800 800 0 0 {name=l54 sig_type=std_logic lab=s2m}
 C {lab_pin.sym} 840 770 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 800 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {mirror diode of the second stage} 870 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 1000 0 0 {name=MS2O l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1000 0 0 {name=MS2O l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 1030 0 1 {name=l57 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 800 1000 0 0 {name=l58 sig_type=std_logic lab=s2m}
 C {lab_pin.sym} 840 970 0 1 {name=l59 sig_type=std_logic lab=vdd}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 800 2200 0 0 {name=l82 sig_type=std_logic lab=hyst_en}
 C {lab_pin.sym} 840 2230 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 2200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {own hysteresis enable buffer} 870 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MNOR1A l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MNOR1A l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 30 0 1 {name=l85 sig_type=std_logic lab=nor1x}
 C {lab_pin.sym} 1220 0 0 0 {name=l86 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1260 -30 0 1 {name=l87 sig_type=std_logic lab=vdd}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1260 370 0 1 {name=l93 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1220 400 0 0 {name=l94 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 430 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 400 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {sink of 6 diode fingers (30 uA). 3/4 of MNOR1A puts the trip at the s2 balance point across corners} 1290 440 0 0 0.15 0.15 {}
+T {sink of 6 diode fingers (30 uA). 3/4 of MNOR1A puts the trip near the s2 balance point} 1290 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MNOR1D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 570 0 1 {name=l97 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1220 600 0 0 {name=l98 sig_type=std_logic lab=rst_i}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1640 200 0 0 {name=l138 sig_type=std_logic lab=hys_on}
 C {lab_pin.sym} 1680 230 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 200 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {complement for the dump switch} 1710 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=MHYS l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=MHYS l=7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 370 0 1 {name=l141 sig_type=std_logic lab=hys}
 C {lab_pin.sym} 1640 400 0 0 {name=l142 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1680 430 0 1 {name=l143 sig_type=std_logic lab=vss}
@@ -254,4 +254,4 @@ C {lab_pin.sym} 1680 1370 0 1 {name=l159 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1640 1400 0 0 {name=l160 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1680 1430 0 1 {name=l161 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1680 1400 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {clamps s2 near 0.8 V while idle to shorten its recovery. Off at balance (VGS about 0.2 V)} 1710 1440 0 0 0.15 0.15 {}
+T {clamps s2 near 0.75 V while idle to shorten its recovery. Off at balance (VGS about 0.2 V)} 1710 1440 0 0 0.15 0.15 {}

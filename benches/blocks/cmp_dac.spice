@@ -1,6 +1,6 @@
 Trim DAC steps, threshold current and supply current
 
-.param thr=0
+.param thr=0 ipe=1.42u
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -23,11 +23,13 @@ rfrontp inp 0 2meg
 rfrontn inn 0 2meg
 
 * single-photoelectron pulse after the input pole
+* Set ipe to the front end's single-photoelectron peak a branch at tt.
+* The shape node peaks at 1.822 mV for 160 fC.
 bshape 0 shape i=160f/31n*(exp(-max(time-20n,0)/38n)-exp(-max(time-20n,0)/7n))
 rshape shape 0 1k
 cshape shape 0 25p
-bpulsep 0 inp i=0.966m*max(v(shape),0)*(1-exp(-max(v(vdd)-v(inp),0)/50m))
-bpulsen inn 0 i=0.966m*max(v(shape),0)*(1-exp(-max(v(inn),0)/50m))
+bpulsep 0 inp i={ipe/1.822m}*max(v(shape),0)*(1-exp(-max(v(vdd)-v(inp),0)/50m))
+bpulsen inn 0 i={ipe/1.822m}*max(v(shape),0)*(1-exp(-max(v(inn),0)/50m))
 
 * code as a swept voltage, decoded into the six bits
 vcode code 0 32

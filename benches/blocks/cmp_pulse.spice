@@ -1,6 +1,6 @@
 Comparator delay, reset and supply current
 
-.param code=32 q=160f t1=30n arm=1 hyst=1
+.param code=32 q=160f t1=30n arm=1 hyst=1 ipe=1.42u
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -29,12 +29,14 @@ gtestp 0 inp sw 0 1e-6
 gtestn inn 0 sw 0 1e-6
 
 * photoelectron pulse after the input pole
+* Set ipe to the front end's single-photoelectron peak a branch at tt.
+* The shape node peaks at 1.822 mV for 160 fC.
 * The copies lose their current near the rails, as the real timing mirrors do.
 bshape 0 shape i={q}/31n*(exp(-max(time-{t1},0)/38n)-exp(-max(time-{t1},0)/7n))
 rshape shape 0 1k
 cshape shape 0 25p
-bpulsep 0 inp i=0.966m*max(v(shape),0)*(1-exp(-max(v(vdd)-v(inp),0)/50m))
-bpulsen inn 0 i=0.966m*max(v(shape),0)*(1-exp(-max(v(inn),0)/50m))
+bpulsep 0 inp i={ipe/1.822m}*max(v(shape),0)*(1-exp(-max(v(vdd)-v(inp),0)/50m))
+bpulsen inn 0 i={ipe/1.822m}*max(v(shape),0)*(1-exp(-max(v(inn),0)/50m))
 
 * controls, reset at start and once during the single-photoelectron pulse
 vhyst hyst_s 0 {hyst*vdd}

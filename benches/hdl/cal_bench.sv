@@ -90,8 +90,13 @@ module cal_bench #(
         if (error > 7'd63) error = 7'd63;
     end
 
-    assign dout = {sweeping ? code : ctrl_trim, 1'b0, 1'b0,
-                   sweeping ? sweep_rst : ctrl_cmp_rst, int_gate, int_rst,
-                   sweep_done, error[5:0], found};
+    // Present the reset levels until the first clock edge, as in ctrl_bench
+    logic started = 1'b0;
+    always @(posedge clk) started <= 1'b1;
+
+    assign dout = started ? {sweeping ? code : ctrl_trim, 1'b0, 1'b0,
+                             sweeping ? sweep_rst : ctrl_cmp_rst, int_gate, int_rst,
+                             sweep_done, error[5:0], found}
+                          : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 6'd0, 6'd0};
 
 endmodule

@@ -42,6 +42,12 @@ module ctrl_bench (
         .cal_done   (cal_done)
     );
 
-    assign dout = {trim, thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done};
+    // Present the reset levels until the first clock edge has clocked the reset
+    // in, so the analog operating point at time zero sees the integrator in reset
+    logic started = 1'b0;
+    always @(posedge clk) started <= 1'b1;
+
+    assign dout = started ? {trim, thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done}
+                          : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
 
 endmodule

@@ -55,4 +55,4 @@ You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus V
 
 ## Use
 
-`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, and runs `signoff run signoff/hesper_trim.toml`, which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make robustness` runs the calibration with the SiPM bias switched on just before reset release.
+`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, and runs `signoff run signoff/hesper_trim.toml`, which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make robustness` runs the calibration with the cathode coupling still charging at reset release, once just after the SiPM bias came up and once 6 ms after it.
