@@ -98,10 +98,10 @@ alterparam thr = 1
 alterparam hyst = 1
 reset
 destroy all
-dc itest -15u 15u 50n
+dc itest -15u 15u 100n
 meas dc coarse_trimmed when v(trig)=v(half) rise=1
 let low = coarse_trimmed - 0.6u
-let high = coarse_trimmed + 0.1u
+let high = coarse_trimmed + 0.2u
 set low = "$&low"
 set high = "$&high"
 destroy all
@@ -117,10 +117,10 @@ foreach k 4 3 2 1 0
 end
 reset
 destroy all
-dc itest -25u 25u 50n
+dc itest -25u 25u 100n
 meas dc coarse_untrimmed when v(trig)=v(half) rise=1
 let low = coarse_untrimmed - 0.6u
-let high = coarse_untrimmed + 0.1u
+let high = coarse_untrimmed + 0.2u
 set low = "$&low"
 set high = "$&high"
 destroy all

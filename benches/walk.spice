@@ -84,7 +84,7 @@ foreach q 160p 180p 200p 220p 240p
   alterparam qpe = $q
   reset
   destroy all
-  tran 5p 60n 0 5p
+  tran 10p 30n 0 10p
   let vload = v(xdut.tim_c) - v(xdut.tim_a)
   meas tran ttrig when v(trig)=v(half) rise=1
   meas tran tload when vload=$level rise=1
