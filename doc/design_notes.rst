@@ -92,3 +92,9 @@ Co-simulator started twice
 
 Long reset in the co-simulation
    A free-running clock in Icarus made a run whose reset lasts 6 ms step through 1.2 million clock edges. A clock that stops during reset never clocked the reset in, because Icarus sees no falling edge on an input that starts low, and the logic stayed unknown. The wrappers now give two clock edges at start and then run the clock only out of reset.
+
+Operating points that would not converge
+   At ss_cold the channel's first operating point failed ("timestep too small", singular-matrix warnings at the bias block's V_ref divider), and so did 2 of the 30 threshold-bench samples at tt and 6 of the first 10 at ss_cold. Two causes were found. The logic's outputs were unknown at time zero, so the bridges held ``int_rst`` low and ``vg`` had no DC path, with the OTA open-loop. The bench wrappers now present the logic's reset levels until the first clock edge. The remaining failures were gmin and source stepping wandering off to tens of volts. A shunt of 1e12 ohm from every node to ground (``rshunt``, 1 pA per volt) let a failing threshold sample converge with no warning, and is set for every bench.
+
+Trim range against the untrimmed spread
+   With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. One sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lie beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons make the trimmed sigma 0.21 and 0.41. The other samples trim to a sigma of about 0.04. The LSB should follow the measured spread (sigma_u / 8, about 0.22 V_pe): m of MREF from 56 to 33 and the threshold current from 8 to 5 units.

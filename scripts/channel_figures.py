@@ -13,6 +13,7 @@ import sys
 GAIN_V_PER_PC = 1.67e-3
 EDGE_WINDOW = 60e-9
 STEP_TOLERANCE = 0.5
+ONSET_LEVEL = 50e-9
 COLUMNS = ("time", "trig", "vint", "int_gate", "cal_done", "supply", "photo",
            "t5", "t4", "t3", "t2", "t1", "t0")
 
@@ -78,18 +79,17 @@ def value_at(times, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
-def pulses(times, current):
-    """Onset and charge of each photocurrent pulse; an onset is where a rise starts."""
-    onsets = []
-    for k in range(2, len(times)):
-        if current[k] - current[k - 1] > 0 and current[k - 1] - current[k - 2] <= 0:
-            onsets.append(k - 1)
+def pulses(times, current, level=ONSET_LEVEL):
+    """Onset and charge of each photocurrent pulse; an onset is where the
+    current rises through level, well under one photoelectron's 2.9 uA peak."""
+    onsets = [k for k in range(1, len(times)) if current[k - 1] < level <= current[k]]
     found = []
     for number, start in enumerate(onsets):
-        stop = onsets[number + 1] if number + 1 < len(onsets) else len(times) - 1
+        stop = onsets[number + 1] - 1 if number + 1 < len(onsets) else len(times) - 1
+        first = max(start - 1, 0)
         charge = sum(0.5 * (current[k] + current[k - 1]) * (times[k] - times[k - 1])
-                     for k in range(start + 1, stop + 1))
-        found.append((times[start], charge))
+                     for k in range(first + 1, stop + 1))
+        found.append((times[first], charge))
     return found
 
 

@@ -21,7 +21,7 @@ def pulse(t, onset, charge):
     return charge / 31e-9 * (math.exp(-age / 38e-9) - math.exp(-age / 7e-9))
 
 
-def waveform(events, code=20, pedestal=-2e-3, edge_delay=(25e-9, 1e-9), extra_edge=False, gain=1.67e-3):
+def waveform(events, code=20, pedestal=-2e-3, edge_delay=(25e-9, 1e-9), extra_edge=False, gain=1.67e-3, ripple=0.0):
     """A channel run with known answers: calibration, pedestal gate, then events."""
     done_at, pedestal_at = 1.0e-6, 0.5e-6
     stop = events[-1][0] + 1.0e-6
@@ -41,7 +41,7 @@ def waveform(events, code=20, pedestal=-2e-3, edge_delay=(25e-9, 1e-9), extra_ed
         for start, end, change in gates:
             if start <= t < end + 100e-9:
                 vint = 0.8 + change * min(1.0, (t - start) / 300e-9)
-        photo = sum(pulse(t, onset, charge) for onset, charge in events)
+        photo = sum(pulse(t, onset, charge) for onset, charge in events) + ripple * (1 + math.sin(t / 7e-9))
         supply = -5e-3 if t > done_at else -6e-3
         bits = [(code >> b) & 1 for b in range(6)]
         rows.append([t, VDD * trig, vint, VDD * gate, VDD * (t >= done_at), supply, photo]
@@ -77,6 +77,12 @@ class ChannelFigures(unittest.TestCase):
         charges = [event[1] for event in found["events"]]
         self.assertAlmostEqual(charges[0], 0.16e-12, delta=0.005e-12)
         self.assertAlmostEqual(charges[1], 200e-12, delta=5e-12)
+        self.assertEqual([event[5] for event in found["events"]], [True, True])
+
+    def test_probe_ripple(self):
+        print("a 30 pA ripple on the photocurrent probe adds no event")
+        found = self.run_on(waveform(self.events, ripple=30e-12))
+        self.assertEqual(len(found["events"]), 2)
         self.assertEqual([event[5] for event in found["events"]], [True, True])
 
     def test_step_twice_too_large(self):
