@@ -13,8 +13,49 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
+The whole channel works at every corner on the schematics: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. Two binding rows are still open and stand on the pending list with their figures. Walk is 159 to 185 ps against 150 ps, set by the front end's timing mirror. The trimmed threshold spread is not measured, because most ss_cold samples of the threshold bench fail their operating point, and at the other corners a few samples lie beyond the trim range, because the DAC's LSB still follows the planned untrimmed sigma of 1.3 photoelectrons rather than the measured 1.8 (see the design notes). The model, the logic's own benches and flow, the drawn core and the planted faults are not built yet. Every figure below is from the schematics.
+
 <!-- results begin: written by scripts/readme_results.py -->
-Not run yet.
+From `make test` in a fresh clone on 2026-12-20 (`signoff run signoff/hesper_trim.toml`, 49 minutes on 8 cores, verdict SIGNOFF OPEN). Every figure comes from the schematics; none comes from an extracted layout or the model. The threshold rows are not measured because 22 of their 30 ss_cold samples failed their operating point.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
+| after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
+| supply power with a quiet input, from a transient, transistors | at most 10 | 7.7137 | mW | tt | 7.7137 | 7.7137 | met on the schematic |
+| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted | at least 20 | 20.765 | dB | ff_cold | 20.765 | 21.719 | met on the schematic |
+| snr_stretch | at least 26 | 20.765 | dB | ff_cold | 20.765 | 21.719 | missed on the schematic (stretch) |
+| input impedance of the anode input at 1 MHz, transistors | at most 50 | 33.101 | ohm | ss_hot | 17.958 | 33.101 | met on the schematic |
+| input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.754 | ohm | ss_hot | 16.414 | 38.754 | met on the schematic |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 184.73 | ps | ss_hot | 158.97 | 184.73 | missed on the schematic |
+| walk_stretch | at most 80 | 184.73 | ps | ss_hot | 158.97 | 184.73 | missed on the schematic (stretch) |
+| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 |  | photoelectron |  |  |  | not measured |
+| threshold before trim, reported beside the trimmed spread | no limit |  | photoelectron |  |  |  | not measured (stretch) |
+| start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_cold sample 5 | 0 | 1 | met on the schematic |
+| integrator OTA loop with its feedback capacitor and next-stage load | at least 60 | 84.755 | degree | ff_cold | 84.755 | 94.112 | met on the schematic |
+| energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 |  | % of full scale |  |  |  | not measured |
+| model against transistors on threshold-crossing time across the charge sweep | at most 50 |  | ps |  |  |  | not measured |
+| self-checking bench of the logic around the model | at least 0, at most 0 |  | failures |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at least 0, at most 0 |  | outputs |  |  |  | not measured |
+| routing and DRC violations of the logic through the kit's stock OpenROAD flow | at least 0, at most 0 |  | violations |  |  |  | not measured |
+| worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+Values by corner:
+
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold | From |
+|---|---|---|---|---|---|---|
+| function_typical | events | 2 |  |  |  | schematic |
+| function | events | 2 | 2 | 2 | 2 | schematic |
+| power | mW | 7.714 |  |  |  | schematic |
+| snr | dB | 21 | 20.93 | 21.72 | 20.77 | schematic |
+| snr_stretch | dB | 21 | 20.93 | 21.72 | 20.77 | schematic |
+| zin_anode | ohm | 24.19 | 33.1 | 29.55 | 17.96 | schematic |
+| zin_cathode | ohm | 25.16 | 38.75 | 28.71 | 16.41 | schematic |
+| walk | ps | 173.9 | 184.7 | 171.3 | 159 | schematic |
+| walk_stretch | ps | 173.9 | 184.7 | 171.3 | 159 | schematic |
+| calibration | LSB | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 1 (5 samples) | schematic |
+| ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
 <!-- results end -->
 
 ## Ports
