@@ -14,14 +14,20 @@ rhalf1 vdd half 1meg
 rhalf2 half 0 1meg
 
 * Reset and configuration from their drivers
-vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+0.1n} {vdd})
 rrst rst_src rst_n 1k
 vcfg cfg_src 0 {vdd}
 rcfgt cfg_src cfg_thr 1k
 rcfgh cfg_src cfg_hyst 1k
 
-* Quiet SiPM
+* Cathode coupling short of its settled charge by vdef at the start: 0 is
+* settled, 30 V is a bias switched on at power-up, 30 V x exp(-6) = 74 mV is
+* 6 ms after it
+.param vdef=0 trel=100n
 xsipm anode cathode sipm
+.ic v(xsipm.kt)={30-vdef}
+vtrel ntrel 0 {trel}
+rtrel ntrel 0 1meg
 
 * Channel with its next-stage loads
 xdut vdd 0 anode cathode iref_pin trig vint t5 t4 t3 t2 t1 t0 thr_en hyst_en cmp_rst int_gate int_rst hesper_trim
@@ -51,13 +57,22 @@ rdrst bcmp_rst cmp_rst 500
 rdgate bgate int_gate 500
 rdint bint_rst int_rst 500
 
+.tran 1n {trel+8.8u}
+
+* Run the tran card, since an op before it would start the co-simulator twice,
+* and stop once the sweep is done
 .control
-save v(half) v(sweep_done) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(vdd)
-tran 1n 8.8u
+save v(half) v(sweep_done) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(vdd) v(ntrel) v(xsipm.railf) v(xsipm.kt)
+stop when v(sweep_done) > 0.5
+run
+let tbefore = v(ntrel)[0] - 1n
+set tbefore = "$&tbefore"
 let high = 0.5 * v(vdd)
 meas tran done_at when v(sweep_done)=v(half) rise=1
 let e = 32*(v(e5) gt high) + 16*(v(e4) gt high) + 8*(v(e3) gt high) + 4*(v(e2) gt high) + 2*(v(e1) gt high) + (v(e0) gt high)
 let f = 32*(v(f5) gt high) + 16*(v(f4) gt high) + 8*(v(f3) gt high) + 4*(v(f2) gt high) + 2*(v(f1) gt high) + (v(f0) gt high)
-meas tran code_error_lsb find e at=8.79u
-meas tran code find f at=8.79u
+let bias_ua = (v(xsipm.railf) - v(xsipm.kt)) / 10k * 1e6
+meas tran bias_current_ua find bias_ua at=$tbefore
+meas tran code_error_lsb find e at=done_at
+meas tran code find f at=done_at
 .endc

@@ -19,7 +19,7 @@ rcfgt cfg_src cfg_thr 1k
 rcfgh cfg_src cfg_hyst 1k
 
 * Single photoelectron, then a 511 keV event
-xsipm anode cathode sipm q1=160f t1=6u q2=200p t2=7u
+xsipm anode cathode sipm q1=160f t1=4.5u q2=200p t2=5.5u
 
 * Channel with its next-stage loads
 xdut vdd 0 anode cathode iref_pin trig vint t5 t4 t3 t2 t1 t0 thr_en hyst_en cmp_rst int_gate int_rst hesper_trim
@@ -49,7 +49,7 @@ ccal cal_done 0 5f
 
 .control
 save v(trig) v(vint) v(int_gate) v(cal_done) i(vsup) i(v.xsipm.vpe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 1n 7.8u
+tran 1n 6.3u
 let trig = v(trig)
 let vint = v(vint)
 let int_gate = v(int_gate)

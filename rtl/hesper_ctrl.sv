@@ -49,6 +49,9 @@ module hesper_ctrl #(
     logic                    arm;
     logic                    event_gate;
     logic [1:0]              gate_sync;
+    logic [1:0]              trig_sync;
+    logic [VOTE_BITS-1:0]    high_next;
+    logic [VOTE_BITS-1:0]    low_next;
 
     // Open the gate on the first rising trig while armed
     always_ff @(posedge trig or negedge arm) begin
@@ -61,6 +64,16 @@ module hesper_ctrl #(
         if (!rst_n) gate_sync <= 2'b00;
         else        gate_sync <= {gate_sync[0], event_gate};
     end
+
+    // Bring trig into the clock domain for the search samples
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) trig_sync <= 2'b00;
+        else        trig_sync <= {trig_sync[0], trig};
+    end
+
+    // Tally the votes with the present sample
+    assign high_next = high_votes + VOTE_BITS'(trig_sync[1]);
+    assign low_next  = vote_count + 1'b1 - high_next;
 
     // Sequence calibration and events
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,11 +109,11 @@ module hesper_ctrl #(
                 SAMPLE: begin
                     if (count == COUNT_BITS'(SAMPLE_WAIT - 1)) begin
                         count <= '0;
-                        if (vote_count == VOTE_BITS'(VOTES - 1)) begin
-                            // Decide the bit by majority, then try the next one
+                        if (32'(high_next) > VOTES / 2 || 32'(low_next) > VOTES / 2) begin
+                            // End the vote once either side holds a majority
                             vote_count <= '0;
                             high_votes <= '0;
-                            if (32'(high_votes) + 32'(trig) > VOTES / 2)
+                            if (32'(high_next) > VOTES / 2)
                                 trim[bit_index] <= 1'b0;
                             if (bit_index == 3'd0) begin
                                 reset_hold    <= 1'b0;
@@ -114,7 +127,7 @@ module hesper_ctrl #(
                             end
                         end else begin
                             vote_count <= vote_count + 1'b1;
-                            high_votes <= high_votes + VOTE_BITS'(trig);
+                            high_votes <= high_next;
                             cmp_rst    <= 1'b1;
                             state      <= RESET_CMP;
                         end

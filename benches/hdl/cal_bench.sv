@@ -23,7 +23,7 @@ module cal_bench #(
     end
     logic [5:0] ctrl_trim, found, code;
     logic ctrl_thr_en, ctrl_hyst_en, ctrl_cmp_rst, int_gate, int_rst, cal_done;
-    logic sweeping, sweep_done, sweep_rst, tripped;
+    logic sweeping, sweep_end, sweep_done, sweep_rst, tripped;
     logic [2:0] wait_count;
     logic [6:0] first_trip, error;
 
@@ -44,10 +44,11 @@ module cal_bench #(
         .cal_done   (cal_done)
     );
 
-    // Sweep every code after the search, under the search's conditions
+    // Sweep the codes upwards after the search, under the search's conditions
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sweeping   <= 1'b0;
+            sweep_end  <= 1'b0;
             sweep_done <= 1'b0;
             sweep_rst  <= 1'b0;
             tripped    <= 1'b0;
@@ -55,6 +56,10 @@ module cal_bench #(
             code       <= '0;
             wait_count <= '0;
             first_trip <= 7'd64;
+        end else if (sweep_end) begin
+            // Raise sweep_done a clock after the last sample, once the error has settled
+            sweep_end  <= 1'b0;
+            sweep_done <= 1'b1;
         end else if (cal_done && !sweeping && !sweep_done) begin
             found     <= ctrl_trim;
             sweeping  <= 1'b1;
@@ -65,14 +70,14 @@ module cal_bench #(
                 sweep_rst  <= 1'b0;
                 wait_count <= '0;
             end else if (wait_count == 3'(SAMPLE_WAIT - 1)) begin
-                // Keep the lowest code that fires
+                // Keep the lowest code that fires, and end the sweep there
                 if (trig && !tripped) begin
                     tripped    <= 1'b1;
                     first_trip <= {1'b0, code};
                 end
-                if (code == 6'd63) begin
-                    sweeping   <= 1'b0;
-                    sweep_done <= 1'b1;
+                if (code == 6'd63 || trig) begin
+                    sweeping  <= 1'b0;
+                    sweep_end <= 1'b1;
                 end else begin
                     code      <= code + 1'b1;
                     sweep_rst <= 1'b1;

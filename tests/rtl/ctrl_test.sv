@@ -19,14 +19,21 @@ module ctrl_test;
     real gate_start, gate_length;
 
     // Comparator stand-in that fires above a trip code, cleared by its reset,
-    // with 3 of 16 samples flipped during calibration while noisy is set
+    // with 3 of 16 samples flipped during calibration while noisy is set, or
+    // firing on every other sample while alternate is set
     logic trig;
     logic noisy = 1'b0;
+    logic alternate = 1'b0;
     logic [15:0] lfsr = 16'hace1;
+    int samples = 0;
     always_comb trig = pulse | trig_cmp;
+    always @(negedge cmp_rst) if (!cal_done) samples++;
     always @(posedge clk) begin
         lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        trig_cmp <= (!cmp_rst && (int'(trim) > trip_code)) ^ (noisy && !cal_done && !cmp_rst && lfsr[3:0] < 4'd3);
+        if (alternate)
+            trig_cmp <= !cmp_rst && samples[0];
+        else
+            trig_cmp <= (!cmp_rst && (int'(trim) > trip_code)) ^ (noisy && !cal_done && !cmp_rst && lfsr[3:0] < 4'd3);
     end
 
     hesper_ctrl dut (.*);
@@ -53,6 +60,7 @@ module ctrl_test;
     task automatic calibrate(input int trip, input int expected);
         trip_code = trip;
         rst_n = 1'b0;
+        samples = 0;
         #23 rst_n = 1'b1;
         check(int_rst && !int_gate && !thr_en && !hyst_en && !cal_done, "controls held after reset");
         wait (cal_done);
@@ -64,7 +72,9 @@ module ctrl_test;
     endtask
 
     initial begin
+        // Clean comparator: every vote ends after 8 equal samples
         calibrate(20, 20);
+        check(samples == 48, $sformatf("clean votes end early, %0d samples", samples));
         calibrate(40, 40);
         calibrate(-5, 0);
         calibrate(70, 63);
@@ -74,6 +84,14 @@ module ctrl_test;
         calibrate(27, 27);
         calibrate(44, 44);
         noisy = 1'b0;
+
+        // Alternating comparator: every vote runs to its 15th sample, and odd
+        // samples fire, so bits 5, 3 and 1 clear
+        alternate = 1'b1;
+        calibrate(0, 21);
+        check(samples == 90, $sformatf("split votes run to the end, %0d samples", samples));
+        alternate = 1'b0;
+        trip_code = 63;
 
         // Time an event gate from its trig edge
         #200;
