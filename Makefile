@@ -42,11 +42,18 @@ unit: $(VVP)
 	iverilog -g2012 -o build/rtl/ctrl_test.vvp rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv tests/rtl/ctrl_test.sv
 	vvp -n build/rtl/ctrl_test.vvp
 
-# Sign-off: SIGNOFF OPEN passes while every miss is on the pending list
+# Sign-off of every configuration: SIGNOFF OPEN passes while every miss is on
+# the pending list
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists $(VVP)
-	signoff run signoff/hesper_trim.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
-	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; status=1; }; \
+	done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
+	exit $$status
 
 sim: netlists $(VVP)
 	signoff sim signoff/hesper_trim.toml channel --corner tt
@@ -64,5 +71,5 @@ test:
 # the SiPM bias came up and 6 ms after it
 .PHONY: robustness
 robustness: netlists $(VVP)
-	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt
-	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt --at vdef=0.074
+	signoff sim signoff/hesper_trim.toml calibration --corner tt --samples 0 --at vdef=30 --out build/robustness_switch_on
+	signoff sim signoff/hesper_trim.toml calibration --corner tt --samples 0 --at vdef=0.074 --out build/robustness_6ms

@@ -2,25 +2,24 @@ Hesper-Trim input-referred threshold, trimmed and untrimmed
 .include benches/sipm.spice
 .include spice/hesper_trim.spice
 .include benches/common/channel_bench.spice
-.param qpe=0
 
-* Differential test current into the anode pin and out of the cathode pin
+* Differential test current into the anode pin and out of the cathode pin,
+* and a photoelectron 20 ns into the transient, which DC analyses do not see
 itest cathode anode dc 0
-xsipm anode cathode sipm q1={qpe} t1=20n
+xsipm anode cathode sipm q1=160f t1=20n
 
 .control
-.include benches/common/trim_search.ctl
+* Untrimmed threshold at code 32, threshold current off
+alter vcode dc = 32
+alter vthr dc = 0
+alter vhyst dc = 0
+.include benches/common/trip.ctl
+set untrimmed_trip = $trip
 
-* Scale: DC transimpedance from the pins, peak of one photoelectron
+* DC transimpedance from the pins, and the peak of one photoelectron
+alter itest dc = 0
 destroy all
-dc itest -1u 1u 1u
-let vload = v(xdut.tim_c) - v(xdut.tim_a)
-let zdc = (vload[2] - vload[0]) / 2u
-set zdc = "$&zdc"
-alterparam qpe = 160f
-reset
-destroy all
-tran 0.1n 80n 0 0.1n
+tran 0.5n 80n 0 0.5n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n
 meas tran vtop max vload from=20n to=80n
@@ -28,21 +27,14 @@ let vpe = vtop - vbase
 let ipe = vpe / $zdc
 print vpe ipe
 set ipe = "$&ipe"
+let untrimmed_pe = $untrimmed_trip / $ipe
+print untrimmed_pe
 
-* Trimmed threshold at the searched code, threshold current on and hysteresis
-* off, which leaves the rising trip where it is
-alterparam qpe = 0
-alterparam code = $code
-alterparam thr = 1
-reset
+* Trim search, then the trimmed threshold with the threshold current on and
+* hysteresis off, which leaves the rising trip where it is
+.include benches/common/trim_search.ctl
+alter vthr dc = 1
 .include benches/common/trip.ctl
 let trimmed_pe = $trip / $ipe
 print trimmed_pe
-
-* Untrimmed threshold at code 32, threshold current off
-alter vcode dc = 32
-alter vthr dc = 0
-.include benches/common/trip.ctl
-let untrimmed_pe = $trip / $ipe
-print untrimmed_pe
 .endc

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The 100 nF couplings settle with a 1 ms time constant while the search starts 160 ns after reset, so the code lands several V_pe off or on a rail.
      - blocks the function on silicon
      - Reset must be released at least 6 ms after supply, reference and SiPM bias are up (12 ms after a SiPM bias change, case 12), and a new reset re-runs calibration.
-     - ``calibration_startup`` with the cathode coupling uncharged at reset release (``make robustness``), recorded in the design notes
+     - ``calibration`` with the cathode coupling uncharged at reset release (``make robustness``), recorded in the design notes
    * - 7
      - The single photoelectron crosses 0.6 to 0.7 V_pe 23 to 30 ns after onset, so a 25 ns edge window fails at ss_hot.
      - blocks function
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 30 V SiPM bias switched on 6 ms before reset release still drives 7.4 uA into the cathode pin. The search nulls it as an offset, and when it decays the comparator sits 2.4 V_pe towards firing, so ``trig`` sticks high.
      - blocks function on silicon
      - Reset release at least 12 ms after the SiPM bias reaches its final value, stated in the datasheet.
-     - ``calibration_startup`` with the 7.4 uA left 6 ms after the bias came up (``make robustness``), recorded in the design notes
+     - ``calibration`` with the 7.4 uA left 6 ms after the bias came up (``make robustness``), recorded in the design notes
    * - 13
      - One noisy sample per bit adds about 0.6 LSB of decision noise, so the real trimmed spread exceeds 0.1 V_pe at ss_hot although every simulated row passes, because devices are silent in transient.
      - degrades threshold spread on silicon
