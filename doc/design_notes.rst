@@ -94,7 +94,16 @@ Long reset in the co-simulation
    A free-running clock in Icarus made a run whose reset lasts 6 ms step through 1.2 million clock edges. A clock that stops during reset never clocked the reset in, because Icarus sees no falling edge on an input that starts low, and the logic stayed unknown. The wrappers now give two clock edges at start and then run the clock only out of reset.
 
 Operating points that would not converge
-   At ss_cold the channel's first operating point failed ("timestep too small", singular-matrix warnings at the bias block's V_ref divider), and so did 2 of the 30 threshold-bench samples at tt and 6 of the first 10 at ss_cold. Two causes were found. The logic's outputs were unknown at time zero, so the bridges held ``int_rst`` low and ``vg`` had no DC path, with the OTA open-loop. The bench wrappers now present the logic's reset levels until the first clock edge. The remaining failures were gmin and source stepping wandering off to tens of volts. A shunt of 1e12 ohm from every node to ground (``rshunt``, 1 pA per volt) let a failing tt threshold sample converge with no warning and the ss_cold channel run, and is set for every bench. It is not enough at ss_cold for the threshold bench: in the ``make test`` run 22 of its 30 ss_cold samples still failed their operating point, while every sample at the other three corners converged. The bias block's start-up path at 1.08 V and 0 C is the next thing to fix.
+   At ss_cold the channel's first operating point failed ("timestep too small", singular-matrix warnings at the bias block's V_ref divider), and so did 2 of the 30 threshold-bench samples at tt and 6 of the first 10 at ss_cold. Two causes were found. The logic's outputs were unknown at time zero, so the bridges held ``int_rst`` low and ``vg`` had no DC path, with the OTA open-loop. The bench wrappers now present the logic's reset levels until the first clock edge. The remaining failures were gmin and source stepping wandering off to tens of volts. A shunt of 1e12 ohm from every node to ground (``rshunt``, 1 pA per volt) is set for every bench.
+
+Threshold bench stopping at ss_cold
+   With the shunts, 22 of the 30 ss_cold samples of the first threshold bench still gave no figure. Most stopped in the DC sweeps of the trip, which ran with hysteresis on, so the transfer folded at the jump and the sweep could not pass it. The hysteresis current only flows while ``trig`` is high, so it cannot move the rising trip, and the trips are now swept with hysteresis off. ``benches/blocks/threshold_hysteresis.spice`` shows it once on nominal devices at tt (``signoff sim benches/blocks/blocks.toml threshold_hysteresis --corner tt --samples 0``): the trimmed trip is 1.1994 uA on operating points with hysteresis off and 8.4 nA (0.005 V_pe) lower on a 20 nA/us ramp with hysteresis on.
+
+Trim search across codes
+   A DC sweep of the trim code (``dc vcode 0 63 1``) lost convergence wherever several DAC switches turned over at once. At ss_cold sample 5 it stopped at code 33 ("trouble with node vdd"), while an operating point from scratch at the same code converged, and the search then read a truncated vector and reported code 63. The search now takes one operating point for each of its six trial codes. The comparator and DAC alone converge in 42 Newton iterations, but every operating point of the whole channel needs dynamic gmin stepping (about 680 iterations at 3.6 ms, 2.5 s), because the bias block and the input stage together do not converge from zero in 1,000 plain Newton iterations, while each converges alone (the bias block without gmin stepping, the input stage with ideal gate voltages in 10 iterations). With hysteresis off and the search on operating points, all 30 ss_cold samples give a figure (``signoff sim signoff/hesper_trim.toml threshold --corner ss_cold``, 436 s on 3 cores). Sample 29 reads -6.7 V_pe untrimmed with its loads 60 to 130 mV apart at every code, so its trimmed threshold is -2.5 V_pe. That is a headroom failure of the front end, not of the bench.
+
+Threshold bench run time
+   Each threshold sample took about 140 s in the first bench and 60 s with the search on operating points. Its cost is now 11 operating points (2.5 s each at tt) and about 360 DC points (25 ms each). The untrimmed trip comes first, swept from -20 to 20 uA in 0.5 uA steps and then across one coarse step in 10 nA steps, and the DC transimpedance is read from the coarse sweep. The photoelectron arrives 20 ns into the transient, so the operating points do not see it and no ``reset`` (2.6 s of parsing) is needed. A sample takes 33 s at tt and 44 s at ss_cold.
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons that needs a look of its own. The LSB should follow the measured spread (sigma_u / 8, about 0.22 V_pe): m of MREF from 56 to 33 and the threshold current from 8 to 5 units.
