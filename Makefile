@@ -24,12 +24,12 @@ clean:
 
 # Logic for the transistor benches, run by d_cosim
 VVP := build/ctrl_bench.vvp build/cal_bench.vvp
-build/ctrl_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/ctrl_bench.sv
+build/ctrl_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/ctrl_bench.sv benches/hdl/bench_clock.svh
 	@mkdir -p build
-	iverilog -g2012 -o $@ $^
-build/cal_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv
+	iverilog -g2012 -I benches/hdl -o $@ $(filter %.sv,$^)
+build/cal_bench.vvp: rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv benches/hdl/bench_clock.svh
 	@mkdir -p build
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I benches/hdl -o $@ $(filter %.sv,$^)
 
 rtl: $(VVP)
 
@@ -39,7 +39,7 @@ PYTHON := /usr/bin/python3
 unit: $(VVP)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/ctrl_test.vvp rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv tests/rtl/ctrl_test.sv
+	iverilog -g2012 -I benches/hdl -o build/rtl/ctrl_test.vvp rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv tests/rtl/ctrl_test.sv
 	vvp -n build/rtl/ctrl_test.vvp
 
 # Sign-off of every configuration: SIGNOFF OPEN passes while every miss is on

@@ -11,16 +11,7 @@ module cal_bench #(
 
     logic rst_n, trig;
 
-    // Make the 100 MHz clock here, as in ctrl_bench: two edges to clock the
-    // reset in, then running only out of reset
-    logic clk = 1'b0;
-    initial begin
-        repeat (4) #5 clk = ~clk;
-        forever begin
-            wait (rst_n);
-            #5 clk = ~clk;
-        end
-    end
+    `include "bench_clock.svh"
     logic [5:0] ctrl_trim, found, code;
     logic ctrl_thr_en, ctrl_hyst_en, ctrl_cmp_rst, int_gate, int_rst, cal_done;
     logic sweeping, sweep_end, sweep_done, sweep_rst, tripped;

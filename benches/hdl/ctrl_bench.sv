@@ -11,18 +11,7 @@ module ctrl_bench (
     logic rst_n;
     assign rst_n = din[3];
 
-    // Make the 100 MHz clock here: it reaches no analog block, and an analog
-    // clock source with real edges quadruples the transistor run time. Two
-    // edges at start clock the reset in, then the clock waits for rst_n, so
-    // a long reset costs no simulation time
-    logic clk = 1'b0;
-    initial begin
-        repeat (4) #5 clk = ~clk;
-        forever begin
-            wait (rst_n);
-            #5 clk = ~clk;
-        end
-    end
+    `include "bench_clock.svh"
 
     logic [5:0] trim;
     logic thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done;
