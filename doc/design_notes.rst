@@ -42,6 +42,254 @@ Comparator offset
 Mid-scale DNL
    DAC switches of one size left the MSB units about 70 mV less drain voltage, which with the units' finite output resistance gave 0.28 LSB of DNL at mid-scale. Switch width now scales with the bit weight, giving 0.014 LSB.
 
+Pole list of the timing path
+   From ``benches/blocks/timing_poles.spice`` (quiet channel, code 32, threshold current on) and the transfer from the SiPM's photocurrent to ``tim_c - tim_a``. Each node pole is the node's conductance over its capacitance, both from its AC admittance at 100 MHz. The input pole is 320 pF times the loop the photocurrent sees, the SiPM's 10 ohm plus both pins' Zin at 5.5 MHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pole
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - Zin anode / cathode at 5.5 MHz (ohm)
+        - 31.6 / 35.4
+        - 36.3 / 41.6
+        - 34.6 / 36.8
+        - 28.9 / 29.5
+      * - Input: 320 pF x (10 ohm + both Zin)
+        - 24.6 ns, 6.5 MHz
+        - 28.1 ns, 5.7 MHz
+        - 26.0 ns, 6.1 MHz
+        - 21.9 ns, 7.3 MHz
+      * - -3 dB of the whole transimpedance (about 11 kohm)
+        - 7.0 MHz
+        - 5.2 MHz
+        - 4.5 MHz
+        - 5.8 MHz
+      * - Mirror node ``drain_a``: G, C, pole
+        - 3.23 mS, 2.01 pF, 256 MHz
+        - 2.97 mS, 2.11 pF, 225 MHz
+        - 3.57 mS, 2.05 pF, 277 MHz
+        - 3.60 mS, 2.00 pF, 286 MHz
+      * - Mirror node ``drain_c``: G, C, pole
+        - 3.32 mS, 2.85 pF, 186 MHz
+        - 3.16 mS, 2.88 pF, 174 MHz
+        - 3.75 mS, 2.95 pF, 202 MHz
+        - 3.45 mS, 2.81 pF, 195 MHz
+      * - Load ``tim_a``: G, C, pole
+        - 154 uS, 375 fF, 65 MHz
+        - 148 uS, 390 fF, 60 MHz
+        - 147 uS, 403 fF, 58 MHz
+        - 163 uS, 382 fF, 68 MHz
+      * - Load ``tim_c``: G, C, pole
+        - 144 uS, 388 fF, 59 MHz
+        - 139 uS, 375 fF, 59 MHz
+        - 148 uS, 407 fF, 58 MHz
+        - 156 uS, 387 fF, 64 MHz
+      * - Comparator preamplifier output ``pan``
+        - 1.45 GHz
+        - 1.13 GHz
+        - 0.85 GHz
+        - 1.20 GHz
+      * - Comparator second stage ``s2``
+        - 1.8 GHz
+        - 1.1 GHz
+        - 2.0 GHz
+        - 3.2 GHz
+
+   The mirror nodes sit at 174 to 286 MHz against the plan's 800 MHz, but the slowest poles are the input (about 6 MHz) and the loads (58 to 68 MHz). A 200 pC pulse at tt shows where the time goes (``tran`` of the walk deck, changes from the quiet values): 1.5 ns after onset the photocurrent is 1 mA, the common gate carries 31 uA more (the input pole integrates), the mirror diode 12.5 uA (the mirror pole lags), the timing copy 11 uA, and the loads about 1.5 uA each, which is the 0.5 V_pe crossing. Walk is the spread of that crossing, so it follows every pole in the chain, in proportion to how much of the early response each one removes.
+
+Capacitance budget of the mirror nodes
+   Operating-point capacitances of each device at tt (``benches/blocks/timing_poles.spice`` gives the totals). A drain counts its junction, its intrinsic drain capacitance and its gate overlap; a gate counts its intrinsic gate capacitance and both overlaps; the diode's gate-drain overlap does not count.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node ``drain_a``
+        - fF
+        - Node ``drain_c``
+        - fF
+      * - MCA drain (2400/0.2, junction 400, overlap 924)
+        - 1322
+        - MSC1 to 4 drains (4 x 400/2: junction 67, overlap 160, intrinsic 13 each)
+        - 963
+      * - MSA1 to 4 drains (4 x 100/4: junction 20, overlap 43, intrinsic 31 each)
+        - 376
+        - MCC drain (1200/0.2, junction 208, overlap 480)
+        - 688
+      * - MTA gate (timing copy)
+        - 143
+        - MTC gate (timing copy)
+        - 420
+      * - MDA diode
+        - 122
+        - MDC diode
+        - 366
+      * - wire estimate CWDA
+        - 50
+        - wire estimate CWDC
+        - 50
+      * - MEA gate (energy copy)
+        - 2
+        - MEC gate (energy copy)
+        - 5
+      * - sum of the above
+        - 2015
+        - sum of the above
+        - 2492
+      * - AC admittance at 100 MHz
+        - 2009
+        - AC admittance at 100 MHz
+        - 2852
+
+   On ``drain_a`` the common gate's drain is two thirds of the node; on ``drain_c`` the subtraction sources and the common gate are 58 %, and 360 fF is not accounted for by the device list. The diode carries only I_s (about 100 uA), so the node conductance is 3.0 to 3.7 mS at every corner.
+
+   The load nodes carry 375 to 407 fF: 135 fF of wire estimates (CWTA/CWTC 100 fF, the channel's 15 fF, the comparator's 20 fF), the comparator's input transistor (about 70 fF with its Miller part), the cancel cascode's drain (MXKA 60 fF, MXKC 25 fF), the copy cascode's drain (MKTA 25 fF, MKTC 57 fF), the DAC switches (about 15 fF) and the load resistor.
+
+Where the walk can come from
+   Each lever was tried at tt against the walk (trig, with the bench's own trim search) and the load-crossing spread, with the SNR bench beside it. The ideal ones are in ``benches/blocks/walk_levers.spice``. Comparisons must use the trim search: with the code held at 31, a change that shifts the quiet residue by one or two LSB moves the effective threshold by 0.13 V_pe per LSB and the walk by about 10 ps per LSB, which first made the wider common gates with the smaller comparator pair look 20 ps better than they are.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change at tt
+        - walk (ps)
+        - crossing spread (ps)
+        - SNR (dB)
+      * - Schematic as it is
+        - 173.9
+        - 177.1
+        - 21.00
+      * - Lever 1: PMOS and NMOS cascodes between the common gates and the mirror nodes (1200/0.13, 600/0.13, ideal gate levels; code held at 31)
+        - 169.5
+        - 167.7
+        - 20.26
+      * - Lever 1, sensitivity: 0.7 pF added on each mirror node (code 31)
+        - 179.4
+        - 183.2
+        - (rings in the SNR bench)
+      * - Lever 2: ideal zero in each timing copy, tau 1 ns (pole 0.5 ns)
+        - 138.0
+        - 137.7
+        - 18.52
+      * - Lever 2: ideal zero, tau 2 ns
+        - 108.0
+        - 103.6
+        - 14.63
+      * - Lever 2: ideal zero, tau 5 ns / 10 ns
+        - 75.9 / 70.3
+        - 68.4 / 63.5
+        - 7.39 / 5.76
+      * - Lever 2 as capacitors: 0.1 pF from ``drain_c`` to ``tim_a`` and from ``drain_a`` to ``tim_c`` (code 31)
+        - 182.3
+        - 186.5
+        - 21.33
+      * - Lever 3: common gates twice as wide (MCA 4800, MCC 2400; code 30)
+        - 174.1
+        - 181.4
+        - 21.29
+      * - Lever 3 and a smaller comparator pair (MCA 4800, MCC 3600, pair 8/0.5; code 29)
+        - 175.1
+        - 177.0
+        - 21.01
+      * - Load node: comparator pair 8/0.5 instead of 16/0.6 (code 31)
+        - 169.9
+        - 170.7
+        - 20.66
+      * - Load node, sensitivity: 0.2 pF less on each load (ideal, code 31)
+        - 148.3
+        - 148.6
+        - 19.16
+
+   Every lever that shortens the walk widens the noise bandwidth by as much: the trade is 12 to 15 ps of walk per dB of SNR, whether the bandwidth comes from the loads, the comparator or a zero. Half of the noise power at the comparator input lies above 20 MHz (the common gates' channel noise through the SiPM loop, the mirror, subtraction and cancel sources, all white there), so a zero placed after the input boosts it with the signal's onset. The mirror pole matters less than planned: 36 % more capacitance on both mirror nodes costs 5.5 ps, and cascoding the common gates (which would also need about 0.2 V that ss_hot does not have between ``anode`` and ``drain_a``) gives 4 to 9 ps for 0.7 dB. Twice as wide common gates lower Zin at 5.5 MHz only from 31.6 / 35.4 to 30.6 / 34.4 ohm, because at signal frequencies Zin is 1/gm plus the drain load seen through the short channel's small intrinsic gain (the diode at I_s is 300 to 400 ohm, gm r_o of an L = 0.2 um device about 12), and their drain capacitance slows the mirror poles to 168 and 149 MHz, so the crossing spread grows. The cascodes of lever 1 raise that intrinsic gain: they gave 11 % more V_pe, but more noise still.
+
+   With 0.77 dB of SNR margin at ff_cold the trade buys about 10 ps; 125 ps at every corner (−60 ps at ss_hot) needs about 4 dB more signal over noise first. The candidates for it are the low-frequency noise of the bias (17 % of the power at tt, below 1 MHz: the kT/C of the four 196 pF gate filters and the reference mirror), the anode copy's gain (0.72 against the cathode's 0.90: the subtraction sources MSA sit 49 to 60 mV from triode and take 14 % of the signal, and the 1:1 mirror at L = 0.25 um copies 0.84 because the diode's drain moves while the copy's is held by its cascode), and the common gates' noise at high frequency.
+
+The comparator pair and Zin at tt
+   The comparator pair 8/0.5 gives 3.4 to 4.5 ps at every corner (169.9, 181.3, 167.9, 154.5 ps) for 0.3 to 0.4 dB (20.41 dB at ff_cold), but the zin bench then reads 1011 ohm at the anode at tt. It was not kept. The cause is the one behind the anode's 39 ohm at tt: the zin bench runs at code 32 with the threshold current off, where at tt the comparator happens to sit within 0.3 mV of its balance. Linearised there, its second stage and logic gates change their supply current steeply with the input, that current through the bench's 0.2 ohm supply resistance moves ``vdd`` by 20 V per ampere into the anode, and the anode, held at ``vdd`` minus the booster's V_SG, follows ``vdd``. With the threshold current on, the anode reads 23.8 ohm at tt, and with the supply resistance at 1 uohm 24.2 ohm (the old stand-in loads gave 24.2 ohm). At ss_hot the comparator is 23 mV off balance and saturated, so its reading (33.3 ohm) is the front end's own. The smaller pair moves the balance closer at tt and the reading to 1011 ohm. The zin bench should measure with the threshold current on, as the SNR bench does. The same path is real wherever the comparator balances, that is during the start-up search, and it is worth a separate supply for the comparator's logic.
+
+Noise split
+   The SNR bench now prints the noise at the comparator input by where it enters, from the per-device totals of ``.noise`` (uV rms, schematic as it is):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - input stage (``noise_input_uv``)
+        - 1360
+        - 1266
+        - 1232
+        - 1383
+      * - splitter (``noise_splitter_uv``)
+        - 755
+        - 803
+        - 745
+        - 712
+      * - bias (``noise_bias_uv``)
+        - 743
+        - 723
+        - 745
+        - 735
+      * - SiPM resistors (``noise_sipm_uv``)
+        - 396
+        - 354
+        - 361
+        - 416
+      * - DAC (``noise_dac_uv``)
+        - 165
+        - 170
+        - 136
+        - 156
+      * - comparator loads and preamplifier (``noise_comparator_uv``)
+        - 160
+        - 176
+        - 143
+        - 150
+      * - energy path and bench (``noise_rest_uv``)
+        - 51
+        - 44
+        - 45
+        - 54
+      * - total (``noise_uv``)
+        - 1773
+        - 1696
+        - 1664
+        - 1777
+
+   The parts add to 0.4 to 1.4 % more than the total. At tt the common gates alone give 23 % of the power (MCA 17 %, MCC 6.5 %), the subtraction sources 15 %, the boosters and their loads 11 %, and the bias 17 %, nearly all of it below 1 MHz.
+
+Systematic quiet residue
+   ``tim_c - tim_a`` at the quiet operating point, code 32, threshold current off, over V_pe at the same corner (``benches/blocks/timing_headroom.spice``): tt −0.02 (−0.32 mV over 19.5 mV), ss_hot +1.21 (22.9 mV over 18.8 mV), ss_cold +1.74 (34.9 mV over 20.1 mV), ff_cold −0.84 (−16.3 mV over 19.4 mV) photoelectrons. ss_hot and ss_cold lie outside the target of ±0.9; nothing in this round changed the cancel and subtraction sources.
+
+Headroom of the front end
+   V_DS − V_dsat (PSP's vdss) from ``benches/blocks/timing_headroom.spice``, quiet / least over a 250 pC pulse, in mV:
+
+   .. code-block:: text
+
+      device  tt          ss_hot      ss_cold     ff_cold
+      MIA1     219 / 150   211 / 119   267 / 169   199 / 138
+      MSA1      60 /  60    49 /  49   159 / 159    47 /  47
+      MCA      290 /  67   125 / -95    70 /-111   479 / 264
+      MLA       82 /  74  -103 /-108  -123 /-127   285 / 276
+      MIC1      40 / -20    23 / -47   123 /  55    34 / -18
+      MSC1     173 / 173   173 / 173   256 / 256   152 / 152
+      MCC      361 / 108   197 / -58   131 / -90   545 / 300
+      MLC      289 / 277   102 /  92    38 /  28   485 / 470
+      MKTA     126 /-324    27 /-338    35 /-353   218 /-302
+      MXKA      16 /  16   -29 / -29   -42 / -42   105 / 105
+      MKTC      90 /-390     7 /-398   -40 /-416   194 /-369
+      MXKC     114 / 114    38 /  38    70 /  70   188 / 188
+      MKEA     292 / 147   130 / -18    80 / -55   476 / 339
+      MKEC    -120 /-196  -152 /-251  -147 /-255   -81 /-124
+
+   Below 50 mV quiet: MSA (47 to 49 mV at ss_hot and ff_cold), MIC (23 to 40 mV), the anode booster load MLA at ss (in triode), the cancel cascode MXKA and the copy cascode MKTC at ss, and the cathode energy cascode MKEC at every corner. In a 250 pC pulse the common gates MCA and MCC leave saturation at the ss corners, and the timing copies with their cascodes go deep into triode at every corner, as the load node runs into the rail. The stack from ``vdd`` through the cancel source, both cascodes and the copy needs about 1.18 V at ss_hot against 1.08 V, so the copy cascodes cannot all be saturated there as drawn.
+
 Energy path
 -----------
 
