@@ -11,6 +11,11 @@ cpc cathode 0 1p
 .control
 save anode cathode
 
+* Set the threshold current on, as after calibration. At code 32 with it off
+* the comparator can sit at its balance point, where its logic's supply
+* current follows the input and moves vdd through the supply resistance.
+alter vthr dc = 1
+
 * Drive the anode
 ac lin 1 1meg 1meg
 let anode_ohm = mag(v(anode))
