@@ -207,8 +207,11 @@ Where the walk can come from
 
    With 0.77 dB of SNR margin at ff_cold the trade buys about 10 ps; 125 ps at every corner (−60 ps at ss_hot) needs about 4 dB more signal over noise first. The candidates for it are the low-frequency noise of the bias (17 % of the power at tt, below 1 MHz: the kT/C of the four 196 pF gate filters and the reference mirror), the anode copy's gain (0.72 against the cathode's 0.90: the subtraction sources MSA sit 49 to 60 mV from triode and take 14 % of the signal, and the 1:1 mirror at L = 0.25 um copies 0.84 because the diode's drain moves while the copy's is held by its cascode), and the common gates' noise at high frequency.
 
+Faster booster loop
+   The booster loops were made four times faster for a lower Zin at signal frequencies by cutting their 96 pF capacitors to 24 pF (``signoff sim signoff/hesper_trim.toml walk snr zin --corner tt`` on an edited netlist). Zin at 1 MHz fell to 10.0 and 8.7 ohm, but the walk rose to 180.2 ps and the SNR fell to 19.2 dB. It was not kept.
+
 The comparator pair and Zin at tt
-   The comparator pair 8/0.5 gives 3.4 to 4.5 ps at every corner (169.9, 181.3, 167.9, 154.5 ps) for 0.3 to 0.4 dB (20.41 dB at ff_cold), but the zin bench then reads 1011 ohm at the anode at tt. It was not kept. The cause is the one behind the anode's 39 ohm at tt: the zin bench runs at code 32 with the threshold current off, where at tt the comparator happens to sit within 0.3 mV of its balance. Linearised there, its second stage and logic gates change their supply current steeply with the input, that current through the bench's 0.2 ohm supply resistance moves ``vdd`` by 20 V per ampere into the anode, and the anode, held at ``vdd`` minus the booster's V_SG, follows ``vdd``. With the threshold current on, the anode reads 23.8 ohm at tt, and with the supply resistance at 1 uohm 24.2 ohm (the old stand-in loads gave 24.2 ohm). At ss_hot the comparator is 23 mV off balance and saturated, so its reading (33.3 ohm) is the front end's own. The smaller pair moves the balance closer at tt and the reading to 1011 ohm. The zin bench should measure with the threshold current on, as the SNR bench does. The same path is real wherever the comparator balances, that is during the start-up search, and it is worth a separate supply for the comparator's logic.
+   The comparator pair 8/0.5 gives 3.4 to 4.5 ps at every corner (169.9, 181.3, 167.9, 154.5 ps) for 0.3 to 0.4 dB (20.41 dB at ff_cold), but the zin bench then reads 1011 ohm at the anode at tt. It was not kept. The cause is the one behind the anode's 39 ohm at tt: the zin bench runs at code 32 with the threshold current off, where at tt the comparator happens to sit within 0.3 mV of its balance. Linearised there, its second stage and logic gates change their supply current steeply with the input, that current through the bench's 0.2 ohm supply resistance moves ``vdd`` by 20 V per ampere into the anode, and the anode, held at ``vdd`` minus the booster's V_SG, follows ``vdd``. With the threshold current on, the anode reads 23.8 ohm at tt, and with the supply resistance at 1 uohm 24.2 ohm (the old stand-in loads gave 24.2 ohm). At ss_hot the comparator is 23 mV off balance and saturated, so its reading (33.3 ohm) is the front end's own. The smaller pair moves the balance closer at tt and the reading to 1011 ohm. The zin bench now measures with the threshold current on, as the SNR bench does. The same path is real wherever the comparator balances, that is during the start-up search, and it is worth a separate supply for the comparator's logic.
 
 Noise split
    The SNR bench now prints the noise at the comparator input by where it enters, from the per-device totals of ``.noise`` (uV rms, schematic as it is):
