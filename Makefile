@@ -6,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := input_stage splitter comparator trim_dac ota integrator bias
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists layout clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -15,12 +15,31 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/home/.xschem build/xschem/raw
 	HOME=$(abspath build/xschem/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory' -o $(abspath build/xschem/raw) $<
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' -o $(abspath build/xschem/raw) $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/raw/$*.spice > $@
 
+# The core netlist carries its three blocks and their symbols
+build/xschem/core.spice: xschem/input_stage.sch xschem/splitter.sch xschem/comparator.sch \
+  xschem/input_stage.sym xschem/splitter.sym xschem/comparator.sym
+
 clean:
 	rm -rf build
+
+# Drawn core: Magic draws it, then EXTBlock goes over the rppd resistors
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@grep '^core:' build/layout/magic.log
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Picture of the core for the documents
+doc/core_layout.png: build/layout/core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py -rd gds=$< -rd png=$@
 
 # Logic for the transistor benches, run by d_cosim
 VVP := build/ctrl_bench.vvp build/cal_bench.vvp
@@ -43,17 +62,20 @@ unit: $(VVP)
 	vvp -n build/rtl/ctrl_test.vvp
 
 # Sign-off: SIGNOFF OPEN passes while every miss is on the pending list
-signoff: netlists $(VVP)
+signoff: netlists layout $(VVP)
+	signoff run signoff/core.toml 2>&1 | tee build/signoff_core.log
 	signoff run signoff/hesper_trim.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@for log in build/signoff_core.log build/signoff.log; do \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed ($$log)"; exit 1; }; \
+	done
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-sim: netlists $(VVP)
+sim: netlists layout $(VVP)
 	signoff sim signoff/hesper_trim.toml channel --corner tt
 
 test:
 	@passed=0; failed=0; \
-	for stage in netlists rtl unit signoff; do \
+	for stage in netlists layout rtl unit signoff; do \
 	    echo "== $$stage"; \
 	    if $(MAKE) --no-print-directory $$stage; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "stage $$stage failed"; fi; \
 	done; \
@@ -63,6 +85,6 @@ test:
 # Start-up robustness: cathode coupling charging at reset release, just after
 # the SiPM bias came up and 6 ms after it
 .PHONY: robustness
-robustness: netlists $(VVP)
+robustness: netlists layout $(VVP)
 	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt
 	signoff sim signoff/hesper_trim.toml calibration_startup --corner tt --at vdef=0.074

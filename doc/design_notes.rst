@@ -101,3 +101,24 @@ Trim range against the untrimmed spread
 
 Start-up with the couplings charging
    ``make robustness`` runs ``calibration_startup`` at tt on the schematics with the cathode coupling short of its settled charge at reset release. With the SiPM bias just switched on (2.75 mA into the cathode pin at release) the search lands on code 31, 32 codes away from an exhaustive sweep made right after it, so the code means nothing. Six milliseconds after a 30 V switch-on (7.4 uA left) the search and the sweep agree, but the code is 49 against 31 with the couplings settled. That is 18 codes, about 2.3 V_pe towards firing once the current has decayed, against a 0.5 V_pe threshold. Reset release must therefore wait at least 12 ms after the SiPM bias reaches its final value, which leaves under 0.02 V_pe from 60 V, and the README says so.
+
+Layout
+------
+
+Generator gate bar
+   Magic's MOS generator with ``conn_gates 1`` draws its Metal2 gate bar 0.15 um below the drain and source Metal2 at L = 2 um, which gave 1493 M2.b errors in the first draw. The gate contacts now stay on Metal1 (``viagate 0``) and each drops 0.3 um to a Via1 of its own, which also clears the generator's gate Via1 that sat 0.12 um from the drain Metal2 at W = 0.5 um. In a matrix of L = 0.13 to 2 um, W = 0.5 to 10 um and one or two fingers the kit's deck then finds only minimum areas and latch-up distances, which the drops, stubs and guard rings of the core supply.
+
+MIM size
+   One 127 um square MIM is 16129 um2 against the kit's 5625 um2 for one device (MIM.g), so each booster capacitor is drawn as four 63.5 um squares. The LVS sums the area of parallel capacitors, so the schematic's 127 um, m = 4 still matches.
+
+TopMetal1 bars at the capacitors
+   Bars that joined the capacitor columns at 0.85 um from the plates' own TopMetal1 gave 17 TM1.b errors. The bars now sit 1.5 um beyond the MIM, reached by extensions of the generator's tabs.
+
+rppd without EXTBlock
+   Magic writes rppd without EXTBlock (111/0), so LVS saw no resistor. ``layout/extblock.py`` copies each rppd cell's pSD to EXTBlock. Resistor units 0.6 um apart then left 0.24 um between blocks (EXTB.b, 0.31 um), so resistor rows use a 1.0 um gap.
+
+Cathode Zin doubled after extraction
+   The first extracted ``core_zin`` at tt gave 50.5 ohm at the cathode against 24.5 ohm on the schematic. With the code at 32 and the threshold current off, the comparator's operating point sits at its balance, and the AC analysis linearises the latch with a large gain. The extracted 0.5 fF from ``fire_n`` to the cathode's common-gate node then fed that gain back to the input. With the threshold current on, as in an armed channel, the extracted core gives 23.7 and 25.3 ohm at tt. The same balance raises the anode's Zin of the channel's ``zin`` bench from 23.8 to 39.2 ohm on the schematic.
+
+Block symbols
+   xschem found no ``input_stage.sym`` beside ``core.sch``, because the kit's xschemrc puts only library folders on the path. The netlist step appends ``xschem/`` to ``XSCHEM_LIBRARY_PATH``.

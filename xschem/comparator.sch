@@ -33,12 +33,6 @@ C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RLOADN w=1e-6 l=25.6e-6 model=rppd body
 C {lab_pin.sym} 400 770 0 1 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 830 0 1 {name=l18 sig_type=std_logic lab=lref}
 T {load n, same geometry as load p} 450 840 0 0 0.15 0.15 {}
-C {parax_cap.sym} 400 1000 0 0 {name=CWIREP gnd=vss value=20f m=1}
-C {lab_pin.sym} 400 990 0 1 {name=l19 sig_type=std_logic lab=inp}
-T {wire estimate, load p to preamp and DAC} 450 1040 0 0 0.15 0.15 {}
-C {parax_cap.sym} 400 1200 0 0 {name=CWIREN gnd=vss value=20f m=1}
-C {lab_pin.sym} 400 1190 0 1 {name=l20 sig_type=std_logic lab=inn}
-T {wire estimate, load n to preamp and DAC} 450 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MBIAS l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 1400 0 0 {name=l22 sig_type=std_logic lab=nb}

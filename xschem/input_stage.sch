@@ -155,15 +155,3 @@ T {dominant pole of the boost loop, 96p so booster noise scaled by 320p/96p stay
 C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCC model=cap_cmim w=127u l=127u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l91 sig_type=std_logic lab=cg_c}
 C {lab_pin.sym} 2000 930 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {pad and wire estimate} -40 1245 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 0 1200 0 0 {name=CWA gnd=vss value=300f m=1}
-C {lab_pin.sym} 0 1190 0 0 {name=l93 sig_type=std_logic lab=anode}
-T {pad and wire estimate} 360 1245 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 400 1200 0 0 {name=CWC gnd=vss value=300f m=1}
-C {lab_pin.sym} 400 1190 0 0 {name=l94 sig_type=std_logic lab=cathode}
-T {wire estimate} 760 1245 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 800 1200 0 0 {name=CWDA gnd=vss value=50f m=1}
-C {lab_pin.sym} 800 1190 0 0 {name=l95 sig_type=std_logic lab=drain_a}
-T {wire estimate} 1160 1245 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 1200 1200 0 0 {name=CWDC gnd=vss value=50f m=1}
-C {lab_pin.sym} 1200 1190 0 0 {name=l96 sig_type=std_logic lab=drain_c}

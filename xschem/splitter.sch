@@ -128,12 +128,3 @@ C {lab_pin.sym} 2020 570 0 1 {name=l69 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {route to the comparator, wire estimate} -40 945 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 0 900 0 0 {name=CWTA gnd=vss value=100f m=1}
-C {lab_pin.sym} 0 890 0 0 {name=l73 sig_type=std_logic lab=tim_a}
-T {route to the comparator, wire estimate} 360 945 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 400 900 0 0 {name=CWTC gnd=vss value=100f m=1}
-C {lab_pin.sym} 400 890 0 0 {name=l74 sig_type=std_logic lab=tim_c}
-T {route to the integrator, wire estimate} 760 945 0 0 0 0.15 0.15 {}
-C {parax_cap.sym} 800 900 0 0 {name=CWE gnd=vss value=100f m=1}
-C {lab_pin.sym} 800 890 0 0 {name=l75 sig_type=std_logic lab=ener}

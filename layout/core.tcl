@@ -1,0 +1,768 @@
+# Hesper-Trim core layout
+
+# Device sizes in um: type, gate length, finger width, fingers per unit, units.
+# An rppd takes its total length, width and series segments in the same columns.
+set sizes {
+    mia      pmos  2      10     10 16
+    msc      pmos  2      10     10 16
+    mxa      pmos  2      9.875   9  1
+    mlc      pmos  2      9.41    6  1
+    msa      nmos  4      10     10  4
+    mic      nmos  4      10     10  4
+    mla      nmos  4      2.35    6  1
+    mxc      nmos  4      11.11   2  1
+    mya      nmos  14.96  1       1  1
+    myc      nmos  16.58  1       1  1
+    mca      pmos  0.2    10     10 24
+    mcc      nmos  0.2    10     10 12
+    mba      pmos  0.5    5       4  3
+    mbc      nmos  0.5    4       2  3
+    mda      nmos  0.25   1       2 50
+    mta      nmos  0.25   1       2 50
+    mea      nmos  0.25   1       1  1
+    mkta     nmos  0.25   5       2  4
+    mxkc     nmos  0.25   5       2  4
+    mkea     nmos  0.25   4       1  1
+    mdc      pmos  0.25   2.5     2 50
+    mtc      pmos  0.25   2.5     2 50
+    mec      pmos  0.25   2.5     1  1
+    mktc     pmos  0.25   10      2  5
+    mxka     pmos  0.25   10      2  5
+    mkec     pmos  0.25   5       2  1
+    mfa      pmos  1      5       1  2
+    mga      pmos  1      5       1  2
+    minp     nmos  0.6    4       2  2
+    minn     nmos  0.6    4       2  2
+    mbias    nmos  0.5    2       2  1
+    mtail1   nmos  0.5    2       2 16
+    mtail2   nmos  0.5    2       2  8
+    mnor1c   nmos  0.5    2       2  3
+    mhys     nmos  7      1       1  1
+    ms2p     nmos  0.13   2       1  2
+    ms2n     nmos  0.13   2       1  2
+    mclamp   nmos  0.13   4       1  1
+    mnrst1   nmos  0.13   0.5     1  1
+    mnrst2   nmos  0.13   0.5     1  1
+    mnhen    nmos  0.13   0.5     1  1
+    mnor1d   nmos  0.13   0.5     1  1
+    mnfire   nmos  0.13   1       1  1
+    mntrig   nmos  0.13   2       1  1
+    mnor2c   nmos  0.13   0.5     1  1
+    mnor2d   nmos  0.13   0.5     1  1
+    mnhoff   nmos  0.13   0.5     1  1
+    mhyson   nmos  0.13   0.5     1  1
+    mhysdump nmos  0.13   0.5     1  1
+    mhysdmy  nmos  0.13   0.5     1  1
+    ms2d     pmos  0.13   2       1  2
+    ms2o     pmos  0.13   2       1  2
+    mnor1a   pmos  0.13   2       2  1
+    mnor1b   pmos  0.13   2       2  1
+    mprst1   pmos  0.13   1       1  1
+    mprst2   pmos  0.13   1       1  1
+    mphen    pmos  0.13   1       1  1
+    mpfire   pmos  0.13   2       1  1
+    mptrig   pmos  0.13   2       2  1
+    mnor2a   pmos  0.13   1       1  1
+    mnor2b   pmos  0.13   1       1  1
+    mphoff   pmos  0.13   1       1  1
+    rloadp   rppd  25.6   1       2  1
+    rloadn   rppd  25.6   1       2  1
+    rpan     rppd  9.6    0.5     1  1
+    rpap     rppd  9.6    0.5     1  1
+    rreft    rppd  22.8   1       1  1
+    rrefb    rppd  30.5   1       1  1
+    rbias    rppd  10     0.5     1  1
+}
+
+# Booster and reference capacitors: top plate, bottom plate, side (um), count.
+# The kit allows at most 5625 um2 for one MIM, so 127 um squares are drawn as four halves each way.
+set capacitors {
+    cca   cg_a  vdd  63.5 16
+    ccc   cg_c  vss  63.5 16
+    cref  lref  vss  30    1
+}
+
+# Connections: drain gate source, or the two ends of a resistor
+set connections {
+    mia      anode    gate_pa  vdd
+    msc      drain_c  gate_pc  vdd
+    mxa      xta      gate_pa  vdd
+    mlc      cg_c     gate_pc  vdd
+    msa      drain_a  gate_na  vss
+    mic      cathode  gate_nc  vss
+    mla      cg_a     gate_na  vss
+    mxc      xtc      gate_nc  vss
+    mya      ener     gate_na  vss
+    myc      ener     gate_nc  vss
+    mca      drain_a  cg_a     anode
+    mcc      drain_c  cg_c     cathode
+    mba      cg_a     anode    vdd
+    mbc      cg_c     cathode  vss
+    mda      drain_a  drain_a  vss
+    mta      ta       drain_a  vss
+    mea      ea       drain_a  vss
+    mkta     tim_a    vk_na    ta
+    mxkc     tim_c    vk_nc    xtc
+    mkea     fa       vk_na    ea
+    mdc      drain_c  drain_c  vdd
+    mtc      tc       drain_c  vdd
+    mec      ec       drain_c  vdd
+    mktc     tim_c    vk_pc    tc
+    mxka     tim_a    vk_pa    xta
+    mkec     ener     vk_pc    ec
+    mfa      fa       fa       vdd
+    mga      ener     fa       vdd
+    minp     pan      tim_c    tail1
+    minn     pap      tim_a    tail1
+    mbias    nb       nb       vss
+    mtail1   tail1    nb       vss
+    mtail2   tail2    nb       vss
+    mnor1c   fire     nb       vss
+    mhys     hys      nb       vss
+    ms2p     s2       pap      tail2
+    ms2n     s2m      pan      tail2
+    mclamp   s2       s2       tail2
+    mnrst1   rst_n    cmp_rst  vss
+    mnrst2   rst_i    rst_n    vss
+    mnhen    hen_n    hyst_en  vss
+    mnor1d   fire     rst_i    vss
+    mnfire   fire_n   fire     vss
+    mntrig   trig     fire_n   vss
+    mnor2c   hys_on   fire_n   vss
+    mnor2d   hys_on   hen_n    vss
+    mnhoff   hys_off  hys_on   vss
+    mhyson   tim_a    hys_on   hys
+    mhysdump vdd      hys_off  hys
+    mhysdmy  tim_c    vss      hys
+    ms2d     s2m      s2m      vdd
+    ms2o     s2       s2m      vdd
+    mnor1a   nor1x    s2       vdd
+    mnor1b   fire     rst_i    nor1x
+    mprst1   rst_n    cmp_rst  vdd
+    mprst2   rst_i    rst_n    vdd
+    mphen    hen_n    hyst_en  vdd
+    mpfire   fire_n   fire     vdd
+    mptrig   trig     fire_n   vdd
+    mnor2a   nor2x    fire_n   vdd
+    mnor2b   hys_on   hen_n    nor2x
+    mphoff   hys_off  hys_on   vdd
+    rloadp   tim_c    lref
+    rloadn   tim_a    lref
+    rpan     vdd      pan
+    rpap     vdd      pap
+    rreft    vdd      lref
+    rrefb    lref     vss
+    rbias    ib_cmp   nb
+}
+
+# Rows from the bottom: well, well net, then clusters whose units are interleaved about
+# their centre with a dummy at each end. A trailing k/n takes the k-th of n shares of a cluster.
+set rows {
+    {psub  vss    {rloadp rloadn} {rpan rpap} {rreft rrefb rbias}}
+    {psub  vss    {minp minn} {mtail1 mtail2 mbias mnor1c mhys}}
+    {psub  vss    {ms2p ms2n} {mclamp} {mnrst1 mnrst2 mnhen mnor1d mnfire mntrig mnor2c mnor2d mnhoff mhyson mhysdump mhysdmy}}
+    {nwell vdd    {ms2d ms2o} {mnor1a mnor1b mprst1 mprst2 mphen mpfire mptrig mnor2a mnor2b mphoff}}
+    {psub  vss    {mkta mxkc} {mkea}}
+    {psub  vss    {mda mta mea 1/2}}
+    {psub  vss    {mda mta mea 2/2}}
+    {nwell vdd    {mdc mtc mec 1/2}}
+    {nwell vdd    {mdc mtc mec 2/2}}
+    {nwell vdd    {mktc mxka mkec} {mfa mga} {mba}}
+    {psub  vss    {mcc} {mbc}}
+    {nwell anode  {mca 1/2}}
+    {nwell anode  {mca 2/2}}
+    {psub  vss    {msa mic mla mxc mya myc 1/2}}
+    {psub  vss    {msa mic mla mxc mya myc 2/2}}
+    {nwell vdd    {mia msc mxa mlc 1/4}}
+    {nwell vdd    {mia msc mxa mlc 2/4}}
+    {nwell vdd    {mia msc mxa mlc 3/4}}
+    {nwell vdd    {mia msc mxa mlc 4/4}}
+}
+
+# Ports of the core, in the schematic's order
+set ports {vdd vss anode cathode gate_pa gate_na gate_nc gate_pc vk_pa vk_na vk_nc vk_pc
+    ib_cmp hyst_en cmp_rst tim_c tim_a ener trig}
+
+# Wire widths (um): row straps on Metal3, trunks on Metal4 at twice the strap
+set widths {vdd 2 vss 2 anode 1.5 cathode 1.5 drain_a 1.5 drain_c 1.5}
+set default_width 0.5
+
+# Capacitor columns in each block
+set cap_columns 4
+
+# Key each table line by its first word
+proc keyed {text} {
+    set table [dict create]
+    foreach line [split [string trim $text] "\n"] {
+        set words [string trim $line]
+        if {$words ne ""} {dict set table [lindex $words 0] [lrange $words 1 end]}
+    }
+    return $table
+}
+set sizes [keyed $sizes]
+set connections [keyed $connections]
+set capacitors [keyed $capacitors]
+
+# Generator and rule constants (um)
+set finger_extra 0.38
+set diffusion_offset 0.095
+set gate_contact_offset 0.22
+set drop_length 0.3
+set resistor_contact_offset 0.28
+set unit_gap 0.6
+set resistor_gap 1.0
+set strap_gap 0.5
+set ring_margin 1.2
+set row_gap 2.5
+set trunk_gap 0.8
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc width_of {net} {
+    global widths default_width
+    if {[dict exists $widths $net]} {return [dict get $widths $net]}
+    return $default_width
+}
+
+# Make each generator cell once
+set made [dict create]
+proc device_cell {kind args} {
+    global made
+    set key [list $kind {*}$args]
+    if {![dict exists $made $key]} {
+        set name [magic::gencell_makecell sg13g2::$kind {*}$args]
+        dict set made $key $name
+    }
+    return [dict get $made $key]
+}
+
+proc cell_bbox {name} {
+    global top
+    load $name
+    select top cell
+    set bbox [box values]
+    load $top
+    return $bbox
+}
+
+# Describe one unit: generator cell, its box, and the pins that reach the straps above and below
+proc unit_shape {type l w nf nets} {
+    global finger_extra diffusion_offset gate_contact_offset resistor_contact_offset
+    if {$type eq "rppd"} {
+        set cell [device_cell rppd w $w l $l bar 0 guard 0]
+        set y [expr {$l / 2.0 + $resistor_contact_offset}]
+        set above [list [list 0 $y [lindex $nets 0] metal2]]
+        set below [list [list 0 [expr {-$y}] [lindex $nets 1] metal2]]
+    } else {
+        set kind [expr {$type eq "pmos" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        # Gate contacts stay on Metal1 and drop to a Via1 of their own, because the
+        # generator's gate Via1 comes within 0.12 um of the drain and source Metal2
+        set cell [device_cell $kind w $w l $l nf $nf topc 0 botc 1 conn_gates 0 viagate 0]
+        lassign $nets drain gate source
+        set pitch [expr {$l + $finger_extra}]
+        set gate_y [expr {$diffusion_offset - $w / 2.0 - $gate_contact_offset}]
+        set above {}
+        set below {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $drain : $source}]
+            lappend above [list [expr {($k - $nf / 2.0) * $pitch}] $diffusion_offset $net metal2]
+            if {$k < $nf} {
+                lappend below [list [expr {($k + 0.5 - $nf / 2.0) * $pitch}] $gate_y $gate gate]
+            }
+        }
+    }
+    return [list $cell [cell_bbox $cell] $above $below]
+}
+
+# Units of one device, and its nets for a given unit
+proc unit_count {device} {
+    global sizes
+    lassign [dict get $sizes $device] type l w fingers units
+    return [expr {$type eq "rppd" ? $fingers * $units : $units}]
+}
+
+proc device_unit {device occurrence} {
+    global sizes connections
+    lassign [dict get $sizes $device] type l w fingers units
+    set nets [dict get $connections $device]
+    if {$type ne "rppd"} {
+        return [unit_shape $type $l $w $fingers $nets]
+    }
+
+    # Series segments alternate in direction so that each inner node stays on one side
+    set segments $fingers
+    set k [expr {($occurrence - 1) % $segments + 1}]
+    set ends [list [lindex $nets 0]]
+    for {set i 1} {$i < $segments} {incr i} {lappend ends ${device}_$i}
+    lappend ends [lindex $nets 1]
+    set first [lindex $ends [expr {$k - 1}]]
+    set second [lindex $ends $k]
+    set pair [expr {$k % 2 ? [list $first $second] : [list $second $first]}]
+    return [unit_shape rppd [expr {$l / $segments}] $w 1 $pair]
+}
+
+proc dummy_unit {device well_net} {
+    global sizes
+    lassign [dict get $sizes $device] type l w fingers units
+    if {$type eq "rppd"} {
+        return [unit_shape rppd [expr {$l / $fingers}] $w 1 [list $well_net $well_net]]
+    }
+    return [unit_shape $type $l $w [expr {min($fingers, 2)}] [list $well_net $well_net $well_net]]
+}
+
+# Share of a device's units for part k of n, extras going to the middle parts first
+proc share_of {total part parts} {
+    set ranks {}
+    for {set k 1} {$k <= $parts} {incr k} {
+        lappend ranks [list $k [expr {abs($k - ($parts + 1) / 2.0)}]]
+    }
+    set rank [lsearch -index 0 [lsort -real -index 1 $ranks] $part]
+    return [expr {$total / $parts + ($rank < $total % $parts ? 1 : 0)}]
+}
+
+# Order units symmetrically about the centre: half interleaved, odd units in the middle, mirror
+proc centre_order {counts} {
+    set halves {}
+    set total 0
+    foreach {device n} $counts {
+        dict set halves $device [expr {$n / 2}]
+        incr total [expr {$n / 2}]
+    }
+    set placed [dict map {device n} $halves {set n 0}]
+    set left {}
+    for {set i 1} {$i <= $total} {incr i} {
+        set best ""
+        set best_deficit -1e9
+        dict for {device n} $halves {
+            set deficit [expr {$n * double($i) / $total - [dict get $placed $device]}]
+            if {[dict get $placed $device] < $n && $deficit > $best_deficit + 1e-9} {
+                set best $device
+                set best_deficit $deficit
+            }
+        }
+        lappend left $best
+        dict incr placed $best
+    }
+    set middle {}
+    foreach {device n} $counts {
+        if {$n % 2} {lappend middle $device}
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+proc cluster_sequence {cluster} {
+    set part 1
+    set parts 1
+    if {[regexp {^(\d+)/(\d+)$} [lindex $cluster end] -> part parts]} {
+        set cluster [lrange $cluster 0 end-1]
+    }
+
+    # Rotate the part that takes a leftover unit, so single units spread over the rows
+    set counts {}
+    set turn 0
+    foreach device $cluster {
+        set total [unit_count $device]
+        set shifted [expr {($part - 1 - $turn) % $parts + 1}]
+        set share [share_of $total $shifted $parts]
+        if {$share > 0} {lappend counts $device $share}
+        incr turn [expr {$total % $parts}]
+    }
+    return [centre_order $counts]
+}
+
+# Place a row's units from x = 0 and give each pin net a strap track above or below
+proc plan_row {spec} {
+    global sizes unit_gap resistor_gap strap_gap ring_margin drop_length
+    set clusters [lassign $spec well well_net]
+
+    # Resistors keep their implant blocks 0.31 um apart
+    set first [lindex [dict get $sizes [lindex $clusters 0 0]] 0]
+    set gap [expr {$first eq "rppd" ? $resistor_gap : $unit_gap}]
+    set units {}
+    foreach cluster $clusters {
+        set sequence [cluster_sequence $cluster]
+        set seen [dict create]
+        lappend units [dummy_unit [lindex $sequence 0] $well_net]
+        foreach device $sequence {
+            dict incr seen $device
+            lappend units [device_unit $device [dict get $seen $device]]
+        }
+        lappend units [dummy_unit [lindex $sequence end] $well_net]
+    }
+
+    set x 0.0
+    set placed {}
+    set above {}
+    set below {}
+    set top -1e9
+    set bottom 1e9
+    foreach unit $units {
+        lassign $unit cell bbox unit_above unit_below
+        lassign $bbox bx1 by1 bx2 by2
+        set origin [on_grid [expr {$x - $bx1}]]
+        lappend placed [list $cell $origin]
+        foreach pin $unit_above {
+            lassign $pin dx dy net kind
+            lappend above [list [expr {$origin + $dx}] $dy $net $kind]
+        }
+        foreach pin $unit_below {
+            lassign $pin dx dy net kind
+            lappend below [list [expr {$origin + $dx}] $dy $net $kind]
+            if {$kind eq "gate"} {set by1 [expr {min($by1, $dy - $drop_length - 0.2)}]}
+        }
+        set top [expr {max($top, $by2)}]
+        set bottom [expr {min($bottom, $by1)}]
+        set x [expr {$x + ($bx2 - $bx1) + $gap}]
+    }
+    set right [expr {$x - $gap}]
+
+    # Tracks above for drains and sources, below for gates, nets in order of first use
+    set straps {}
+    set cursor [expr {$top + $strap_gap}]
+    foreach net [lsort -unique [lmap pin $above {lindex $pin 2}]] {
+        set w [width_of $net]
+        lappend straps [list $net above [on_grid $cursor] [on_grid [expr {$cursor + $w}]]]
+        set cursor [expr {$cursor + $w + $strap_gap}]
+    }
+    set high [expr {$cursor - $strap_gap}]
+    set cursor [expr {$bottom - $strap_gap}]
+    foreach net [lsort -unique [lmap pin $below {lindex $pin 2}]] {
+        set w [width_of $net]
+        lappend straps [list $net below [on_grid [expr {$cursor - $w}]] [on_grid $cursor]]
+        set cursor [expr {$cursor - $w - $strap_gap}]
+    }
+    set low [expr {$cursor + $strap_gap}]
+
+    set ring [list [expr {-$ring_margin}] [expr {$low - $ring_margin}] \
+        [expr {$right + $ring_margin}] [expr {$high + $ring_margin}]]
+    return [dict create well $well well_net $well_net units $placed \
+        above $above below $below straps $straps ring $ring right $right]
+}
+
+# Stub from a pin to its strap, with Via2 on the strap
+proc stub {x y strap} {
+    lassign $strap net side y1 y2
+    if {$side eq "above"} {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y2 + 0.05}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.05}] [expr {$x + 0.1}] $y
+    }
+    rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# Metal1 from a gate contact down to a Via1, returning the via centre
+proc gate_drop {x y} {
+    global drop_length
+    set via_y [expr {$y - $drop_length}]
+    rect metal1 [expr {$x - 0.13}] [expr {$via_y - 0.15}] [expr {$x + 0.13}] $y
+    rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$via_y - 0.15}] [expr {$x + 0.1}] [expr {$via_y + 0.15}]
+    return $via_y
+}
+
+# Metal1 to Metal3 on a guard ring edge
+proc ring_tie {x y1 y2} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.1}] [expr {$x + 0.15}] [expr {$y2 + 0.1}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.05}] [expr {$x + 0.15}] [expr {$y2 + 0.05}]
+    rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+proc shifted {strap y0} {
+    lassign $strap net side y1 y2
+    return [list $net $side [expr {$y1 + $y0}] [expr {$y2 + $y0}]]
+}
+
+proc find_strap {row net side} {
+    foreach strap [dict get $row straps] {
+        if {[lindex $strap 0] eq $net && [lindex $strap 1] eq $side} {return $strap}
+    }
+    error "no $side strap for $net"
+}
+
+# Devices, stubs, guard ring and straps of one placed row
+proc draw_row {row trunk_x} {
+    set y0 [dict get $row y]
+    foreach unit [dict get $row units] {
+        lassign $unit cell x
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x $y0
+    }
+
+    set span [dict create]
+    foreach side {above below} {
+        foreach pin [dict get $row $side] {
+            lassign $pin x dy net kind
+            set strap [find_strap $row $net $side]
+            set y [expr {$y0 + $dy}]
+            if {$kind eq "gate"} {
+                set y [gate_drop $x $y]
+            }
+            stub $x $y [shifted $strap $y0]
+            dict lappend span "$net $side" $x
+        }
+    }
+
+    lassign [dict get $row ring] rx1 ry1 rx2 ry2
+    box values [on_grid $rx1] [on_grid [expr {$ry1 + $y0}]] [on_grid $rx2] [on_grid [expr {$ry2 + $y0}]]
+    if {[dict get $row well] eq "nwell"} {
+        sg13g2::nwell_draw
+    } else {
+        sg13g2::subconn_guard_draw
+    }
+    set well_strap [find_strap $row [dict get $row well_net] above]
+    ring_tie $rx1 [expr {[lindex $well_strap 2] + $y0}] [expr {[lindex $well_strap 3] + $y0}]
+    dict lappend span "[dict get $row well_net] above" $rx1
+
+    foreach strap [dict get $row straps] {
+        lassign $strap net side y1 y2
+        set xs [dict get $span "$net $side"]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {[dict exists $trunk_x $net]} {
+            set x1 [expr {min($x1, [lindex [dict get $trunk_x $net] 0] - 0.3)}]
+        }
+        rect metal3 $x1 [expr {$y1 + $y0}] $x2 [expr {$y2 + $y0}]
+    }
+}
+
+# Capacitor column of the kit's generator, plates joined along the column
+proc capacitor_column {side count} {
+    return [device_cell cap_cmim w $side l $side nx 1 ny $count wmax 75 lmax 75]
+}
+
+# Metal5 to a Metal4 trunk, away from any MIM
+proc bottom_plate_tie {trunk y1 y2} {
+    lassign $trunk x1 x2
+    rect metal5 [expr {$x1 - 0.5}] $y1 [expr {$x2 + 0.5}] $y2
+    rect via4 $x1 $y1 $x2 $y2
+}
+
+# TopMetal1 down to a Metal4 trunk through a Metal5 island
+proc top_plate_tie {trunk y1 y2} {
+    lassign $trunk x1 x2
+    rect metal5 [expr {$x1 - 0.5}] $y1 [expr {$x2 + 3.5}] $y2
+    rect via4 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x2 + 0.8}] [expr {$y1 + 0.5}] [expr {$x2 + 2.8}] [expr {$y2 - 0.5}]
+}
+
+# Rows stacked from y = 0
+proc plan_rows {} {
+    global rows row_gap
+    set planned {}
+    set y 0.0
+    foreach spec $rows {
+        set row [plan_row $spec]
+        lassign [dict get $row ring] rx1 ry1 rx2 ry2
+        set y0 [on_grid [expr {$y - $ry1}]]
+        dict set row y $y0
+        lappend planned $row
+        set y [expr {$y0 + $ry2 + $row_gap}]
+    }
+    return $planned
+}
+
+# Capacitor blocks over the rows: booster blocks stacked from the top, the reference below
+proc plan_capacitors {top_y} {
+    global capacitors cap_columns
+    set plan {}
+    set y $top_y
+    set order {cca ccc cref}
+    foreach name $order {
+        lassign [dict get $capacitors $name] top_net bottom_net side count
+        set columns [expr {min($count, $cap_columns)}]
+        set per_column [expr {$count / $columns}]
+        set pitch [expr {$side + 1.8}]
+        set height [expr {$per_column * $pitch - 0.6}]
+        set y [expr {$y - $height}]
+        lappend plan [dict create name $name top_net $top_net bottom_net $bottom_net \
+            side $side columns $columns per_column $per_column pitch $pitch \
+            x 1.0 y [on_grid $y] width [expr {$columns * $pitch - 0.6}] height $height]
+        set y [expr {$y - 7.0}]
+    }
+    return $plan
+}
+
+# Bars that join a block's plates: TopMetal1 on one edge, Metal5 on the other.
+# TopMetal1 keeps 1.64 um from the plate's own TopMetal1, reached by short tab extensions.
+proc capacitor_bars {block} {
+    set y1 [dict get $block y]
+    set y2 [expr {$y1 + [dict get $block height]}]
+    if {[dict get $block name] eq "cca"} {
+        set top_bar [list [expr {$y2 + 0.9}] [expr {$y2 + 3.9}]]
+        set tabs [list [expr {$y2 + 0.05}] [expr {$y2 + 1.0}]]
+        set bottom_bar [list [expr {$y1 - 2.5}] $y1]
+    } else {
+        set top_bar [list [expr {$y1 - 3.9}] [expr {$y1 - 0.9}]]
+        set tabs [list [expr {$y1 - 1.0}] [expr {$y1 - 0.05}]]
+        set bottom_bar [list $y2 [expr {$y2 + 2.5}]]
+    }
+    return [list $top_bar $bottom_bar $tabs]
+}
+
+proc draw_capacitors {block trunk_x} {
+    set side [dict get $block side]
+    set count [dict get $block per_column]
+    set pitch [dict get $block pitch]
+    set cell [capacitor_column $side $count]
+    set y_centre [expr {[dict get $block y] + [dict get $block height] / 2.0}]
+    set centres {}
+    for {set j 0} {$j < [dict get $block columns]} {incr j} {
+        set x_centre [on_grid [expr {[dict get $block x] + ($pitch - 0.6) / 2.0 + $j * $pitch}]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x_centre [on_grid $y_centre]
+        lappend centres $x_centre
+    }
+
+    # A single capacitor has no tabs, so its strip starts inside the plate
+    lassign [capacitor_bars $block] top_bar bottom_bar tabs
+    lassign $tabs t1 t2
+    if {$count == 1} {
+        set t2 [expr {[dict get $block y] + 2.6}]
+    }
+    foreach x $centres {
+        rect metal6 [expr {$x - 0.82}] [expr {min($t1, [lindex $top_bar 0])}] \
+            [expr {$x + 0.82}] [expr {max($t2, [lindex $top_bar 1])}]
+    }
+    set x_end [expr {[lindex $centres end] + 1.0}]
+    set top_trunk [dict get $trunk_x [dict get $block top_net]]
+    set bottom_trunk [dict get $trunk_x [dict get $block bottom_net]]
+    rect metal6 [expr {[lindex $top_trunk 0] - 0.5}] [lindex $top_bar 0] $x_end [lindex $top_bar 1]
+    rect metal5 [expr {[lindex $bottom_trunk 0] - 0.5}] [lindex $bottom_bar 0] $x_end [lindex $bottom_bar 1]
+    top_plate_tie $top_trunk {*}$top_bar
+    bottom_plate_tie $bottom_trunk {*}$bottom_bar
+}
+
+# Nets that need a trunk: ports, capacitor plates, and nets on more than one strap
+proc trunk_ranges {planned caps} {
+    global ports
+    set ranges [dict create]
+    set groups [dict create]
+    foreach row $planned {
+        set y0 [dict get $row y]
+        foreach strap [dict get $row straps] {
+            lassign [shifted $strap $y0] net side y1 y2
+            dict lappend ranges $net $y1 $y2
+            dict incr groups $net
+        }
+    }
+    foreach block $caps {
+        lassign [capacitor_bars $block] top_bar bottom_bar tabs
+        dict lappend ranges [dict get $block top_net] {*}$top_bar
+        dict lappend ranges [dict get $block bottom_net] {*}$bottom_bar
+        dict set groups [dict get $block top_net] 2
+        dict set groups [dict get $block bottom_net] 2
+    }
+    set trunks [dict create]
+    dict for {net ys} $ranges {
+        if {[dict get $groups $net] > 1 || $net in $ports} {
+            dict set trunks $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        }
+    }
+    return $trunks
+}
+
+# Trunk columns left of the rows, sharing a column where the spans do not meet
+proc place_trunks {trunks right_edge} {
+    global trunk_gap
+    set columns {}
+    foreach net [lsort -real -index 1 [lmap {net span} $trunks {list $net [lindex $span 0]}]] {
+        set net [lindex $net 0]
+        lassign [dict get $trunks $net] y1 y2
+        set w [expr {2 * [width_of $net]}]
+        set chosen -1
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            lassign [lindex $columns $i] column_width column_end members
+            if {$column_width >= $w && $column_end + 2.0 < $y1} {
+                set chosen $i
+                break
+            }
+        }
+        if {$chosen < 0} {
+            lappend columns [list $w $y2 [list $net]]
+        } else {
+            lassign [lindex $columns $chosen] column_width column_end members
+            lset columns $chosen [list $column_width $y2 [concat $members $net]]
+        }
+    }
+    set trunk_x [dict create]
+    set x $right_edge
+    foreach column $columns {
+        lassign $column column_width column_end members
+        foreach net $members {
+            set w [expr {2 * [width_of $net]}]
+            dict set trunk_x $net [list [on_grid [expr {$x - $w}]] [on_grid $x]]
+        }
+        set x [expr {$x - $column_width - $trunk_gap}]
+    }
+    return $trunk_x
+}
+
+proc draw_trunks {trunks trunk_x planned} {
+    global ports
+    dict for {net span} $trunks {
+        lassign $span y1 y2
+        lassign [dict get $trunk_x $net] x1 x2
+        rect metal4 $x1 [expr {$y1 - 0.5}] $x2 [expr {$y2 + 0.5}]
+        foreach row $planned {
+            set y0 [dict get $row y]
+            foreach strap [dict get $row straps] {
+                lassign [shifted $strap $y0] strap_net side s1 s2
+                if {$strap_net eq $net} {rect via3 $x1 $s1 $x2 $s2}
+            }
+        }
+        if {$net in $ports} {
+            box values $x1 [on_grid [expr {$y2 + 0.5 - 0.4}]] $x2 [on_grid [expr {$y2 + 0.5}]]
+            label $net c metal4
+            port make
+        }
+    }
+}
+
+# Build
+proc build {} {
+    global rows ring_margin top
+    set top core
+    cellname create $top
+    load $top
+    tech unlock *
+
+    set planned [plan_rows]
+    set last [lindex $planned end]
+    set rows_top [expr {[dict get $last y] + [lindex [dict get $last ring] 3]}]
+    set caps [plan_capacitors $rows_top]
+    set trunks [trunk_ranges $planned $caps]
+    set trunk_x [place_trunks $trunks [expr {-$ring_margin - 2.5}]]
+    puts "core: [llength $planned] rows, [dict size $trunks] trunks, [llength $caps] capacitor blocks"
+
+    foreach row $planned {
+        draw_row $row $trunk_x
+    }
+    draw_trunks $trunks $trunk_x $planned
+    foreach block $caps {
+        draw_capacitors $block $trunk_x
+    }
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "core: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    gds write $top.gds
+    puts "core: wrote [file normalize $top.gds]"
+}
+
+drc off
+snap internal
+units microns
+if {[catch build message]} {
+    puts stderr "core: $::errorInfo"
+    exit 1
+}
+quit -noprompt
