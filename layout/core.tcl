@@ -171,12 +171,14 @@ set rows {
     {psub  vss    {mcc} {mbc}}
     {nwell anode  {mca 1/2}}
     {nwell anode  {mca 2/2}}
-    {psub  vss    {msa mic mla mxc mya myc 1/2}}
-    {psub  vss    {msa mic mla mxc mya myc 2/2}}
-    {nwell vdd    {mia msc mxa mlc 1/4}}
-    {nwell vdd    {mia msc mxa mlc 2/4}}
-    {nwell vdd    {mia msc mxa mlc 3/4}}
-    {nwell vdd    {mia msc mxa mlc 4/4}}
+    {psub  vss    {msa mic mla mxc mya myc 1/3}}
+    {psub  vss    {msa mic mla mxc mya myc 2/3}}
+    {psub  vss    {msa mic mla mxc mya myc 3/3}}
+    {nwell vdd    {mia msc mxa mlc 1/5}}
+    {nwell vdd    {mia msc mxa mlc 2/5}}
+    {nwell vdd    {mia msc mxa mlc 3/5}}
+    {nwell vdd    {mia msc mxa mlc 4/5}}
+    {nwell vdd    {mia msc mxa mlc 5/5}}
 }
 
 # Ports of the core, in the schematic's order
@@ -211,9 +213,9 @@ set drop_length 0.3
 set resistor_contact_offset 0.28
 set unit_gap 0.6
 set resistor_gap 1.0
-set strap_gap 0.5
-set ring_margin 1.2
-set row_gap 2.5
+set strap_gap 0.4
+set ring_margin 0.8
+set row_gap 1.5
 set trunk_gap 0.8
 
 proc on_grid {value} {
@@ -539,11 +541,12 @@ proc capacitor_column {side count} {
     return [device_cell cap_cmim w $side l $side nx 1 ny $count wmax 75 lmax 75]
 }
 
-# Metal5 to a Metal4 trunk, away from any MIM
+# Metal5 to a Metal4 trunk. Via4 keeps 0.81 um from any MIM, so it stays 0.5 um
+# inside the bar on the side of the plates.
 proc bottom_plate_tie {trunk y1 y2} {
     lassign $trunk x1 x2
     rect metal5 [expr {$x1 - 0.5}] $y1 [expr {$x2 + 0.5}] $y2
-    rect via4 $x1 $y1 $x2 $y2
+    rect via4 $x1 [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}]
 }
 
 # TopMetal1 down to a Metal4 trunk through a Metal5 island
@@ -570,8 +573,8 @@ proc plan_rows {} {
     return $planned
 }
 
-# Capacitor blocks over the rows: booster blocks stacked from the top, the reference below
-proc plan_capacitors {top_y} {
+# Capacitor blocks over the rows and the trunks: booster blocks stacked from the top, the reference below
+proc plan_capacitors {top_y left} {
     global capacitors cap_columns
     set plan {}
     set y $top_y
@@ -585,7 +588,7 @@ proc plan_capacitors {top_y} {
         set y [expr {$y - $height}]
         lappend plan [dict create name $name top_net $top_net bottom_net $bottom_net \
             side $side columns $columns per_column $per_column pitch $pitch \
-            x 1.0 y [on_grid $y] width [expr {$columns * $pitch - 0.6}] height $height]
+            x $left y [on_grid $y] width [expr {$columns * $pitch - 0.6}] height $height]
         set y [expr {$y - 7.0}]
     }
     return $plan
@@ -632,11 +635,14 @@ proc draw_capacitors {block trunk_x} {
         rect metal6 [expr {$x - 0.82}] [expr {min($t1, [lindex $top_bar 0])}] \
             [expr {$x + 0.82}] [expr {max($t2, [lindex $top_bar 1])}]
     }
-    set x_end [expr {[lindex $centres end] + 1.0}]
     set top_trunk [dict get $trunk_x [dict get $block top_net]]
     set bottom_trunk [dict get $trunk_x [dict get $block bottom_net]]
-    rect metal6 [expr {[lindex $top_trunk 0] - 0.5}] [lindex $top_bar 0] $x_end [lindex $top_bar 1]
-    rect metal5 [expr {[lindex $bottom_trunk 0] - 0.5}] [lindex $bottom_bar 0] $x_end [lindex $bottom_bar 1]
+    set x1 [expr {min([lindex $centres 0] - 1.0, [lindex $top_trunk 0] - 0.5)}]
+    set x2 [expr {max([lindex $centres end] + 1.0, [lindex $top_trunk 1] + 3.5)}]
+    rect metal6 $x1 [lindex $top_bar 0] $x2 [lindex $top_bar 1]
+    set x1 [expr {min([lindex $centres 0] - 1.0, [lindex $bottom_trunk 0] - 0.5)}]
+    set x2 [expr {max([lindex $centres end] + 1.0, [lindex $bottom_trunk 1] + 0.5)}]
+    rect metal5 $x1 [lindex $bottom_bar 0] $x2 [lindex $bottom_bar 1]
     top_plate_tie $top_trunk {*}$top_bar
     bottom_plate_tie $bottom_trunk {*}$bottom_bar
 }
@@ -738,9 +744,13 @@ proc build {} {
     set planned [plan_rows]
     set last [lindex $planned end]
     set rows_top [expr {[dict get $last y] + [lindex [dict get $last ring] 3]}]
-    set caps [plan_capacitors $rows_top]
+    set caps [plan_capacitors $rows_top 0]
     set trunks [trunk_ranges $planned $caps]
-    set trunk_x [place_trunks $trunks [expr {-$ring_margin - 2.5}]]
+    set trunk_x [place_trunks $trunks [expr {-$ring_margin - 1.5}]]
+
+    # Capacitors start at the left edge of the trunks
+    set left [tcl::mathfunc::min {*}[lmap {net span} $trunk_x {lindex $span 0}]]
+    set caps [lmap block $caps {dict set block x [on_grid [expr {$left - 0.5}]]}]
     puts "core: [llength $planned] rows, [dict size $trunks] trunks, [llength $caps] capacitor blocks"
 
     foreach row $planned {
