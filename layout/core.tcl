@@ -3,12 +3,12 @@
 # Device sizes in um: type, gate length, finger width, fingers per unit, units.
 # An rppd takes its total length, width and series segments in the same columns.
 set sizes {
-    mia      pmos  2      10     10 16
-    msc      pmos  2      10     10 16
+    mia      pmos  2      10      8 20
+    msc      pmos  2      10      8 20
     mxa      pmos  2      9.875   9  1
     mlc      pmos  2      9.41    6  1
-    msa      nmos  4      10     10  4
-    mic      nmos  4      10     10  4
+    msa      nmos  4      10      5  8
+    mic      nmos  4      10      5  8
     mla      nmos  4      2.35    6  1
     mxc      nmos  4      11.11   2  1
     mya      nmos  14.96  1       1  1
@@ -171,9 +171,10 @@ set rows {
     {psub  vss    {mcc} {mbc}}
     {nwell anode  {mca 1/2}}
     {nwell anode  {mca 2/2}}
-    {psub  vss    {msa mic mla mxc mya myc 1/3}}
-    {psub  vss    {msa mic mla mxc mya myc 2/3}}
-    {psub  vss    {msa mic mla mxc mya myc 3/3}}
+    {psub  vss    {msa mic mla mxc mya myc 1/4}}
+    {psub  vss    {msa mic mla mxc mya myc 2/4}}
+    {psub  vss    {msa mic mla mxc mya myc 3/4}}
+    {psub  vss    {msa mic mla mxc mya myc 4/4}}
     {nwell vdd    {mia msc mxa mlc 1/5}}
     {nwell vdd    {mia msc mxa mlc 2/5}}
     {nwell vdd    {mia msc mxa mlc 3/5}}
@@ -261,13 +262,15 @@ proc unit_shape {type l w nf nets} {
     if {$type eq "rppd"} {
         set cell [device_cell rppd w $w l $l bar 0 guard 0]
         set y [expr {$l / 2.0 + $resistor_contact_offset}]
-        set above [list [list 0 $y [lindex $nets 0] metal2]]
-        set below [list [list 0 [expr {-$y}] [lindex $nets 1] metal2]]
+        set above [list [list 0 $y [lindex $nets 0] pad 0]]
+        set below [list [list 0 [expr {-$y}] [lindex $nets 1] pad 0]]
     } else {
         set kind [expr {$type eq "pmos" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-        # Gate contacts stay on Metal1 and drop to a Via1 of their own, because the
-        # generator's gate Via1 comes within 0.12 um of the drain and source Metal2
-        set cell [device_cell $kind w $w l $l nf $nf topc 0 botc 1 conn_gates 0 viagate 0]
+        # Contacts stay on Metal1. The generator's gate Via1 comes within 0.12 um of the
+        # drain and source Metal2, and its Metal2 over every drain and source finger
+        # doubled the coupling between them.
+        set cell [device_cell $kind w $w l $l nf $nf topc 0 botc 1 conn_gates 0 \
+            viagate 0 viasrc 0 viadrn 0]
         lassign $nets drain gate source
         set pitch [expr {$l + $finger_extra}]
         set gate_y [expr {$diffusion_offset - $w / 2.0 - $gate_contact_offset}]
@@ -275,7 +278,7 @@ proc unit_shape {type l w nf nets} {
         set below {}
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $drain : $source}]
-            lappend above [list [expr {($k - $nf / 2.0) * $pitch}] $diffusion_offset $net metal2]
+            lappend above [list [expr {($k - $nf / 2.0) * $pitch}] $diffusion_offset $net stripe [expr {$w / 2.0}]]
             if {$k < $nf} {
                 lappend below [list [expr {($k + 0.5 - $nf / 2.0) * $pitch}] $gate_y $gate gate]
             }
@@ -389,6 +392,7 @@ proc plan_row {spec} {
     set first [lindex [dict get $sizes [lindex $clusters 0 0]] 0]
     set gap [expr {$first eq "rppd" ? $resistor_gap : $unit_gap}]
     set units {}
+    set order {}
     foreach cluster $clusters {
         set sequence [cluster_sequence $cluster]
         set seen [dict create]
@@ -398,6 +402,7 @@ proc plan_row {spec} {
             lappend units [device_unit $device [dict get $seen $device]]
         }
         lappend units [dummy_unit [lindex $sequence end] $well_net]
+        lappend order "dummy $sequence dummy"
     }
 
     set x 0.0
@@ -412,12 +417,12 @@ proc plan_row {spec} {
         set origin [on_grid [expr {$x - $bx1}]]
         lappend placed [list $cell $origin]
         foreach pin $unit_above {
-            lassign $pin dx dy net kind
-            lappend above [list [expr {$origin + $dx}] $dy $net $kind]
+            lassign $pin dx dy net kind half
+            lappend above [list [expr {$origin + $dx}] $dy $net $kind $half]
         }
         foreach pin $unit_below {
-            lassign $pin dx dy net kind
-            lappend below [list [expr {$origin + $dx}] $dy $net $kind]
+            lassign $pin dx dy net kind half
+            lappend below [list [expr {$origin + $dx}] $dy $net $kind $half]
             if {$kind eq "gate"} {set by1 [expr {min($by1, $dy - $drop_length - 0.2)}]}
         }
         set top [expr {max($top, $by2)}]
@@ -426,15 +431,22 @@ proc plan_row {spec} {
     }
     set right [expr {$x - $gap}]
 
-    # Tracks above for drains and sources, below for gates, nets in order of first use
+    # Tracks for drains and sources, in name order, start over the narrowest device
+    # to keep their fingers short. Gate tracks lie below.
     set straps {}
-    set cursor [expr {$top + $strap_gap}]
+    set stripes [lsearch -all -inline -index 3 $above stripe]
+    if {[llength $stripes]} {
+        set half [tcl::mathfunc::min {*}[lmap pin $stripes {lindex $pin 4}]]
+        set cursor [expr {[lindex $stripes 0 1] - $half + 0.15}]
+    } else {
+        set cursor [expr {$top + $strap_gap}]
+    }
     foreach net [lsort -unique [lmap pin $above {lindex $pin 2}]] {
         set w [width_of $net]
         lappend straps [list $net above [on_grid $cursor] [on_grid [expr {$cursor + $w}]]]
         set cursor [expr {$cursor + $w + $strap_gap}]
     }
-    set high [expr {$cursor - $strap_gap}]
+    set high [expr {max($cursor - $strap_gap, $top)}]
     set cursor [expr {$bottom - $strap_gap}]
     foreach net [lsort -unique [lmap pin $below {lindex $pin 2}]] {
         set w [width_of $net]
@@ -445,7 +457,7 @@ proc plan_row {spec} {
 
     set ring [list [expr {-$ring_margin}] [expr {$low - $ring_margin}] \
         [expr {$right + $ring_margin}] [expr {$high + $ring_margin}]]
-    return [dict create well $well well_net $well_net units $placed \
+    return [dict create well $well well_net $well_net units $placed order [join $order " | "] \
         above $above below $below straps $straps ring $ring right $right]
 }
 
@@ -456,6 +468,23 @@ proc stub {x y strap} {
         rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y2 + 0.05}]
     } else {
         rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.05}] [expr {$x + 0.1}] $y
+    }
+    rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# Via1 and Via2 from a drain or source finger to its strap: straight down where the
+# strap crosses the finger, else from the finger's top end
+proc stripe_tap {x y half strap} {
+    lassign $strap net side y1 y2
+    set top [expr {$y + $half - 0.15}]
+    if {$y1 >= $y - $half + 0.15 && $y2 <= $top} {
+        set extra [expr {max(0.05, (0.75 - ($y2 - $y1)) / 2.0)}]
+        rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        rect metal2 [expr {$x - 0.1}] [expr {$y1 - $extra}] [expr {$x + 0.1}] [expr {$y2 + $extra}]
+    } else {
+        set bottom [expr {min($top - 0.25, $y1 - 0.05, $y2 - 0.7)}]
+        rect via1 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] $top
+        rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$y2 + 0.05}]
     }
     rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
@@ -502,13 +531,14 @@ proc draw_row {row trunk_x} {
     set span [dict create]
     foreach side {above below} {
         foreach pin [dict get $row $side] {
-            lassign $pin x dy net kind
-            set strap [find_strap $row $net $side]
+            lassign $pin x dy net kind half
+            set strap [shifted [find_strap $row $net $side] $y0]
             set y [expr {$y0 + $dy}]
-            if {$kind eq "gate"} {
-                set y [gate_drop $x $y]
+            switch $kind {
+                stripe {stripe_tap $x $y $half $strap}
+                gate {stub $x [gate_drop $x $y] $strap}
+                pad {stub $x $y $strap}
             }
-            stub $x $y [shifted $strap $y0]
             dict lappend span "$net $side" $x
         }
     }
@@ -742,6 +772,12 @@ proc build {} {
     tech unlock *
 
     set planned [plan_rows]
+    set index 0
+    foreach row $planned {
+        lassign [dict get $row ring] x1 y1 x2 y2
+        puts [format "core: row %d (%s %s) %.1f x %.1f um: %s" [incr index] [dict get $row well] \
+            [dict get $row well_net] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict get $row order]]
+    }
     set last [lindex $planned end]
     set rows_top [expr {[dict get $last y] + [lindex [dict get $last ring] 3]}]
     set caps [plan_capacitors $rows_top 0]
