@@ -97,7 +97,105 @@ Operating points that would not converge
    At ss_cold the channel's first operating point failed ("timestep too small", singular-matrix warnings at the bias block's V_ref divider), and so did 2 of the 30 threshold-bench samples at tt and 6 of the first 10 at ss_cold. Two causes were found. The logic's outputs were unknown at time zero, so the bridges held ``int_rst`` low and ``vg`` had no DC path, with the OTA open-loop. The bench wrappers now present the logic's reset levels until the first clock edge. The remaining failures were gmin and source stepping wandering off to tens of volts. A shunt of 1e12 ohm from every node to ground (``rshunt``, 1 pA per volt) let a failing tt threshold sample converge with no warning and the ss_cold channel run, and is set for every bench. It is not enough at ss_cold for the threshold bench: in the ``make test`` run 22 of its 30 ss_cold samples still failed their operating point, while every sample at the other three corners converged. The bias block's start-up path at 1.08 V and 0 C is the next thing to fix.
 
 Trim range against the untrimmed spread
-   With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons that needs a look of its own. The LSB should follow the measured spread (sigma_u / 8, about 0.22 V_pe): m of MREF from 56 to 33 and the threshold current from 8 to 5 units.
+   With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
 
 Start-up with the couplings charging
    ``make robustness`` runs ``calibration_startup`` at tt on the schematics with the cathode coupling short of its settled charge at reset release. With the SiPM bias just switched on (2.75 mA into the cathode pin at release) the search lands on code 31, 32 codes away from an exhaustive sweep made right after it, so the code means nothing. Six milliseconds after a 30 V switch-on (7.4 uA left) the search and the sweep agree, but the code is 49 against 31 with the couplings settled. That is 18 codes, about 2.3 V_pe towards firing once the current has decayed, against a 0.5 V_pe threshold. Reset release must therefore wait at least 12 ms after the SiPM bias reaches its final value, which leaves under 0.02 V_pe from 60 V, and the README says so.
+
+Headroom and trim
+-----------------
+
+Reading V_dsat from node voltages
+   The kit's MOS symbols are subcircuits around one PSP instance, so an operating-point value of ``xinput.xmic1`` reads as ``@n.xdut.xinput.xmic1.nsg13_lv_nmos[vdss]`` (also ``vds``, ``ids`` and ``sdint``, with PMOS values in NMOS sign). Under ``signoff sim`` this works while the front end is schematics, because their device names are kept. Once input_stage, splitter and comparator are extracted as ``core``, the devices are renumbered and such probes find nothing. The ``headroom`` bench therefore reads every device from node voltages. A nominal replica of each device group (``mm_ok=0``) sits on sensing sources that copy the voltages of its terminals, and V_dsat, V_DS and current are read from the replica. On nominal devices the replica and the device agree to the microvolt (``xsplit.xmkec`` at tt, -119.914 mV both ways). In a mismatch sample the replica misses the device's own threshold shift, which is under 0.5 mV for the mA sources and up to 8 mV for the 1 um energy copies. The replicas must follow the sizes in the schematics. Whether the sensed inner nets keep their schematic names after extraction, as ``v()`` probes do, was not tried, because the core is not drawn yet.
+
+   Two traps of the control language cost a run each. ``reset`` drops a ``save`` list, so the probes are saved after it, and a variable inside a device path must be written ``{$dev}``.
+
+Headroom at 1.08 V
+   The ``headroom`` bench misses both of its V_dsat rows at every corner. The table gives the least V_DS - V_dsat in mV of every group that falls under 50 mV somewhere, with the input quiet at mid code on nominal devices, and in brackets the worst of 30 mismatch samples (``headroom``, four corners, 30 samples, new DAC). Through a 250 pC pulse ``xsplit.xmkec`` is worst again (-124 to -255 mV), and the common gates ``xmca`` and ``xmcc`` also leave saturation at the ss corners (-111 and -90 mV at ss_cold). The least branch current through the pulse is 97 uA, in the anode mirror diode at ss_hot.
+
+   ================ =========================== ============ ============ ============ ============
+   Group            Role                        tt           ss_hot       ss_cold      ff_cold
+   ================ =========================== ============ ============ ============ ============
+   ``xsplit.xmkec`` cathode energy cascode      -120 (-123)  -152 (-154)  -147 (-149)  -81 (-86)
+   ``xinput.xmla``  anode booster load          82 (77)      -103 (-107)  -123 (-127)  285 (280)
+   ``xbias.xmpkca`` copy cascode, anode chain   107 (101)    -50 (-53)    -20 (-23)    291 (285)
+   ``xbias.xmnkcc`` copy cascode, cathode chain 154 (144)    -17 (-26)    -37 (-46)    339 (329)
+   ``xsplit.xmkta`` anode timing cascode        73 (25)      -28 (-67)    -23 (-80)    172 (122)
+   ``xbias.xmpka``  reference cascode, anode    -7 (-13)     23 (18)      55 (50)      -17 (-23)
+   ``xsplit.xmxkc`` cathode cancel cascode      69 (5)       -11 (-75)    19 (-48)     150 (84)
+   ``xsplit.xmktc`` cathode timing cascode      136 (96)     58 (14)      11 (-41)     233 (193)
+   ``xbias.xmnka``  reference cascode, anode    37 (30)      47 (40)      12 (5)       37 (30)
+   ``xsplit.xmxka`` anode cancel cascode        69 (-9)      27 (-48)     16 (-78)     152 (73)
+   ``xinput.xmic``  cathode bias source         40 (38)      23 (21)      123 (121)    34 (33)
+   ``xsplit.xmxc``  cathode cancel source       49 (41)      25 (15)      124 (113)    48 (39)
+   ``xbias.xmnkc``  reference cascode, cathode  43 (30)      56 (43)      25 (13)      41 (27)
+   ``xbias.xmncc``  copy, cathode chain         59 (48)      29 (18)      122 (112)    63 (52)
+   ``xbias.xmnrc``  reference, cathode          50 (39)      35 (24)      128 (117)    44 (33)
+   ``xinput.xmlc``  cathode booster load        289 (281)    102 (95)     38 (31)      485 (477)
+   ``xbias.xmpkc``  reference cascode, cathode  48 (41)      62 (56)      66 (60)      39 (33)
+   ``xbias.xmnra``  reference, anode            53 (48)      40 (35)      139 (134)    44 (39)
+   ``xinput.xmsa``  anode subtraction source    60 (55)      49 (45)      159 (155)    47 (43)
+   ================ =========================== ============ ============ ============ ============
+
+   The cathode energy cascode ``xmkec`` shares ``vk_pc`` with the timing copy but drives ``ener``, which the integrator holds at V_ref = 0.65 VDD, so it is a closed switch with 3 to 28 mV across it. Because ``ener`` is held, the cascode buys nothing, and without it the copy ``xmec`` keeps 0.27 V of margin at ss_cold. The anode booster load ``xmla`` is biased from ``gate_na`` with a V_dsat of 0.24 V, while its drain ``cg_a`` must sit one PMOS threshold below the anode, at 0.11 V at ss_cold. The NMOS sources at the cathode side and in the references carry a gate overdrive of about 0.3 V at L = 4 um into nodes at 0.30 to 0.42 V. The low-voltage cascodes of the reference branches get V_GS - V_DS of their reference, 0.13 to 0.19 V, against a V_dsat of 0.12 to 0.15 V. For an NMOS source and its reference cascode the two margins add up to about V_T of the source less V_dsat of the cascode, 0.04 V at tt, so both cannot reach 50 mV with these sg13_lv devices. At ss_cold the PMOS cascode lines ``vk_pa`` and ``vk_pc`` fall to 58 and 87 mV, so the bias block no longer sets them.
+
+Timing loads with no room for both cascodes
+   The NMOS timing copy of the anode keeps its cascoded node at the level of its diode (``drain_a``), and the PMOS timing copy of the cathode keeps its node at ``drain_c``, so that both copies match their diodes. Both loads sit at one level, because the comparator compares them. At ss_cold the NMOS cascode then needs the loads above 0.416 + 0.120 + 0.05 = 0.59 V, while the PMOS cascode needs them below 0.623 - 0.133 - 0.05 = 0.44 V. The window stays shut whenever V_GS of the NMOS diode, V_SG of the PMOS diode, both cascode V_dsat and 100 mV add up to more than VDD, here 1.23 V against 1.08 V. Moving the cascoded node off the diode level does not help, because at L = 0.25 um in weak inversion the copy moves 2.3 % for 18 mV of V_DS (ratio 0.977 on nominal devices at ss_cold). The fix needs another topology in the timing path. One is to fold the cathode copy through one more NMOS mirror, so that every timing sink is an NMOS at one load and the pull-ups are long uncascoded PMOS cancel sources, which opens a window of 0.59 to 0.83 V at ss_cold. That adds a mirror pole in the cathode path, so it belongs with the walk work.
+
+Offset beyond the trim range
+   Sample 29 read -7.03 photoelectrons untrimmed at ss_cold and -6.61 at ss_hot (threshold bench, previous DAC) and landed on code 0 at both. It is no gain collapse, because its I_pe (1.65 uA at ss_cold, 1.56 uA at ss_hot) is only 4 % below the median of its corner. At ss_cold the anode load carries a residue of +8.9 uA, against -0.55 uA on nominal devices. Half of it is I_s (+5.0 uA, from the common gate +3.2 uA and the subtraction sources -1.9 uA), and half is the 1:1 timing mirror, whose ratio is 1.020 against 0.977 nominal (+4.3 uA). The cathode load adds 4.2 uA of the same sign. The loads sit 134 mV apart at mid code, which pulls ``tim_a`` down to 0.473 V and puts ``xmkta`` 34 mV into triode. In the run made here the 160 fC transient of this sample finished normally.
+
+   With mismatch in one block at a time, the quiet load offset over 30 samples at ss_hot is 1.09 V_pe from the bias reference branches, 0.99 V_pe from the two timing mirrors, 0.61 V_pe from the input stage and 0.02 V_pe each from the resistors and from the comparator with the DAC, against 1.78 V_pe with all of it. A smaller sigma_u has to come from the reference devices and the timing mirrors.
+
+Photoelectron read from an unsettled transient
+   The ss_hot sample at -29 photoelectrons is sample 16 of the threshold bench as it stood before the trips were taken with hysteresis off. Run again with that bench, it gives V_pe = -0.93 mV, I_pe = -0.080 uA, untrimmed -29.1 and trimmed -12.8 photoelectrons, while its trip points (2.34 and 1.02 uA) are ordinary. The load difference was still settling from the start of the transient and fell through the whole window, so its maximum after the onset came at 20.01 ns, below the level at 19 ns. The current bench gives the same sample +0.85 untrimmed and 0.62 trimmed.
+
+   The current bench is not safe from it either. The first time steps of a transient move every SiPM node together by 0.12 to 0.32 mV, also with the bias rail at 0 V, and the front end turns that step into an excursion of the loads of up to 45 mV that decays over about 150 ns. With the new DAC the threshold bench reads V_pe = 50.7 mV at ff_cold on nominal devices, 35.1 mV in ff_cold sample 17 and 23.1 mV in tt sample 24, against 19.9, 18.8 and 19.4 mV with the quiet run subtracted. A quiet transient from the same start, subtracted point by point after ``linearize``, removes the excursion exactly (the load difference at 19 ns is then zero) for one more 80 ns transient, and ``dac_scale`` does so. The same change is needed in ``threshold`` and in every bench that reads a pulse against its own start.
+
+Trim DAC scale
+   Each DAC unit is the reference device widened by ``dac_scale``, a parameter of ``trim_dac``, while the reference and the threshold units keep the reference width. The LSB at ss_hot is 0.1355 V_pe times ``dac_scale``, so you set
+
+   ``dac_scale = sigma_u / (8 * 0.1355)``
+
+   where sigma_u is the largest untrimmed sigma of the threshold bench over the four corners, and then check the LSB with the ``dac_scale`` bench. The 30-sample corner run on the previous DAC, in which all 120 samples converged, gives sigma_u = 1.96 V_pe (ss_cold; 1.84 at ss_hot and ff_cold, 1.78 at tt), so ``dac_scale`` is 1.81 and the LSB 0.245 V_pe at ss_hot. The threshold units were lengthened from 24 to 26.1 um to centre the threshold current on 0.5 V_pe over the corners. The ``dac_scale`` bench gives these figures on nominal devices, each in the photoelectrons of its corner, with the previous DAC from the same deck for comparison.
+
+   ========= ============= ============= ================ ================ ==================
+   Corner    LSB           Threshold     Range down       Range up         LSB, previous DAC
+   ========= ============= ============= ================ ================ ==================
+   tt        0.225         0.488         7.21             6.97             0.128
+   ss_hot    0.245         0.536         7.94             7.51             0.135
+   ss_cold   0.226         0.488         7.41             6.82             0.122
+   ff_cold   0.206         0.461         6.59             6.39             0.125
+   ========= ============= ============= ================ ================ ==================
+
+   The threshold current was 0.499 to 0.566 V_pe before. Note that the larger units draw 4.7 uA more from each load at mid code, which lowers both loads by about 60 mV (0.601 to 0.542 V at tt). That takes 60 mV from the NMOS timing cascodes and gives it to the PMOS ones.
+
+   Random DNL of the DAC alone, in 30 samples with its outputs held at 0.6 V, is 0.019 LSB rms over all codes at ss_hot, with a sigma of 0.054 LSB and a worst of 0.22 LSB at the mid-scale step. The threshold current spreads by 1.7 % (sigma).
+
+Trimmed-spread budget
+   The budget holds the terms that the DC bench sees, at ss_hot, where the LSB in photoelectrons is largest. The search leaves a residual spread evenly over one step, which gives LSB/sqrt(12), and random steps add LSB x DNL_rms / sqrt(2). Decision noise after the vote is a silicon term and is not in it.
+
+   ================================ ============= ===============================================
+   Term                             Photoelectron Basis
+   ================================ ============= ===============================================
+   Quantisation                     0.0708        LSB 0.2452 at ss_hot
+   Random DNL                       0.0033        0.019 LSB rms
+   Threshold-current spread         0.0089        1.7 % of 0.536 V_pe
+   Spread of V_pe between samples   0.0082        1.5 % of 0.536 V_pe
+   Sum in quadrature                0.0719        limit 0.1, budget 0.075
+   ================================ ============= ===============================================
+
+   With ``dac_scale`` from the formula the quantisation term is sigma_u / 27.7, so the budget holds up to sigma_u = 2.0 V_pe. Beyond that only a smaller untrimmed spread helps.
+
+   The threshold bench with the new DAC gives the following (30 samples a corner). At ss_cold sample 11 failed its operating point at code 24 during the search ("timestep too small", node ``vdd``), so that corner has 29 values. Samples 24 at tt and 17 at ff_cold read V_pe from an unsettled transient (see above). With the quiet run subtracted they give 0.554 and 0.634 trimmed, which makes the trimmed sigma 0.064 at tt and 0.046 at ff_cold.
+
+   ========= ================ ================= ============== ===============
+   Corner    Untrimmed mean   Untrimmed sigma   Trimmed mean   Trimmed sigma
+   ========= ================ ================= ============== ===============
+   tt        0.47             1.77              0.596          0.068
+   ss_hot    -0.63            1.82              0.670          0.064
+   ss_cold   -1.18            1.96              0.596          0.059
+   ff_cold   1.12             1.80              0.568          0.062
+   ========= ================ ================= ============== ===============
+
+   The trimmed mean sits about LSB/2 above the threshold current, because the search keeps the highest code that does not fire, and it moves by 0.10 V_pe over the corners (0.568 to 0.670). A threshold current smaller by LSB/2 would centre it on 0.5 V_pe. The untrimmed mean moves from -1.18 to +1.12 V_pe, more than the 0.5 sigma_u that the plan allows for the systematic residue.
