@@ -9,8 +9,11 @@ itest cathode anode dc 0 ac 1
 xsipm anode cathode sipm q1={qpe} t1=20n
 
 .control
-* Noise at the comparator input, quiet channel at code 32, threshold current on
+* Noise at the comparator input, quiet channel at code 32, threshold current
+* on, comparator held in reset so that it sits in one state and cannot kick
+* the loads in the transient
 alterparam thr = 1
+alterparam rst = 1
 reset
 destroy all
 noise v(xdut.tim_c, xdut.tim_a) itest dec 20 1k 10g 1

@@ -16,8 +16,10 @@ alter vhyst dc = 0
 .include benches/common/trip.ctl
 set untrimmed_trip = $trip
 
-* DC transimpedance from the pins, and the peak of one photoelectron
+* DC transimpedance from the pins, and the peak of one photoelectron with the
+* comparator held in reset, so that its output cannot kick the loads
 alter itest dc = 0
+alter vrstsel dc = 1
 destroy all
 tran 0.5n 80n 0 0.5n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
@@ -27,6 +29,7 @@ let vpe = vtop - vbase
 let ipe = vpe / $zdc
 print vpe ipe
 set ipe = "$&ipe"
+alter vrstsel dc = 0
 let untrimmed_pe = $untrimmed_trip / $ipe
 print untrimmed_pe
 

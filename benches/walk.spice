@@ -11,8 +11,10 @@ xsipm anode cathode sipm q1={qpe} t1=20n
 .control
 .include benches/common/trim_search.ctl
 
-* Threshold level at the loads from one photoelectron
+* Threshold level at the loads from one photoelectron, with the comparator
+* held in reset so that its output cannot kick the loads
 alterparam code = $code
+alterparam rst = 1
 alterparam qpe = 160f
 reset
 destroy all
@@ -25,6 +27,7 @@ set level = "$&level"
 
 * Delay of trig and of the load crossing at each charge, threshold and
 * hysteresis on
+alterparam rst = 0
 alterparam thr = 1
 alterparam hyst = 1
 foreach q 160p 180p 200p 220p 240p

@@ -1,6 +1,6 @@
 * Channel on a bench with its supply, reference and drivers
 
-.param code=32 thr=0 hyst=0
+.param code=32 thr=0 hyst=0 rst=0
 
 * Supply through its source resistance
 vsup vsupply 0 {vdd}
@@ -13,10 +13,11 @@ cref iref_pin 0 1p
 rhalf1 vdd half 1meg
 rhalf2 half 0 1meg
 
-* Trim code and enables, set by the select sources
+* Trim code, enables and comparator reset, set by the select sources
 vcode code_sel 0 {code}
 vthr thr_sel 0 {thr}
 vhyst hyst_sel 0 {hyst}
+vrstsel rst_sel 0 {rst}
 b5 s5 0 v = {vdd}*(floor(v(code_sel)/32+1e-3) - 2*floor(v(code_sel)/64+1e-3))
 b4 s4 0 v = {vdd}*(floor(v(code_sel)/16+1e-3) - 2*floor(v(code_sel)/32+1e-3))
 b3 s3 0 v = {vdd}*(floor(v(code_sel)/8+1e-3) - 2*floor(v(code_sel)/16+1e-3))
@@ -25,7 +26,7 @@ b1 s1 0 v = {vdd}*(floor(v(code_sel)/2+1e-3) - 2*floor(v(code_sel)/4+1e-3))
 b0 s0 0 v = {vdd}*(floor(v(code_sel)+1e-3) - 2*floor(v(code_sel)/2+1e-3))
 bthr sthr 0 v = {vdd}*v(thr_sel)
 bhyst shyst 0 v = {vdd}*v(hyst_sel)
-vrst srst 0 0
+brst srst 0 v = {vdd}*v(rst_sel)
 vgate sgate 0 0
 vintrst sintrst 0 {vdd}
 
