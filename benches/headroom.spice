@@ -28,33 +28,33 @@ xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng} mm_ok=0
 
 * Input stage, one replica for each group of devices on the same nodes
 xinput_xmia anode xdut.gate_pa vdd vdd replica_p w=400u l=2u ng=40
-xinput_xmsa xdut.drain_a xdut.gate_na 0 0 replica_n w=100u l=4u ng=10
-xinput_xmca xdut.drain_a xdut.xinput.cg_a anode anode replica_p w=2400u l=0.2u ng=240
-xinput_xmba xdut.xinput.cg_a anode vdd vdd replica_p w=60u l=0.5u ng=12
-xinput_xmla xdut.xinput.cg_a xdut.gate_na 0 0 replica_n w=14.1u l=4u ng=6
+xinput_xmsa xdut.xcore.drain_a xdut.gate_na 0 0 replica_n w=100u l=4u ng=10
+xinput_xmca xdut.xcore.drain_a xdut.xcore.xinput_cg_a anode anode replica_p w=2400u l=0.2u ng=240
+xinput_xmba xdut.xcore.xinput_cg_a anode vdd vdd replica_p w=60u l=0.5u ng=12
+xinput_xmla xdut.xcore.xinput_cg_a xdut.gate_na 0 0 replica_n w=14.1u l=4u ng=6
 xinput_xmic cathode xdut.gate_nc 0 0 replica_n w=100u l=4u ng=10
-xinput_xmsc xdut.drain_c xdut.gate_pc vdd vdd replica_p w=400u l=2u ng=40
-xinput_xmcc xdut.drain_c xdut.xinput.cg_c cathode 0 replica_n w=1200u l=0.2u ng=120
-xinput_xmbc xdut.xinput.cg_c cathode 0 0 replica_n w=24u l=0.5u ng=6
-xinput_xmlc xdut.xinput.cg_c xdut.gate_pc vdd vdd replica_p w=56.46u l=2u ng=6
+xinput_xmsc xdut.xcore.drain_c xdut.gate_pc vdd vdd replica_p w=400u l=2u ng=40
+xinput_xmcc xdut.xcore.drain_c xdut.xcore.xinput_cg_c cathode 0 replica_n w=1200u l=0.2u ng=120
+xinput_xmbc xdut.xcore.xinput_cg_c cathode 0 0 replica_n w=24u l=0.5u ng=6
+xinput_xmlc xdut.xcore.xinput_cg_c xdut.gate_pc vdd vdd replica_p w=56.46u l=2u ng=6
 
 * Splitter, the mirror diodes only for their current
-xsplit_xmda xdut.drain_a xdut.drain_a 0 0 replica_n w=100u l=0.25u ng=100
-xsplit_xmta xdut.xsplit.ta xdut.drain_a 0 0 replica_n w=100u l=0.25u ng=100
-xsplit_xmkta xdut.tim_a xdut.vk_na xdut.xsplit.ta 0 replica_n w=40u l=0.25u ng=8
-xsplit_xmea xdut.xsplit.ea xdut.drain_a 0 0 replica_n w=1u l=0.25u ng=1
-xsplit_xmkea xdut.xsplit.fa xdut.vk_na xdut.xsplit.ea 0 replica_n w=4u l=0.25u ng=1
-xsplit_xmga xdut.ener xdut.xsplit.fa vdd vdd replica_p w=10u l=1u ng=2
-xsplit_xmxa xdut.xsplit.xta xdut.gate_pa vdd vdd replica_p w=88.89u l=2u ng=9
-xsplit_xmxka xdut.tim_a xdut.vk_pa xdut.xsplit.xta vdd replica_p w=100u l=0.25u ng=10
+xsplit_xmda xdut.xcore.drain_a xdut.xcore.drain_a 0 0 replica_n w=100u l=0.25u ng=100
+xsplit_xmta xdut.xcore.xsplit_ta xdut.xcore.drain_a 0 0 replica_n w=100u l=0.25u ng=100
+xsplit_xmkta xdut.tim_a xdut.vk_na xdut.xcore.xsplit_ta 0 replica_n w=40u l=0.25u ng=8
+xsplit_xmea xdut.xcore.xsplit_ea xdut.xcore.drain_a 0 0 replica_n w=1u l=0.25u ng=1
+xsplit_xmkea xdut.xcore.xsplit_fa xdut.vk_na xdut.xcore.xsplit_ea 0 replica_n w=4u l=0.25u ng=1
+xsplit_xmga xdut.ener xdut.xcore.xsplit_fa vdd vdd replica_p w=10u l=1u ng=2
+xsplit_xmxa xdut.xcore.xsplit_xta xdut.gate_pa vdd vdd replica_p w=88.89u l=2u ng=9
+xsplit_xmxka xdut.tim_a xdut.vk_pa xdut.xcore.xsplit_xta vdd replica_p w=100u l=0.25u ng=10
 xsplit_xmya xdut.ener xdut.gate_na 0 0 replica_n w=1u l=14.96u ng=1
-xsplit_xmdc xdut.drain_c xdut.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
-xsplit_xmtc xdut.xsplit.tc xdut.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
-xsplit_xmktc xdut.tim_c xdut.vk_pc xdut.xsplit.tc vdd replica_p w=100u l=0.25u ng=10
-xsplit_xmec xdut.xsplit.ec xdut.drain_c vdd vdd replica_p w=2.5u l=0.25u ng=1
-xsplit_xmkec xdut.ener xdut.vk_pc xdut.xsplit.ec vdd replica_p w=10u l=0.25u ng=2
-xsplit_xmxc xdut.xsplit.xtc xdut.gate_nc 0 0 replica_n w=22.22u l=4u ng=2
-xsplit_xmxkc xdut.tim_c xdut.vk_nc xdut.xsplit.xtc 0 replica_n w=40u l=0.25u ng=8
+xsplit_xmdc xdut.xcore.drain_c xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
+xsplit_xmtc xdut.xcore.xsplit_tc xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
+xsplit_xmktc xdut.tim_c xdut.vk_pc xdut.xcore.xsplit_tc vdd replica_p w=100u l=0.25u ng=10
+xsplit_xmec xdut.xcore.xsplit_ec xdut.xcore.drain_c vdd vdd replica_p w=2.5u l=0.25u ng=1
+xsplit_xmkec xdut.ener xdut.vk_pc xdut.xcore.xsplit_ec vdd replica_p w=10u l=0.25u ng=2
+xsplit_xmxc xdut.xcore.xsplit_xtc xdut.gate_nc 0 0 replica_n w=22.22u l=4u ng=2
+xsplit_xmxkc xdut.tim_c xdut.vk_nc xdut.xcore.xsplit_xtc 0 replica_n w=40u l=0.25u ng=8
 xsplit_xmyc xdut.ener xdut.gate_nc 0 0 replica_n w=1u l=16.58u ng=1
 
 * Reference branches of the mA sources

@@ -410,7 +410,7 @@ Offset beyond the trim range
 Photoelectron read from an unsettled transient
    The ss_hot sample at -29 photoelectrons is sample 16 of the threshold bench as it stood before the trips were taken with hysteresis off. Run again with that bench, it gives V_pe = -0.93 mV, I_pe = -0.080 uA, untrimmed -29.1 and trimmed -12.8 photoelectrons, while its trip points (2.34 and 1.02 uA) are ordinary. The load difference was still settling from the start of the transient and fell through the whole window, so its maximum after the onset came at 20.01 ns, below the level at 19 ns. The current bench gives the same sample +0.85 untrimmed and 0.62 trimmed.
 
-   The current bench is not safe from it either. The first time steps of a transient move every SiPM node together by 0.12 to 0.32 mV, also with the bias rail at 0 V, and the front end turns that step into an excursion of the loads of up to 45 mV that decays over about 150 ns. With the new DAC the threshold bench reads V_pe = 50.7 mV at ff_cold on nominal devices, 35.1 mV in ff_cold sample 17 and 23.1 mV in tt sample 24, against 19.9, 18.8 and 19.4 mV with the quiet run subtracted. A quiet transient from the same start, subtracted point by point after ``linearize``, removes the excursion exactly (the load difference at 19 ns is then zero) for one more 80 ns transient, and ``dac_scale`` does so. The same change is needed in ``threshold`` and in every bench that reads a pulse against its own start.
+   The current bench was not safe from it either. In ff_cold sample 1 it read V_pe = 36.7 mV against 19.1 to 19.6 mV in the other samples. A dump of that transient shows the loads flat until the onset and the comparator firing 40 ns after it, since the sample's untrimmed threshold is 0.52 V_pe, and the extracted coupling from its output then kicks the load difference by about 13 mV, which the peak measure took as signal. The extracted core at tt showed the same spike in the SNR bench, which read 25.1 dB instead of 21.3 dB. The photoelectron's peak is now read with the comparator held in reset (``cmp_rst`` high through its 500 ohm driver) in ``threshold``, ``walk`` and ``snr``, and the same ff_cold samples give 19.1 to 19.6 mV and trimmed thresholds of 0.59 to 0.66 V_pe. Note that a channel that fires kicks its own loads by about 0.7 V_pe, after the edge.
 
 Trim DAC scale
    Each DAC unit is the reference device widened by ``dac_scale``, a parameter of ``trim_dac``, while the reference and the threshold units keep the reference width. The LSB at ss_hot is 0.1355 V_pe times ``dac_scale``, so you set

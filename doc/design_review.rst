@@ -85,5 +85,55 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 15
      - SNR and walk bind on the extracted core, but their rows sit in a configuration of schematics, so a core with layout parasitics, DRC errors or an LVS mismatch would still pass.
      - blocks snr and walk sign-off
-     - A configuration of kind analog for the drawn core, running the snr and walk limits on its extracted netlist.
-     - not built yet, on the pending list as ``core``
+     - The core is drawn and listed with its layout, so every channel bench, snr and walk among them, simulates its extracted netlist. A configuration of kind analog carries its DRC, LVS and extraction.
+     - ``signoff/core.toml`` (DRC, LVS, ``core_zin``); every bench of ``signoff/hesper_trim.toml`` on the extracted core
+
+Review after the first circuit
+------------------------------
+
+The changes made to the plan after the first transistor circuit were read by one reviewer who had no part in them, with the first circuit's schematics, benches and figures, by hand calculation. Every fault below is fixed in the plan, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss_cold the threshold bench's DC sweep stopped at the trip because hysteresis folds the transfer, and some trim-search operating points failed, so 22 of 30 samples gave no figure.
+     - blocks threshold spread
+     - Trips are found with hysteresis off, which does not move the rising trip, and the trim search takes an operating point of its own at each trial code.
+     - ``threshold`` at every corner with every sample converging; ``benches/blocks/threshold_hysteresis.spice`` once at tt, where hysteresis off and on agree within 8.4 nA (0.005 V_pe)
+   * - R2
+     - The untrimmed sigma is 1.6 to 1.8 V_pe and its mean moves from -1.4 to +1.6 V_pe over the corners, against a trim range of +-4.1 V_pe.
+     - blocks threshold spread
+     - LSB = sigma_u / 8 at ss_hot with sigma_u from a run where all 120 samples converged (``dac_scale`` = 1.81 in ``trim_dac``), and the systematic residue cancelled to within 0.5 sigma_u.
+     - ``threshold`` untrimmed mean and sigma at every corner; ``dac_scale`` prints LSB, range and threshold current at every corner
+   * - R3
+     - One ss_hot sample read -29 V_pe untrimmed, taken for a gain collapse.
+     - blocks threshold spread
+     - The sample was a bench fault (a photoelectron read from a transient that had not settled). Headroom is now a row of the project at every corner, quiet over 30 samples and at a 250 pC peak on nominal devices.
+     - ``headroom`` at every corner (rows ``headroom_quiet``, ``headroom_pulse``, ``branch_current``)
+   * - R4
+     - The timing mirror pole is 140 to 243 MHz because the diode carries only I_s while its node carries about 2.5 pF.
+     - blocks walk
+     - A pole list and a capacitance budget came first. They show the input pole (about 6 MHz) and the loads (58 to 68 MHz) as the slow poles, not the mirror.
+     - ``walk`` at every corner with the crossing spread apart; ``benches/blocks/timing_poles.spice``; the pole list and budget in the design notes
+   * - R5
+     - A faster timing path widens the noise band ahead of the mirror.
+     - blocks SNR with the walk fix
+     - Every timing-path change reruns ``snr`` with the noise split by where it enters.
+     - ``snr`` at every corner, printing ``noise_<block>_uv`` from ``scripts/noise_split.py``
+   * - R6
+     - The trimmed sum was 0.084 V_pe with terms the DC bench cannot see, and 0.091 at ss_hot with an LSB sized at tt.
+     - degrades threshold spread
+     - The budget holds the terms the DC bench sees at ss_hot (0.072 V_pe), and the mean trimmed threshold is printed at every corner.
+     - ``threshold`` trimmed sigma and mean at every corner; the budget in the design notes
+   * - R7
+     - A fresh-clone CI run took about 52 minutes on 8 cores, most of it fine DC sweeps of the threshold bench.
+     - costs the 30-minute CI aim
+     - Coarse and fine sweeps at 10 nA with operating points only where the search needs them, votes that end once a majority is in, a calibration sweep that stops at its first trip, and a CPU budget for every bench.
+     - ``.ci/run`` prints its wall time; the budget is in the design notes
