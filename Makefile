@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := input_stage splitter comparator trim_dac ota integrator bias
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists layout clean
 all: netlists layout
 

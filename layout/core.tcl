@@ -159,9 +159,9 @@ set connections {
 # their centre with a dummy at each end. A trailing k/n takes the k-th of n shares of a cluster.
 set rows {
     {psub  vss    {rloadp rloadn} {rpan rpap} {rreft rrefb rbias}}
-    {psub  vss    {minp minn} {mtail1 mtail2 mbias mnor1c mhys}}
-    {psub  vss    {ms2p ms2n} {mclamp} {mnrst1 mnrst2 mnhen mnor1d mnfire mntrig mnor2c mnor2d mnhoff mhyson mhysdump mhysdmy}}
-    {nwell vdd    {ms2d ms2o} {mnor1a mnor1b mprst1 mprst2 mphen mpfire mptrig mnor2a mnor2b mphoff}}
+    {psub  vss    {minp minn} {mtail1 mtail2 mbias mhys}}
+    {psub  vss    {mhyson mhysdmy mhysdump mnrst1 mnrst2 mnhen mnor1d mnfire mntrig mnor2c mnor2d mnhoff} {mnor1c} {mclamp} {ms2p ms2n}}
+    {nwell vdd    {mprst1 mprst2 mphen mnor1a mnor1b mpfire mptrig mnor2a mnor2b mphoff} {ms2d ms2o}}
     {psub  vss    {mkta mxkc} {mkea}}
     {psub  vss    {mda mta mea 1/2}}
     {psub  vss    {mda mta mea 2/2}}
@@ -186,9 +186,14 @@ set rows {
 set ports {vdd vss anode cathode gate_pa gate_na gate_nc gate_pc vk_pa vk_na vk_nc vk_pc
     ib_cmp hyst_en cmp_rst tim_c tim_a ener trig}
 
+# Switching nets of the comparator: their trunks run right of the rows, away from the
+# load nodes on the left, and their straps lie beyond the row's supply strap
+set loud {fire fire_n trig rst_n rst_i hen_n hys_on hys_off nor1x nor2x cmp_rst hyst_en s2 s2m}
+
 # Wire widths (um): row straps on Metal3, trunks on Metal4 at twice the strap
 set widths {vdd 2 vss 2 anode 1.5 cathode 1.5 drain_a 1.5 drain_c 1.5}
 set default_width 0.5
+set switching_width 0.3
 
 # Capacitor columns in each block
 set cap_columns 4
@@ -206,7 +211,8 @@ set sizes [keyed $sizes]
 set connections [keyed $connections]
 set capacitors [keyed $capacitors]
 
-# Generator and rule constants (um)
+# Generator and rule constants (um). The offsets are those of the kit generator's MOS cell
+# with its gate contacts at the bottom only, whose diffusion then sits 0.095 um above the origin.
 set finger_extra 0.38
 set diffusion_offset 0.095
 set gate_contact_offset 0.22
@@ -215,6 +221,7 @@ set resistor_contact_offset 0.28
 set unit_gap 0.6
 set resistor_gap 1.0
 set strap_gap 0.4
+set switching_gap 1.0
 set ring_margin 0.8
 set row_gap 1.5
 set trunk_gap 0.8
@@ -230,8 +237,9 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc width_of {net} {
-    global widths default_width
+    global widths default_width switching_width loud
     if {[dict exists $widths $net]} {return [dict get $widths $net]}
+    if {$net in $loud} {return $switching_width}
     return $default_width
 }
 
@@ -383,6 +391,22 @@ proc cluster_sequence {cluster} {
     return [centre_order $counts]
 }
 
+# Strap order away from the devices: quiet nets, the well net, then switching nets
+proc strap_order {pins well_net} {
+    global loud
+    set nets [lsort -unique [lmap pin $pins {lindex $pin 2}]]
+    set quiet [lmap net $nets {expr {$net in $loud || $net eq $well_net ? [continue] : $net}}]
+    set switching [lmap net $nets {expr {$net in $loud ? $net : [continue]}}]
+    return [concat $quiet [expr {$well_net in $nets ? $well_net : ""}] $switching]
+}
+
+# Switching straps keep 1 um apart, because an inverter's input and output straps side by
+# side doubled their coupling through the Miller effect
+proc gap_after {net} {
+    global loud strap_gap switching_gap
+    return [expr {$net in $loud ? $switching_gap : $strap_gap}]
+}
+
 # Place a row's units from x = 0 and give each pin net a strap track above or below
 proc plan_row {spec} {
     global sizes unit_gap resistor_gap strap_gap ring_margin drop_length
@@ -431,8 +455,8 @@ proc plan_row {spec} {
     }
     set right [expr {$x - $gap}]
 
-    # Tracks for drains and sources, in name order, start over the narrowest device
-    # to keep their fingers short. Gate tracks lie below.
+    # Tracks for drains and sources start over the narrowest device to keep their
+    # fingers short. Gate tracks lie below.
     set straps {}
     set stripes [lsearch -all -inline -index 3 $above stripe]
     if {[llength $stripes]} {
@@ -441,24 +465,24 @@ proc plan_row {spec} {
     } else {
         set cursor [expr {$top + $strap_gap}]
     }
-    foreach net [lsort -unique [lmap pin $above {lindex $pin 2}]] {
+    foreach net [strap_order $above $well_net] {
         set w [width_of $net]
         lappend straps [list $net above [on_grid $cursor] [on_grid [expr {$cursor + $w}]]]
-        set cursor [expr {$cursor + $w + $strap_gap}]
+        set cursor [expr {$cursor + $w + [gap_after $net]}]
     }
     set high [expr {max($cursor - $strap_gap, $top)}]
     set cursor [expr {$bottom - $strap_gap}]
-    foreach net [lsort -unique [lmap pin $below {lindex $pin 2}]] {
+    foreach net [strap_order $below $well_net] {
         set w [width_of $net]
         lappend straps [list $net below [on_grid [expr {$cursor - $w}]] [on_grid $cursor]]
-        set cursor [expr {$cursor - $w - $strap_gap}]
+        set cursor [expr {$cursor - $w - [gap_after $net]}]
     }
     set low [expr {$cursor + $strap_gap}]
 
     set ring [list [expr {-$ring_margin}] [expr {$low - $ring_margin}] \
         [expr {$right + $ring_margin}] [expr {$high + $ring_margin}]]
     return [dict create well $well well_net $well_net units $placed order [join $order " | "] \
-        above $above below $below straps $straps ring $ring right $right]
+        above $above below $below straps $straps ring $ring right $right band [list $bottom $top]]
 }
 
 # Stub from a pin to its strap, with Via2 on the strap
@@ -497,6 +521,22 @@ proc gate_drop {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
     rect metal2 [expr {$x - 0.1}] [expr {$via_y - 0.15}] [expr {$x + 0.1}] [expr {$via_y + 0.15}]
     return $via_y
+}
+
+# Substrate or well contacts along a line, joining the ring's sides
+proc tap_line {well x1 y x2} {
+    box values [on_grid $x1] [on_grid $y] [on_grid $x2] [on_grid [expr {$y + 0.16}]]
+    if {$well eq "nwell"} {
+        paint nsc
+        box grow c 0.07
+        paint nsd
+        box grow c -0.07
+        box grow e 0.05
+        box grow w 0.05
+        paint m1
+    } else {
+        sg13g2::subconn_draw
+    }
 }
 
 # Metal1 to Metal3 on a guard ring edge
@@ -550,6 +590,15 @@ proc draw_row {row trunk_x} {
     } else {
         sg13g2::subconn_guard_draw
     }
+    # Tap lines beside the devices where the ring lies far off, for the 20 um latch-up rule
+    lassign [dict get $row band] band_bottom band_top
+    if {$ry2 - $band_top > 12.0} {
+        tap_line [dict get $row well] $rx1 [expr {$y0 + $band_top + 0.3}] $rx2
+    }
+    if {$band_bottom - $ry1 > 12.0} {
+        tap_line [dict get $row well] $rx1 [expr {$y0 + $band_bottom - 0.46}] $rx2
+    }
+
     set well_strap [find_strap $row [dict get $row well_net] above]
     ring_tie $rx1 [expr {[lindex $well_strap 2] + $y0}] [expr {[lindex $well_strap 3] + $y0}]
     dict lappend span "[dict get $row well_net] above" $rx1
@@ -560,7 +609,9 @@ proc draw_row {row trunk_x} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $trunk_x $net]} {
-            set x1 [expr {min($x1, [lindex [dict get $trunk_x $net] 0] - 0.3)}]
+            lassign [dict get $trunk_x $net] t1 t2
+            set x1 [expr {min($x1, $t1 - 0.3)}]
+            set x2 [expr {max($x2, $t2 + 0.3)}]
         }
         rect metal3 $x1 [expr {$y1 + $y0}] $x2 [expr {$y2 + $y0}]
     }
@@ -706,38 +757,77 @@ proc trunk_ranges {planned caps} {
     return $trunks
 }
 
-# Trunk columns left of the rows, sharing a column where the spans do not meet
+# Trunk columns left of the rows. Short trunks are placed first so they take the columns
+# next to the rows, and a column takes any trunk whose span keeps 2 um from its others.
 proc place_trunks {trunks right_edge} {
     global trunk_gap
+    set order [lsort -real -index 1 [lmap {net span} $trunks {
+        list $net [expr {[lindex $span 1] - [lindex $span 0]}]
+    }]]
     set columns {}
-    foreach net [lsort -real -index 1 [lmap {net span} $trunks {list $net [lindex $span 0]}]] {
-        set net [lindex $net 0]
+    foreach entry $order {
+        set net [lindex $entry 0]
         lassign [dict get $trunks $net] y1 y2
         set w [expr {2 * [width_of $net]}]
         set chosen -1
-        for {set i 0} {$i < [llength $columns]} {incr i} {
-            lassign [lindex $columns $i] column_width column_end members
-            if {$column_width >= $w && $column_end + 2.0 < $y1} {
-                set chosen $i
-                break
+        for {set i 0} {$i < [llength $columns] && $chosen < 0} {incr i} {
+            lassign [lindex $columns $i] column_width spans members
+            if {$column_width < $w} continue
+            set free 1
+            foreach {a b} $spans {
+                if {$y2 + 2.0 > $a && $y1 < $b + 2.0} {set free 0}
             }
+            if {$free} {set chosen $i}
         }
         if {$chosen < 0} {
-            lappend columns [list $w $y2 [list $net]]
+            lappend columns [list $w [list $y1 $y2] [list $net]]
         } else {
-            lassign [lindex $columns $chosen] column_width column_end members
-            lset columns $chosen [list $column_width $y2 [concat $members $net]]
+            lassign [lindex $columns $chosen] column_width spans members
+            lset columns $chosen [list $column_width [concat $spans $y1 $y2] [concat $members $net]]
         }
     }
     set trunk_x [dict create]
     set x $right_edge
     foreach column $columns {
-        lassign $column column_width column_end members
+        lassign $column column_width spans members
         foreach net $members {
             set w [expr {2 * [width_of $net]}]
             dict set trunk_x $net [list [on_grid [expr {$x - $w}]] [on_grid $x]]
         }
         set x [expr {$x - $column_width - $trunk_gap}]
+    }
+    return $trunk_x
+}
+
+# Trunks of switching nets right of the rows they pass, each clear of the others
+proc place_right_trunks {trunks planned trunk_x} {
+    global loud switching_gap ring_margin
+    set placed {}
+    foreach net [lsort [dict keys $trunks]] {
+        if {$net ni $loud} continue
+        lassign [dict get $trunks $net] y1 y2
+        set x 0
+        foreach row $planned {
+            lassign [dict get $row ring] rx1 ry1 rx2 ry2
+            set y0 [dict get $row y]
+            if {$ry2 + $y0 > $y1 - 1.0 && $ry1 + $y0 < $y2 + 1.0} {
+                set x [expr {max($x, $rx2 + 1.5)}]
+            }
+        }
+        set w [expr {2 * [width_of $net]}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach other $placed {
+                lassign $other o1 o2 oy1 oy2
+                if {$x < $o2 + $switching_gap && $x + $w > $o1 - $switching_gap && $y1 < $oy2 + 2.0 && $y2 > $oy1 - 2.0} {
+                    set x [expr {$o2 + $switching_gap}]
+                    set moved 1
+                }
+            }
+        }
+        lappend placed [list $x [expr {$x + $w}] $y1 $y2]
+        dict set trunk_x $net [list [on_grid $x] [on_grid [expr {$x + $w}]]]
     }
     return $trunk_x
 }
@@ -782,7 +872,9 @@ proc build {} {
     set rows_top [expr {[dict get $last y] + [lindex [dict get $last ring] 3]}]
     set caps [plan_capacitors $rows_top 0]
     set trunks [trunk_ranges $planned $caps]
-    set trunk_x [place_trunks $trunks [expr {-$ring_margin - 1.5}]]
+    set left_trunks [dict filter $trunks script {net span} {expr {$net ni $::loud}}]
+    set trunk_x [place_trunks $left_trunks [expr {-$ring_margin - 1.5}]]
+    set trunk_x [place_right_trunks $trunks $planned $trunk_x]
 
     # Capacitors start at the left edge of the trunks
     set left [tcl::mathfunc::min {*}[lmap {net span} $trunk_x {lindex $span 0}]]
