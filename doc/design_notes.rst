@@ -122,3 +122,15 @@ Cathode Zin doubled after extraction
 
 Block symbols
    xschem found no ``input_stage.sym`` beside ``core.sch``, because the kit's xschemrc puts only library folders on the path. The netlist step appends ``xschem/`` to ``XSCHEM_LIBRARY_PATH``.
+
+Mirror nodes loaded by the fingers
+   In the first draw every drain and source finger carried the generator's Metal2 and a Metal2 run up to its strap. The extracted core put 1.27 pF of wiring on ``drain_a`` (723 fF of it to ``anode`` along the common-gate fingers) and 1.36 pF on ``drain_c``, against 50 fF estimated, and the channel's ``walk`` at tt read 224 ps against 159 ps on the schematic. Fingers now stay on Metal1 and meet their straps through Via1 and Via2 where the strap crosses them, which leaves 0.83 and 0.92 pF.
+
+Comparator slowed by its wiring
+   From the load crossing to ``trig`` the extracted comparator took 1.46 ns at tt against 0.40 ns on the schematic. Removing the wiring capacitance of its own nets in that netlist brought it back to 0.44 ns. The second-stage output ``s2`` and the NOR output ``fire`` carried 50 to 90 fF, largely to neighbouring straps and trunks, and an inverter's input and output side by side doubled through the Miller effect. The switching nets now run on trunks right of their rows, 1 um apart, with straps beyond the supply strap and the second stage at the right end of its rows. The ``trig`` delay at 160 pC fell from 3.39 to 3.09 ns (1.92 ns on the schematic), so most of the excess is still there. The channel's ``walk`` at tt on the extracted core reads 206 ps (crossing spread 186 ps) against 159 ps (161 ps) on the schematic.
+
+Load node next to a switching trunk
+   The ``fire`` trunk ran 0.8 um beside the ``tim_a`` trunk, which coupled 4.2 fF from a full-swing node to a load node of about 0.4 pF. In the channel's ``snr`` bench at tt the single photoelectron then peaked at 31.0 mV on the loads against 19.9 mV on the schematic, because the kick from ``fire`` added to the pulse. Switching nets now keep their trunks right of the rows, the coupling from them to ``tim_a`` and ``tim_c`` is 0.5 fF, and the peak reads 20.1 mV.
+
+Latch-up distance in tall rows
+   With the switching straps 1 um apart, the comparator's logic row grew to 43 um, and two of its NMOS sat more than 20 um from the guard ring (LU.b). Rows whose ring lies more than 12 um from the devices now get a tap line beside them.
