@@ -28,6 +28,10 @@ print all > noise_parts.txt
 alterparam qpe = 160f
 reset
 destroy all
+* Solve the transient to a reltol of 1e-4. At 1e-3 its first steps can leave
+* a pin 0.8 mV off, and the couplings turn that into a load excursion of up to
+* 0.1 V that lasts 80 ns.
+option reltol=1e-4
 tran 50p 150n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n

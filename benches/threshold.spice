@@ -21,6 +21,10 @@ set untrimmed_trip = $trip
 alter itest dc = 0
 alter vrstsel dc = 1
 destroy all
+* Solve the transient to a reltol of 1e-4. At 1e-3 its first steps can leave
+* a pin 0.8 mV off, and the couplings turn that into a load excursion of up to
+* 0.1 V that lasts 80 ns.
+option reltol=1e-4
 tran 0.5n 80n 0 0.5n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n
