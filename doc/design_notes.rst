@@ -412,6 +412,8 @@ Photoelectron read from an unsettled transient
 
    The current bench was not safe from it either. In ff_cold sample 1 it read V_pe = 36.7 mV against 19.1 to 19.6 mV in the other samples. A dump of that transient shows the loads flat until the onset and the comparator firing 40 ns after it, since the sample's untrimmed threshold is 0.52 V_pe, and the extracted coupling from its output then kicks the load difference by about 13 mV, which the peak measure took as signal. The extracted core at tt showed the same spike in the SNR bench, which read 25.1 dB instead of 21.3 dB. The photoelectron's peak is now read with the comparator held in reset (``cmp_rst`` high through its 500 ohm driver) in ``threshold``, ``walk`` and ``snr``, and the same ff_cold samples give 19.1 to 19.6 mV and trimmed thresholds of 0.59 to 0.66 V_pe. Note that a channel that fires kicks its own loads by about 0.7 V_pe, after the edge.
 
+   A second cause showed in ss_cold sample 1 on the extracted core, with V_pe read as 120 mV. Its operating point agrees to 1 nV with one solved at a reltol of 1e-6, but the first 0.5 ns of the transient moved the anode by -0.8 mV and the cathode by +0.6 mV, and through the 100 nF couplings and the SiPM's 320 pF that swung the load difference by 145 mV, which took 80 ns to decay. A smaller first step, Gear integration and trtol did not change it. A transient at a reltol of 1e-4 starts flat and gives 19.69 mV, so the transients of ``threshold``, ``walk`` and ``snr`` now run at 1e-4. Subtracting a quiet run would correct the peak but not the ``trig`` edges of the walk.
+
 Trim DAC scale
    Each DAC unit is the reference device widened by ``dac_scale``, a parameter of ``trim_dac``, while the reference and the threshold units keep the reference width. The LSB at ss_hot is 0.1355 V_pe times ``dac_scale``, so you set
 
