@@ -29,7 +29,7 @@ clean:
 
 # Drawn core: Magic draws it, then EXTBlock goes over the rppd resistors
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/core_merged.spice
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -37,6 +37,13 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	  || { tail -n 20 magic.log; exit 1; }
 	@grep '^core:' build/layout/magic.log
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Extracted core with wiring capacitance, parallel fingers merged for the channel benches
+build/layout/core_merged.spice: build/layout/core.gds build/xschem/core.spice layout/extract.tcl layout/merge_fingers.py
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) > extract.log 2>&1 \
+	  || { tail -n 20 extract.log; exit 1; }
+	@grep '^extract:' build/layout/extract.log
+	$(PYTHON) layout/merge_fingers.py build/layout/core_flat.spice build/xschem/core.spice $@
 
 # Picture of the core for the documents
 doc/core_layout.png: build/layout/core.gds layout/core_png.py

@@ -34,12 +34,12 @@ set sizes {
     minp     nmos  0.6    4       2  2
     minn     nmos  0.6    4       2  2
     mbias    nmos  0.5    2       2  1
-    mtail1   nmos  0.5    2       2 16
-    mtail2   nmos  0.5    2       2  8
-    mnor1c   nmos  0.5    2       2  3
+    mtail1   nmos  0.5    2      32  1
+    mtail2   nmos  0.5    2      16  1
+    mnor1c   nmos  0.5    2       6  1
     mhys     nmos  7      1       1  1
-    ms2p     nmos  0.13   2       1  2
-    ms2n     nmos  0.13   2       1  2
+    ms2p     nmos  0.13   2       2  1
+    ms2n     nmos  0.13   2       2  1
     mclamp   nmos  0.13   4       1  1
     mnrst1   nmos  0.13   0.5     1  1
     mnrst2   nmos  0.13   0.5     1  1
@@ -53,8 +53,8 @@ set sizes {
     mhyson   nmos  0.13   0.5     1  1
     mhysdump nmos  0.13   0.5     1  1
     mhysdmy  nmos  0.13   0.5     1  1
-    ms2d     pmos  0.13   2       1  2
-    ms2o     pmos  0.13   2       1  2
+    ms2d     pmos  0.13   2       2  1
+    ms2o     pmos  0.13   2       2  1
     mnor1a   pmos  0.13   2       2  1
     mnor1b   pmos  0.13   2       2  1
     mprst1   pmos  0.13   1       1  1
@@ -69,8 +69,8 @@ set sizes {
     rloadn   rppd  25.6   1       2  1
     rpan     rppd  9.6    0.5     1  1
     rpap     rppd  9.6    0.5     1  1
-    rreft    rppd  22.8   1       1  1
-    rrefb    rppd  30.5   1       1  1
+    rreft    rppd  22.8   1       2  1
+    rrefb    rppd  30.5   1       2  1
     rbias    rppd  10     0.5     1  1
 }
 
@@ -156,44 +156,67 @@ set connections {
 }
 
 # Rows from the bottom: well, well net, then clusters whose units are interleaved about
-# their centre with a dummy at each end. A trailing k/n takes the k-th of n shares of a cluster.
+# their centre with a dummy at each end. A trailing k/n takes the k-th of n shares of a
+# cluster, a cluster led by "bare" gets no dummies, and {align A B} shifts the row so that
+# device A's first unit sits over device B's.
 set rows {
-    {psub  vss    {rloadp rloadn} {rpan rpap} {rreft rrefb rbias}}
-    {psub  vss    {minp minn} {mtail1 mtail2 mbias mhys}}
-    {psub  vss    {mhyson mhysdmy mhysdump mnrst1 mnrst2 mnhen mnor1d mnfire mntrig mnor2c mnor2d mnhoff} {mnor1c} {mclamp} {ms2p ms2n}}
-    {nwell vdd    {mprst1 mprst2 mphen mnor1a mnor1b mpfire mptrig mnor2a mnor2b mphoff} {ms2d ms2o}}
-    {psub  vss    {mkta mxkc} {mkea}}
+    {psub  vss    {bare mnrst1 mnrst2 mnhen mnhoff mnor2d mnor2c mntrig mnfire mnor1d mnor1c} {align mnfire mpfire}}
+    {nwell vdd    {bare mprst1 mprst2 mphen mphoff mnor2b mnor2a mptrig mpfire mnor1b mnor1a} {ms2o ms2d} {align ms2o ms2p}}
+    {psub  vss    {mtail1} {minp minn} {ms2p ms2n} {bare mclamp} {mtail2} {bare mbias}}
+    {psub  vss    {rloadp rloadn} {bare mhysdmy mhyson mhysdump} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
+    {psub  vss    {mkta mxkc} {mkea} {align mkta minp}}
+    {nwell vdd    {mktc mxka mkec} {mfa mga} {mba} {align mktc minp}}
     {psub  vss    {mda mta mea 1/2}}
     {psub  vss    {mda mta mea 2/2}}
-    {nwell vdd    {mdc mtc mec 1/2}}
-    {nwell vdd    {mdc mtc mec 2/2}}
-    {nwell vdd    {mktc mxka mkec} {mfa mga} {mba}}
-    {psub  vss    {mcc} {mbc}}
+    {psub  vss    {msa mla mya 1/2}}
+    {psub  vss    {msa mla mya 2/2}}
     {nwell anode  {mca 1/2}}
     {nwell anode  {mca 2/2}}
-    {psub  vss    {msa mic mla mxc mya myc 1/4}}
-    {psub  vss    {msa mic mla mxc mya myc 2/4}}
-    {psub  vss    {msa mic mla mxc mya myc 3/4}}
-    {psub  vss    {msa mic mla mxc mya myc 4/4}}
-    {nwell vdd    {mia msc mxa mlc 1/5}}
-    {nwell vdd    {mia msc mxa mlc 2/5}}
-    {nwell vdd    {mia msc mxa mlc 3/5}}
-    {nwell vdd    {mia msc mxa mlc 4/5}}
-    {nwell vdd    {mia msc mxa mlc 5/5}}
+    {psub  vss    {mcc} {mbc}}
+    {nwell vdd    {mdc mtc mec 1/2}}
+    {nwell vdd    {mdc mtc mec 2/2}}
+    {nwell vdd    {msc mlc 1/3}}
+    {nwell vdd    {msc mlc 2/3}}
+    {nwell vdd    {msc mlc 3/3}}
+    {psub  vss    {mic mxc myc 1/2}}
+    {psub  vss    {mic mxc myc 2/2}}
+    {nwell vdd    {mia mxa 1/3}}
+    {nwell vdd    {mia mxa 2/3}}
+    {nwell vdd    {mia mxa 3/3}}
 }
+
+# The comparator's rows, which the capacitors leave uncovered
+set comparator_rows 4
 
 # Ports of the core, in the schematic's order
 set ports {vdd vss anode cathode gate_pa gate_na gate_nc gate_pc vk_pa vk_na vk_nc vk_pc
     ib_cmp hyst_en cmp_rst tim_c tim_a ener trig}
 
-# Switching nets of the comparator: their trunks run right of the rows, away from the
-# load nodes on the left, and their straps lie beyond the row's supply strap
+# Nets on the trunk columns left of the rows. Every other net that spans more than one
+# strap gets its own trunk over the rows, placed among its pins.
+set spine {vdd vss anode cathode gate_pa gate_na gate_nc gate_pc vk_pa vk_na vk_nc vk_pc
+    cg_a cg_c lref ener ib_cmp}
+
+# Switching nets of the comparator: their straps lie beyond the row's supply strap
 set loud {fire fire_n trig rst_n rst_i hen_n hys_on hys_off nor1x nor2x cmp_rst hyst_en s2 s2m}
 
-# Wire widths (um): row straps on Metal3, trunks on Metal4 at twice the strap
-set widths {vdd 2 vss 2 anode 1.5 cathode 1.5 drain_a 1.5 drain_c 1.5}
+# Nets whose trunks are placed first, so they stay among their pins
+set critical {tim_a tim_c pan pap s2 s2m fire fire_n trig drain_a drain_c}
+
+# Wire widths (um): row straps on Metal3, trunks of these nets on Metal4 at twice the strap
+set widths {vdd 2 vss 2 anode 1.5 cathode 1.5 drain_a 1.0 drain_c 1.0}
 set default_width 0.5
 set switching_width 0.3
+
+# Space kept beside a net's straps (um), wider for the mirror, load and preamplifier nodes
+set spacings {drain_a 1.2 drain_c 1.2 tim_a 1.0 tim_c 1.0 pan 1.0 pap 1.0}
+
+# Schematic blocks of the inner nets, whose flat names carry the instance
+set blocks {
+    xinput {cg_a cg_c}
+    xsplit {ta ea fa xta tc ec xtc}
+    xcmp   {lref pan pap tail1 tail2 nb s2 s2m rst_n rst_i hen_n fire fire_n nor1x nor2x hys hys_on hys_off}
+}
 
 # Capacitor columns in each block
 set cap_columns 4
@@ -234,6 +257,11 @@ proc rect {layer x1 y1 x2 y2} {
     box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
         [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+proc trunk_width {net} {
+    global widths
+    return [expr {[dict exists $widths $net] ? 2 * [width_of $net] : [width_of $net]}]
 }
 
 proc width_of {net} {
@@ -377,6 +405,9 @@ proc cluster_sequence {cluster} {
     if {[regexp {^(\d+)/(\d+)$} [lindex $cluster end] -> part parts]} {
         set cluster [lrange $cluster 0 end-1]
     }
+    if {[lindex $cluster 0] eq "bare"} {
+        return [lrange $cluster 1 end]
+    }
 
     # Rotate the part that takes a leftover unit, so single units spread over the rows
     set counts {}
@@ -391,55 +422,69 @@ proc cluster_sequence {cluster} {
     return [centre_order $counts]
 }
 
-# Strap order away from the devices: quiet nets, the well net, then switching nets
-proc strap_order {pins well_net} {
-    global loud
-    set nets [lsort -unique [lmap pin $pins {lindex $pin 2}]]
-    set quiet [lmap net $nets {expr {$net in $loud || $net eq $well_net ? [continue] : $net}}]
-    set switching [lmap net $nets {expr {$net in $loud ? $net : [continue]}}]
-    return [concat $quiet [expr {$well_net in $nets ? $well_net : ""}] $switching]
+proc spacing_of {net} {
+    global spacings loud strap_gap switching_gap
+    if {[dict exists $spacings $net]} {return [dict get $spacings $net]}
+    if {$net in $loud} {return $switching_gap}
+    return $strap_gap
 }
 
-# Switching straps keep 1 um apart, because an inverter's input and output straps side by
-# side doubled their coupling through the Miller effect
-proc gap_after {net} {
-    global loud strap_gap switching_gap
-    return [expr {$net in $loud ? $switching_gap : $strap_gap}]
+proc is_rppd {device} {
+    global sizes
+    return [expr {[lindex [dict get $sizes $device] 0] eq "rppd"}]
 }
 
-# Place a row's units from x = 0 and give each pin net a strap track above or below
+# Place a row's units from x = 0 and collect the pins that reach the straps above and below
 proc plan_row {spec} {
-    global sizes unit_gap resistor_gap strap_gap ring_margin drop_length
+    global unit_gap resistor_gap drop_length
     set clusters [lassign $spec well well_net]
+    set align {}
 
-    # Resistors keep their implant blocks 0.31 um apart
-    set first [lindex [dict get $sizes [lindex $clusters 0 0]] 0]
-    set gap [expr {$first eq "rppd" ? $resistor_gap : $unit_gap}]
     set units {}
     set order {}
     foreach cluster $clusters {
+        if {[lindex $cluster 0] eq "align"} {
+            set align [lrange $cluster 1 2]
+            continue
+        }
         set sequence [cluster_sequence $cluster]
         set seen [dict create]
-        lappend units [dummy_unit [lindex $sequence 0] $well_net]
+        set bare [expr {[lindex $cluster 0] eq "bare"}]
+        if {!$bare} {
+            lappend units [list [lindex $sequence 0] [dummy_unit [lindex $sequence 0] $well_net]]
+        }
         foreach device $sequence {
             dict incr seen $device
-            lappend units [device_unit $device [dict get $seen $device]]
+            lappend units [list $device [device_unit $device [dict get $seen $device]]]
         }
-        lappend units [dummy_unit [lindex $sequence end] $well_net]
-        lappend order "dummy $sequence dummy"
+        if {!$bare} {
+            lappend units [list [lindex $sequence end] [dummy_unit [lindex $sequence end] $well_net]]
+            set sequence "dummy $sequence dummy"
+        }
+        lappend order $sequence
     }
 
+    # Resistors keep their implant blocks 0.31 um apart
     set x 0.0
     set placed {}
     set above {}
     set below {}
+    set centres [dict create]
     set top -1e9
     set bottom 1e9
-    foreach unit $units {
+    set previous ""
+    foreach entry $units {
+        lassign $entry device unit
         lassign $unit cell bbox unit_above unit_below
         lassign $bbox bx1 by1 bx2 by2
+        if {$previous ne ""} {
+            set gap [expr {[is_rppd $device] || [is_rppd $previous] ? $resistor_gap : $unit_gap}]
+            set x [expr {$x + $gap}]
+        }
+        set previous $device
         set origin [on_grid [expr {$x - $bx1}]]
         lappend placed [list $cell $origin]
+        dict lappend centres $device [expr {$origin + ($bx1 + $bx2) / 2.0}]
         foreach pin $unit_above {
             lassign $pin dx dy net kind half
             lappend above [list [expr {$origin + $dx}] $dy $net $kind $half]
@@ -451,38 +496,266 @@ proc plan_row {spec} {
         }
         set top [expr {max($top, $by2)}]
         set bottom [expr {min($bottom, $by1)}]
-        set x [expr {$x + ($bx2 - $bx1) + $gap}]
+        set x [expr {$x + ($bx2 - $bx1)}]
     }
-    set right [expr {$x - $gap}]
+    return [dict create well $well well_net $well_net units $placed order [join $order " | "] \
+        above $above below $below left 0.0 right $x band [list $bottom $top] top $top bottom $bottom \
+        centres $centres align $align]
+}
+
+# Move a planned row sideways
+proc shift_row {row dx} {
+    set dx [on_grid $dx]
+    dict set row units [lmap unit [dict get $row units] {
+        lassign $unit cell x
+        list $cell [on_grid [expr {$x + $dx}]]
+    }]
+    foreach side {above below} {
+        dict set row $side [lmap pin [dict get $row $side] {
+            lset pin 0 [expr {[lindex $pin 0] + $dx}]
+            set pin
+        }]
+    }
+    dict set row centres [dict map {device xs} [dict get $row centres] {
+        lmap x $xs {expr {$x + $dx}}
+    }]
+    dict set row left [expr {[dict get $row left] + $dx}]
+    dict set row right [expr {[dict get $row right] + $dx}]
+    return $row
+}
+
+# Shift each aligned row so its device sits over the other row's device
+proc align_rows {planned} {
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set where [dict create]
+        foreach row $planned {
+            dict for {device xs} [dict get $row centres] {
+                if {![dict exists $where $device]} {dict set where $device [lindex $xs 0]}
+            }
+        }
+        set moved 0
+        set planned [lmap row $planned {
+            set align [dict get $row align]
+            if {[llength $align] == 2} {
+                lassign $align own other
+                if {![dict exists $where $other]} {error "align: no device $other in any row"}
+                set dx [expr {[dict get $where $other] - [lindex [dict get $row centres $own] 0]}]
+                if {abs($dx) > 0.01} {
+                    set row [shift_row $row $dx]
+                    set moved 1
+                }
+            }
+            set row
+        }]
+        if {!$moved} break
+    }
+    return $planned
+}
+
+# Horizontal extent of each net's pins on each side of each row
+proc pin_spans {planned} {
+    set spans [dict create]
+    set index 0
+    foreach row $planned {
+        foreach side {above below} {
+            foreach pin [dict get $row $side] {
+                lassign $pin x dy net
+                set key [list $index $side $net]
+                if {[dict exists $spans $key]} {
+                    lassign [dict get $spans $key] x1 x2
+                    dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+                } else {
+                    dict set spans $key [list $x $x]
+                }
+            }
+        }
+        # Every row has a well strap above for its ring tie
+        set key [list $index above [dict get $row well_net]]
+        if {![dict exists $spans $key]} {
+            dict set spans $key [list [dict get $row left] [dict get $row right]]
+        }
+        incr index
+    }
+    return $spans
+}
+
+# Nets that need a trunk: ports, capacitor plates, and nets on more than one strap
+proc trunk_nets {spans} {
+    global ports capacitors
+    set count [dict create]
+    dict for {key span} $spans {
+        dict incr count [lindex $key 2]
+    }
+    set plates {}
+    dict for {name capacitor} $capacitors {
+        lappend plates {*}[lrange $capacitor 0 1]
+    }
+    set nets {}
+    dict for {net n} $count {
+        if {$n > 1 || $net in $ports || $net in $plates} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Trunks over the rows, each among its own pins: in the span that all its straps share,
+# else at the median of their ends, moved sideways off any trunk that shares its rows
+proc place_local_trunks {spans nets} {
+    global spine critical trunk_gap
+    set local [lmap net $nets {expr {$net in $spine ? [continue] : $net}}]
+    set first [lmap net $critical {expr {$net in $local ? $net : [continue]}}]
+    set rest [lsort [lmap net $local {expr {$net in $critical ? [continue] : $net}}]]
+
+    set placed {}
+    set trunk_x [dict create]
+    foreach net [concat $first $rest] {
+        set lows {}
+        set highs {}
+        set rows {}
+        dict for {key span} $spans {
+            if {[lindex $key 2] ne $net} continue
+            lappend lows [lindex $span 0]
+            lappend highs [lindex $span 1]
+            lappend rows [lindex $key 0]
+        }
+        set w [trunk_width $net]
+        set r1 [tcl::mathfunc::min {*}$rows]
+        set r2 [tcl::mathfunc::max {*}$rows]
+        set common_low [tcl::mathfunc::max {*}$lows]
+        set common_high [tcl::mathfunc::min {*}$highs]
+        if {$common_high - $common_low >= $w} {
+            set centre [expr {($common_low + $common_high) / 2.0}]
+        } else {
+            set ends [lsort -real [concat $lows $highs]]
+            set centre [lindex $ends [expr {[llength $ends] / 2}]]
+        }
+        set gap [expr {max($trunk_gap, [spacing_of $net])}]
+
+        # Nearest free place, trying each side in turn
+        set chosen ""
+        for {set step 0} {$step < 2000 && $chosen eq ""} {incr step} {
+            foreach sign {1 -1} {
+                set x1 [on_grid [expr {$centre - $w / 2.0 + $sign * $step * 0.1}]]
+                if {$x1 < 0 || $chosen ne ""} continue
+                set free 1
+                foreach other $placed {
+                    lassign $other o1 o2 or1 or2 ogap
+                    set clearance [expr {max($gap, $ogap)}]
+                    if {$r1 <= $or2 && $r2 >= $or1 && $x1 < $o2 + $clearance && $x1 + $w > $o1 - $clearance} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {set chosen $x1}
+            }
+        }
+        if {$chosen eq ""} {error "no room for the trunk of $net"}
+        lappend placed [list $chosen [expr {$chosen + $w}] $r1 $r2 $gap]
+        dict set trunk_x $net [list $chosen [on_grid [expr {$chosen + $w}]]]
+    }
+    return $trunk_x
+}
+
+# Strap tracks of one side of a row. Nets whose spans keep 1 um apart share a track:
+# quiet nets nearest the devices, then the well net, then switching nets.
+proc plan_tracks {index side spans trunk_x well_net} {
+    global loud spine
+    set groups [dict create quiet {} well {} loud {}]
+    dict for {key span} $spans {
+        lassign $key row_index row_side net
+        if {$row_index != $index || $row_side ne $side} continue
+        lassign $span x1 x2
+        set x1 [expr {$x1 - 0.3}]
+        set x2 [expr {$x2 + 0.3}]
+        if {$net in $spine} {
+            set x1 -1e6
+        } elseif {[dict exists $trunk_x $net]} {
+            lassign [dict get $trunk_x $net] t1 t2
+            set x1 [expr {min($x1, $t1 - 0.3)}]
+            set x2 [expr {max($x2, $t2 + 0.3)}]
+        }
+        set group [expr {$net eq $well_net ? "well" : ($net in $loud ? "loud" : "quiet")}]
+        dict lappend groups $group [list $net $x1 $x2]
+    }
+
+    set tracks {}
+    foreach group {quiet well loud} {
+        set group_tracks {}
+        foreach interval [lsort -real -index 1 [lsort -index 0 [dict get $groups $group]]] {
+            lassign $interval net x1 x2
+            set placed 0
+            for {set i 0} {$i < [llength $group_tracks] && !$placed} {incr i} {
+                set last [lindex $group_tracks $i end]
+                set clearance [expr {max(1.0, [spacing_of $net], [spacing_of [lindex $last 0]])}]
+                if {[lindex $last 2] + $clearance <= $x1} {
+                    lset group_tracks $i [concat [lindex $group_tracks $i] [list $interval]]
+                    set placed 1
+                }
+            }
+            if {!$placed} {lappend group_tracks [list $interval]}
+        }
+        lappend tracks {*}$group_tracks
+    }
+    return $tracks
+}
+
+# Space between two tracks: the wider need of any net on either
+proc track_gap {previous nets} {
+    if {![llength $previous]} {return 0.0}
+    return [tcl::mathfunc::max {*}[lmap net [concat $previous $nets] {spacing_of $net}]]
+}
+
+# Give every strap of a row its track, and the row its ring
+proc place_straps {row index spans trunk_x} {
+    global strap_gap ring_margin
+    set well_net [dict get $row well_net]
+    set straps {}
 
     # Tracks for drains and sources start over the narrowest device to keep their
-    # fingers short. Gate tracks lie below.
-    set straps {}
-    set stripes [lsearch -all -inline -index 3 $above stripe]
-    if {[llength $stripes]} {
+    # fingers short, except in a row with resistors, whose pads take their stubs upwards.
+    # Gate tracks lie below.
+    set stripes [lsearch -all -inline -index 3 [dict get $row above] stripe]
+    set pads [lsearch -all -inline -index 3 [dict get $row above] pad]
+    if {[llength $stripes] && ![llength $pads]} {
         set half [tcl::mathfunc::min {*}[lmap pin $stripes {lindex $pin 4}]]
         set cursor [expr {[lindex $stripes 0 1] - $half + 0.15}]
     } else {
-        set cursor [expr {$top + $strap_gap}]
+        set cursor [expr {[dict get $row top] + $strap_gap}]
     }
-    foreach net [strap_order $above $well_net] {
-        set w [width_of $net]
-        lappend straps [list $net above [on_grid $cursor] [on_grid [expr {$cursor + $w}]]]
-        set cursor [expr {$cursor + $w + [gap_after $net]}]
+    set previous {}
+    foreach track [plan_tracks $index above $spans $trunk_x $well_net] {
+        set nets [lmap interval $track {lindex $interval 0}]
+        set cursor [expr {$cursor + [track_gap $previous $nets]}]
+        set height 0
+        foreach net $nets {
+            set w [width_of $net]
+            lappend straps [list $net above [on_grid $cursor] [on_grid [expr {$cursor + $w}]]]
+            set height [expr {max($height, $w)}]
+        }
+        set cursor [expr {$cursor + $height}]
+        set previous $nets
     }
-    set high [expr {max($cursor - $strap_gap, $top)}]
-    set cursor [expr {$bottom - $strap_gap}]
-    foreach net [strap_order $below $well_net] {
-        set w [width_of $net]
-        lappend straps [list $net below [on_grid [expr {$cursor - $w}]] [on_grid $cursor]]
-        set cursor [expr {$cursor - $w - [gap_after $net]}]
-    }
-    set low [expr {$cursor + $strap_gap}]
+    set high [expr {max($cursor, [dict get $row top])}]
 
-    set ring [list [expr {-$ring_margin}] [expr {$low - $ring_margin}] \
-        [expr {$right + $ring_margin}] [expr {$high + $ring_margin}]]
-    return [dict create well $well well_net $well_net units $placed order [join $order " | "] \
-        above $above below $below straps $straps ring $ring right $right band [list $bottom $top]]
+    set cursor [expr {[dict get $row bottom] - $strap_gap}]
+    set previous {}
+    foreach track [plan_tracks $index below $spans $trunk_x $well_net] {
+        set nets [lmap interval $track {lindex $interval 0}]
+        set cursor [expr {$cursor - [track_gap $previous $nets]}]
+        set height 0
+        foreach net $nets {
+            set w [width_of $net]
+            lappend straps [list $net below [on_grid [expr {$cursor - $w}]] [on_grid $cursor]]
+            set height [expr {max($height, $w)}]
+        }
+        set cursor [expr {$cursor - $height}]
+        set previous $nets
+    }
+    set low $cursor
+
+    dict set row straps $straps
+    dict set row ring [list [expr {[dict get $row left] - $ring_margin}] [expr {$low - $ring_margin}] \
+        [expr {[dict get $row right] + $ring_margin}] [expr {$high + $ring_margin}]]
+    return $row
 }
 
 # Stub from a pin to its strap, with Via2 on the strap
@@ -638,39 +911,21 @@ proc top_plate_tie {trunk y1 y2} {
     rect via5 [expr {$x2 + 0.8}] [expr {$y1 + 0.5}] [expr {$x2 + 2.8}] [expr {$y2 - 0.5}]
 }
 
-# Rows stacked from y = 0
-proc plan_rows {} {
-    global rows row_gap
-    set planned {}
-    set y 0.0
-    foreach spec $rows {
-        set row [plan_row $spec]
-        lassign [dict get $row ring] rx1 ry1 rx2 ry2
-        set y0 [on_grid [expr {$y - $ry1}]]
-        dict set row y $y0
-        lappend planned $row
-        set y [expr {$y0 + $ry2 + $row_gap}]
-    }
-    return $planned
-}
-
-# Capacitor blocks over the rows and the trunks: booster blocks stacked from the top, the reference below
-proc plan_capacitors {top_y left} {
+# Capacitor blocks stacked upwards from a height: the reference, then the boosters
+proc plan_capacitors {bottom_y left} {
     global capacitors cap_columns
     set plan {}
-    set y $top_y
-    set order {cca ccc cref}
-    foreach name $order {
+    set y [expr {$bottom_y + 4.0}]
+    foreach name {cref ccc cca} {
         lassign [dict get $capacitors $name] top_net bottom_net side count
         set columns [expr {min($count, $cap_columns)}]
         set per_column [expr {$count / $columns}]
         set pitch [expr {$side + 1.8}]
         set height [expr {$per_column * $pitch - 0.6}]
-        set y [expr {$y - $height}]
         lappend plan [dict create name $name top_net $top_net bottom_net $bottom_net \
             side $side columns $columns per_column $per_column pitch $pitch \
             x $left y [on_grid $y] width [expr {$columns * $pitch - 0.6}] height $height]
-        set y [expr {$y - 7.0}]
+        set y [expr {$y + $height + 7.0}]
     }
     return $plan
 }
@@ -728,31 +983,25 @@ proc draw_capacitors {block trunk_x} {
     bottom_plate_tie $bottom_trunk {*}$bottom_bar
 }
 
-# Nets that need a trunk: ports, capacitor plates, and nets on more than one strap
-proc trunk_ranges {planned caps} {
-    global ports
+# Nets that need a trunk, each from its lowest strap or bar to its highest
+proc trunk_ranges {planned caps nets} {
     set ranges [dict create]
-    set groups [dict create]
     foreach row $planned {
         set y0 [dict get $row y]
         foreach strap [dict get $row straps] {
             lassign [shifted $strap $y0] net side y1 y2
             dict lappend ranges $net $y1 $y2
-            dict incr groups $net
         }
     }
     foreach block $caps {
         lassign [capacitor_bars $block] top_bar bottom_bar tabs
         dict lappend ranges [dict get $block top_net] {*}$top_bar
         dict lappend ranges [dict get $block bottom_net] {*}$bottom_bar
-        dict set groups [dict get $block top_net] 2
-        dict set groups [dict get $block bottom_net] 2
     }
     set trunks [dict create]
-    dict for {net ys} $ranges {
-        if {[dict get $groups $net] > 1 || $net in $ports} {
-            dict set trunks $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-        }
+    foreach net $nets {
+        set ys [dict get $ranges $net]
+        dict set trunks $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
     return $trunks
 }
@@ -768,7 +1017,7 @@ proc place_trunks {trunks right_edge} {
     foreach entry $order {
         set net [lindex $entry 0]
         lassign [dict get $trunks $net] y1 y2
-        set w [expr {2 * [width_of $net]}]
+        set w [trunk_width $net]
         set chosen -1
         for {set i 0} {$i < [llength $columns] && $chosen < 0} {incr i} {
             lassign [lindex $columns $i] column_width spans members
@@ -791,7 +1040,7 @@ proc place_trunks {trunks right_edge} {
     foreach column $columns {
         lassign $column column_width spans members
         foreach net $members {
-            set w [expr {2 * [width_of $net]}]
+            set w [trunk_width $net]
             dict set trunk_x $net [list [on_grid [expr {$x - $w}]] [on_grid $x]]
         }
         set x [expr {$x - $column_width - $trunk_gap}]
@@ -799,37 +1048,13 @@ proc place_trunks {trunks right_edge} {
     return $trunk_x
 }
 
-# Trunks of switching nets right of the rows they pass, each clear of the others
-proc place_right_trunks {trunks planned trunk_x} {
-    global loud switching_gap ring_margin
-    set placed {}
-    foreach net [lsort [dict keys $trunks]] {
-        if {$net ni $loud} continue
-        lassign [dict get $trunks $net] y1 y2
-        set x 0
-        foreach row $planned {
-            lassign [dict get $row ring] rx1 ry1 rx2 ry2
-            set y0 [dict get $row y]
-            if {$ry2 + $y0 > $y1 - 1.0 && $ry1 + $y0 < $y2 + 1.0} {
-                set x [expr {max($x, $rx2 + 1.5)}]
-            }
-        }
-        set w [expr {2 * [width_of $net]}]
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach other $placed {
-                lassign $other o1 o2 oy1 oy2
-                if {$x < $o2 + $switching_gap && $x + $w > $o1 - $switching_gap && $y1 < $oy2 + 2.0 && $y2 > $oy1 - 2.0} {
-                    set x [expr {$o2 + $switching_gap}]
-                    set moved 1
-                }
-            }
-        }
-        lappend placed [list $x [expr {$x + $w}] $y1 $y2]
-        dict set trunk_x $net [list [on_grid $x] [on_grid [expr {$x + $w}]]]
+# Name of a net in the flat schematic, with its block's instance in front
+proc flat_name {net} {
+    global blocks
+    dict for {block nets} $blocks {
+        if {$net in $nets} {return ${block}_$net}
     }
-    return $trunk_x
+    return $net
 }
 
 proc draw_trunks {trunks trunk_x planned} {
@@ -845,46 +1070,83 @@ proc draw_trunks {trunks trunk_x planned} {
                 if {$strap_net eq $net} {rect via3 $x1 $s1 $x2 $s2}
             }
         }
-        if {$net in $ports} {
-            box values $x1 [on_grid [expr {$y2 + 0.5 - 0.4}]] $x2 [on_grid [expr {$y2 + 0.5}]]
-            label $net c metal4
-            port make
+
+        # Ports at the trunk's top end, inner nets named after the schematic
+        box values $x1 [on_grid [expr {$y2 + 0.5 - 0.4}]] $x2 [on_grid [expr {$y2 + 0.5}]]
+        label [flat_name $net] c metal4
+        if {$net in $ports} {port make}
+    }
+}
+
+# Names for the inner nets that have no trunk, on their one strap
+proc label_straps {planned trunks} {
+    foreach row $planned {
+        set y0 [dict get $row y]
+        foreach strap [dict get $row straps] {
+            lassign [shifted $strap $y0] net side y1 y2
+            if {[dict exists $trunks $net]} continue
+            set pins [lsearch -all -inline -index 2 [dict get $row $side] $net]
+            set x [lindex $pins 0 0]
+            box values [on_grid [expr {$x - 0.1}]] [on_grid $y1] [on_grid [expr {$x + 0.1}]] [on_grid $y2]
+            label [flat_name $net] c metal3
         }
     }
 }
 
+# Rows stacked from y = 0
+proc stack_rows {planned} {
+    global row_gap
+    set y 0.0
+    return [lmap row $planned {
+        lassign [dict get $row ring] rx1 ry1 rx2 ry2
+        set y0 [on_grid [expr {$y - $ry1}]]
+        dict set row y $y0
+        set y [expr {$y0 + $ry2 + $row_gap}]
+        set row
+    }]
+}
+
 # Build
 proc build {} {
-    global rows ring_margin top
+    global rows ring_margin top comparator_rows spine
     set top core
     cellname create $top
     load $top
     tech unlock *
 
-    set planned [plan_rows]
+    # Units, pins, trunks over the rows, then straps and rings
+    set planned [align_rows [lmap spec $rows {plan_row $spec}]]
+    set spans [pin_spans $planned]
+    set nets [trunk_nets $spans]
+    set trunk_x [place_local_trunks $spans $nets]
+    set index -1
+    set planned [stack_rows [lmap row $planned {place_straps $row [incr index] $spans $trunk_x}]]
     set index 0
     foreach row $planned {
         lassign [dict get $row ring] x1 y1 x2 y2
-        puts [format "core: row %d (%s %s) %.1f x %.1f um: %s" [incr index] [dict get $row well] \
-            [dict get $row well_net] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict get $row order]]
+        puts [format "core: row %d (%s %s) %.1f x %.1f um at x = %.1f: %s" [incr index] [dict get $row well] \
+            [dict get $row well_net] [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 [dict get $row order]]
     }
-    set last [lindex $planned end]
-    set rows_top [expr {[dict get $last y] + [lindex [dict get $last ring] 3]}]
-    set caps [plan_capacitors $rows_top 0]
-    set trunks [trunk_ranges $planned $caps]
-    set left_trunks [dict filter $trunks script {net span} {expr {$net ni $::loud}}]
-    set trunk_x [place_trunks $left_trunks [expr {-$ring_margin - 1.5}]]
-    set trunk_x [place_right_trunks $trunks $planned $trunk_x]
+
+    # Capacitors stacked from just above the comparator, so none lies over it
+    set last [lindex $planned [expr {$comparator_rows - 1}]]
+    set caps [plan_capacitors [expr {[dict get $last y] + [lindex [dict get $last ring] 3] + 5.0}] 0]
+    set trunks [trunk_ranges $planned $caps $nets]
+    set spine_trunks [dict filter $trunks script {net span} {expr {$net in $spine}}]
+    set left_edge [tcl::mathfunc::min 0 {*}[lmap row $planned {lindex [dict get $row ring] 0}]]
+    set trunk_x [dict merge $trunk_x [place_trunks $spine_trunks [expr {$left_edge - 1.5}]]]
 
     # Capacitors start at the left edge of the trunks
     set left [tcl::mathfunc::min {*}[lmap {net span} $trunk_x {lindex $span 0}]]
     set caps [lmap block $caps {dict set block x [on_grid [expr {$left - 0.5}]]}]
-    puts "core: [llength $planned] rows, [dict size $trunks] trunks, [llength $caps] capacitor blocks"
+    puts "core: [llength $planned] rows, [dict size $trunks] trunks ([dict size $spine_trunks] at the left),\
+        [llength $caps] capacitor blocks"
 
     foreach row $planned {
         draw_row $row $trunk_x
     }
     draw_trunks $trunks $trunk_x $planned
+    label_straps $planned $trunks
     foreach block $caps {
         draw_capacitors $block $trunk_x
     }
