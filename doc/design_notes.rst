@@ -494,3 +494,9 @@ Load node next to a switching trunk
 
 Latch-up distance in tall rows
    With the switching straps 1 um apart, the comparator's logic row grew to 43 um, and two of its NMOS sat more than 20 um from the guard ring (LU.b). Rows whose ring lies more than 12 um from the devices now get a tap line beside them.
+
+Comparator placed compactly
+   The comparator's devices now sit in four short rows of their own, each tail source drawn as one device of 32 or 16 fingers, the second stage in two-finger pairs and the output NOR and reset gates in one row above their PMOS, aligned finger for finger. In the merged extraction below, ``s2``, ``s2m``, ``fire``, ``fire_n``, ``tail1``, ``tail2``, ``pan`` and ``pap`` carry 7 to 12 fF each and ``trig`` 4 fF, against 40 to 70 fF before, and the mirror nodes ``drain_a`` and ``drain_c`` 530 and 496 fF. In the channel's ``walk`` at tt the comparator's delay (``trig_delay`` less ``load_delay``) is 0.56 to 0.57 ns against 1.06 ns before and 0.40 ns on the schematic, and the walk reads 167.6 ps (crossing spread 162.1 ps). The core grew to 260.6 by 674.6 um.
+
+Run time on the extracted core
+   Magic extracts every finger as a device of its own, 1505 in all against 84 in the schematic, and the channel's ``walk`` at tt took 17 minutes on that netlist against 2 on the schematic. With all 120 runs of ``threshold`` on it, a CI run did not finish in two hours. ``layout/extract.tcl`` now extracts the flattened core with wiring capacitance, and ``layout/merge_fingers.py`` joins the fingers of one size between the same nets into one device whose width, finger count and junction areas and perimeters add up, drops shorted dummies (114) and sums parallel wiring capacitors. The result has 62 MOS, 44 resistors and 520 capacitors with 5.61 pF of wiring. signoff matches it against the schematic and simulates it through the core's ``extracted`` key. On it, ``walk`` at tt took 2 min 53 s and ``threshold`` at tt (30 samples) 18.6 CPU minutes, 37 s a sample.
