@@ -36,6 +36,9 @@ Load pole at 60 MHz
 Delay change
    With the threshold current on, the quiet input sits 0.5 V_pe below the trip, so the second stage slews from its rail and the delay changed by 28 to 30 ps from 160 to 240 pC. More current in the preamplifier (120 uA) and second stage (80 uA) brought it to 25.7 ps at tt.
 
+Hysteresis source kicking its own load
+   On the merged extracted core at tt the channel's single photoelectron gave three ``trig`` edges within 6 ns, so ``events_ok`` fell to 1, while the schematic gave one. The hysteresis source was dumped into VDD while idle, which held its drain node ``hys`` near 0.69 V. When ``trig`` rose and MHYSON switched the source onto load n (``tim_a``, 0.53 V), the charge on ``hys`` and its 7 fF of wiring ran into ``tim_a`` and lifted it by 7 mV, which reversed the small overdrive near threshold before the 0.18 uA hysteresis current could pull the load the other way. The same three edges appeared with reltol at 1e-4 and with a 0.2 ns step limit, so the solver was not the cause. MHYSDUMP now steers the current into load p (``tim_c``) while ``trig`` is low, so ``hys`` always sits near the load level, and the always-off dummy on ``tim_c`` went, since the dump switch now loads that node alike. The quiet offset of the steered current is trimmed out with the rest. The channel at tt on the extracted core then gave one edge for each event (code 33), and ``walk`` 166.5 ps.
+
 Comparator offset
    The second stage balanced with its output near 0.67 V while the following logic gate switched at 0.55 to 0.6 V, which the preamplifier's gain of about 7 referred back as -2.2 mV at tt and -4.4 mV at ss_hot. The gate's NMOS is now a current sink from the bias diode, so the gate trips where the second stage balances, within 0.6 mV at every corner. The sink made the stage slower, and the delay change from 160 to 240 pC rose to 31 to 37 ps against 30 ps.
 

@@ -52,7 +52,6 @@ set sizes {
     mnhoff   nmos  0.13   0.5     1  1
     mhyson   nmos  0.13   0.5     1  1
     mhysdump nmos  0.13   0.5     1  1
-    mhysdmy  nmos  0.13   0.5     1  1
     ms2d     pmos  0.13   2       2  1
     ms2o     pmos  0.13   2       2  1
     mnor1a   pmos  0.13   2       2  1
@@ -132,8 +131,7 @@ set connections {
     mnor2d   hys_on   hen_n    vss
     mnhoff   hys_off  hys_on   vss
     mhyson   tim_a    hys_on   hys
-    mhysdump vdd      hys_off  hys
-    mhysdmy  tim_c    vss      hys
+    mhysdump tim_c    hys_off  hys
     ms2d     s2m      s2m      vdd
     ms2o     s2       s2m      vdd
     mnor1a   nor1x    s2       vdd
@@ -163,7 +161,7 @@ set rows {
     {psub  vss    {bare mnrst1 mnrst2 mnhen mnhoff mnor2d mnor2c mntrig mnfire mnor1d mnor1c} {align mnfire mpfire}}
     {nwell vdd    {bare mprst1 mprst2 mphen mphoff mnor2b mnor2a mptrig mpfire mnor1b mnor1a} {ms2o ms2d} {align ms2o ms2p}}
     {psub  vss    {mtail1} {minp minn} {ms2p ms2n} {bare mclamp} {mtail2} {bare mbias}}
-    {psub  vss    {rloadp rloadn} {bare mhysdmy mhyson mhysdump} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
+    {psub  vss    {rloadp rloadn} {bare mhyson mhysdump} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
     {psub  vss    {mkta mxkc} {mkea} {align mkta minp}}
     {nwell vdd    {mktc mxka mkec} {mfa mga} {mba} {align mktc minp}}
     {psub  vss    {mda mta mea 1/2}}

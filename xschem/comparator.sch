@@ -228,17 +228,11 @@ C {lab_pin.sym} 1680 630 0 1 {name=l147 sig_type=std_logic lab=hys}
 C {lab_pin.sym} 1680 600 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {sinks from load n while trig is high} 1710 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 800 0 0 {name=MHYSDUMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 770 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 770 0 1 {name=l149 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1640 800 0 0 {name=l150 sig_type=std_logic lab=hys_off}
 C {lab_pin.sym} 1680 830 0 1 {name=l151 sig_type=std_logic lab=hys}
 C {lab_pin.sym} 1680 800 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {dump switch, keeps the source on} 1710 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1000 0 0 {name=MHYSDUMMY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 970 0 1 {name=l153 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1640 1000 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 1030 0 1 {name=l155 sig_type=std_logic lab=hys}
-C {lab_pin.sym} 1680 1000 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {always off, matches the junction load on inp} 1710 1040 0 0 0.15 0.15 {}
+T {steers the current into load p while trig is low, so hys stays near the load level and gives no kick when MHYSON takes over} 1710 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1660 1200 0 0 {name=RBIAS w=0.5e-6 l=10e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 1660 1170 0 1 {name=l157 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1660 1230 0 1 {name=l158 sig_type=std_logic lab=nb}
