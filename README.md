@@ -84,16 +84,18 @@ After reset release the logic holds the integrator in reset, drives `thr_en` and
 |---|---|
 | `xschem/` | leaf cells: `input_stage`, `splitter`, `bias`, `comparator`, `trim_dac`, `ota`, `integrator` |
 | `spice/` | the channel `hesper_trim`, hand-written above the leaf cells |
+| `layout/` | the Magic script that draws the core (input stage, splitter and comparator), its extraction and the finger merge |
 | `rtl/` | `hesper_ctrl`, the calibration and event logic |
 | `benches/` | ngspice benches, the bench SiPM, and the bench wrappers that run the logic in d_cosim |
 | `scripts/` | measurements that read bench output, with their tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
+| `tests/` | short tests, the logic's own test and the planted faults |
 | `doc/` | the design review table and the design notes |
 
 ## Tools
 
-You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, xschem, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the four corners, draws the mismatch samples with fixed seeds and holds each figure to the specification's limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
+You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, xschem, Magic, KLayout, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the four corners, draws the mismatch samples with fixed seeds and holds each figure to the specification's limit. For the drawn core it also runs DRC and LVS and simulates the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
 
 ## Use
 
-`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, and runs `signoff run signoff/hesper_trim.toml`, which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make robustness` runs the calibration with the cathode coupling still charging at reset release, once just after the SiPM bias came up and once 6 ms after it.
+`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, draws and extracts the core, and runs `signoff run` on `signoff/core.toml` and `signoff/hesper_trim.toml`, each of which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make robustness` runs the calibration with the cathode coupling still charging at reset release, once just after the SiPM bias came up and once 6 ms after it.
