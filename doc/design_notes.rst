@@ -494,3 +494,81 @@ Load node next to a switching trunk
 
 Latch-up distance in tall rows
    With the switching straps 1 um apart, the comparator's logic row grew to 43 um, and two of its NMOS sat more than 20 um from the guard ring (LU.b). Rows whose ring lies more than 12 um from the devices now get a tap line beside them.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high-value passives and fast devices with low-value ones. The eight corners of ``benches/blocks/crossed.toml`` cross these pairings within the specification's ranges (1.08 to 1.32 V, 0 to 70 C, the kit's ``mos``, ``res`` and ``cap`` corners). They are run once outside CI and are not part of the locked configuration.
+
+============== ======= ====== =========== ===================
+Corner         Process Supply Temperature rppd and MIM
+============== ======= ====== =========== ===================
+ss_cold_high   ss      1.32 V 0 C         wcs
+ff_hot_low     ff      1.08 V 70 C        bcs
+ss_cold_bcs    ss      1.08 V 0 C         bcs
+ss_hot_bcs     ss      1.08 V 70 C        bcs
+ff_cold_wcs    ff      1.32 V 0 C         wcs
+ff_hot_wcs     ff      1.08 V 70 C        wcs
+sf_cold        sf      1.08 V 0 C         typical
+fs_cold        fs      1.08 V 0 C         typical
+============== ======= ====== =========== ===================
+
+You run each block's shortest bench at all eight corners with
+
+``signoff sim benches/blocks/crossed.toml BENCH --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,fs_cold -j 2 --out build/so_crossed_BENCH``
+
+after ``make netlists layout rtl``, with ``--samples 0`` for ``headroom``. The benches are ``zin`` (one AC analysis) and ``snr`` (``.noise`` and one 150 ns transient) for the front end and splitter, ``walk`` for the comparator and the timing path, ``dac_scale`` for the trim DAC, ``ota_loop`` for the OTA and integrator, ``headroom`` on nominal devices for the bias and front-end levels, and ``channel`` for the whole channel with its logic. ``threshold`` and ``calibration`` are mismatch runs of 30 and 5 samples and were not run. Every bench but ``ota_loop`` simulates the extracted core (``build/layout/core_merged.spice``) with bias, trim_dac, ota and integrator as schematics. ``ota_loop`` simulates the ota and integrator schematics. The figures below come from commit 284b149.
+
+============== ============ ============================================================== ======================
+Corner         Bench        Figures                                                        Result
+============== ============ ============================================================== ======================
+all eight      zin          anode 18.9 to 29.5 ohm, cathode 18.8 to 34.6 ohm (ss_hot_bcs)  met
+ss_cold_high   snr          20.69 dB (V_pe 23.2 mV, noise 2141 uV)                          met
+ss_cold_bcs    snr          20.10 dB (17.6 mV, 1740 uV)                                     met
+ss_hot_bcs     snr          19.49 dB (16.1 mV, 1706 uV)                                     missed
+ff_cold_wcs    snr          20.56 dB (23.0 mV, 2161 uV)                                     met
+sf_cold        snr          20.41 dB (20.0 mV, 1910 uV)                                     met
+fs_cold        snr          20.54 dB (19.8 mV, 1858 uV)                                     met
+ff_hot_low     snr          18.55 dB from the deck (9.10 mV, 1075 uV), no row figure        missed
+ff_hot_wcs     snr          18.99 dB from the deck (9.24 mV, 1038 uV), no row figure        missed
+ss_cold_high   walk         159.9 ps, code 30                                               missed, as known
+ss_cold_bcs    walk         159.8 ps, code 25                                               missed, as known
+ss_hot_bcs     walk         184.9 ps, code 27                                               missed, as known
+ff_cold_wcs    walk         160.9 ps, code 35                                               missed, as known
+sf_cold        walk         163.4 ps, code 28                                               missed, as known
+fs_cold        walk         164.5 ps, code 26                                               missed, as known
+ff_hot_low     walk         212.2 ps, code 63                                               missed, trim at range end
+ff_hot_wcs     walk         206.8 ps, code 63                                               missed, trim at range end
+all but ff_hot dac_scale    LSB 0.210 to 0.241 pe, threshold 0.463 to 0.512 pe              recorded
+ff_hot_low     dac_scale    LSB 0.323 pe, threshold 0.471 pe, V_pe 9.28 mV                  recorded, see below
+ff_hot_wcs     dac_scale    LSB 0.335 pe, threshold 0.417 pe, V_pe 9.40 mV                  recorded, see below
+all eight      ota_loop     phase margin 75.2 to 91.7 degree, DC gain 71.0 to 82.7 dB        met
+all eight      headroom     quiet -81 to -152 mV, pulse -130 to -254 mV, branch 70.8 uA     missed, as known
+ss_cold_high   channel      1 event, 3 edges at 1 pe, code 30, 8.62 mW                      missed
+ff_hot_low     channel      1 event, no edge at 1 pe, code 63, 6.72 mW                      missed
+ss_cold_bcs    channel      2 events, code 25, 6.54 mW                                      met
+ss_hot_bcs     channel      2 events, code 27, 6.47 mW                                      met
+ff_cold_wcs    channel      1 event, 9 edges at 1 pe, code 35, 9.05 mW                      missed
+ff_hot_wcs     channel      1 event, 6 edges at 1 pe, code 63, 6.69 mW                      missed
+sf_cold        channel      2 events, code 28, 6.74 mW                                      met
+fs_cold        channel      1 event, 2 edges at 1 pe, code 26, 6.69 mW                      missed
+============== ============ ============================================================== ======================
+
+The 200 pC event gave one edge at every corner. Its ``vint`` step, net of the pedestal, is -246 to -316 mV against -334 mV expected, inside the channel bench's 50 % window but 5 to 26 % short, and shortest at ff_hot_wcs. For comparison, the same commit gives ``snr`` 20.13 dB at ss_hot and 20.16 dB at tt, and ``channel`` 1 event at ff_cold (9 edges at 1 pe) and 2 events at ss_cold.
+
+Front end at fast, hot and 1.08 V
+   At ff_hot_low and ff_hot_wcs the quiet loads sit at 0.36 V (``tim_a``) and 0.27 V (``tim_c``) against 0.55 to 0.58 V at ff_cold_wcs, 98 mV apart, or 10.6 photoelectrons against a DAC range of 10.0 upward on nominal devices. The NMOS nodes that a gate-source voltage sets fall with the threshold (``cathode`` 0.260 V, ``drain_a`` 0.256 V), while the L = 4 um sources need more V_dsat when hot, so ``xinput.xmic`` (-66 mV), ``xinput.xmsa`` (-61 mV) and the reference devices ``xbias.xmnra`` and ``xbias.xmnrc`` leave saturation. The cathode branch's standing current, the difference between the NMOS bias sources and the PMOS subtraction sources and only 4 to 6 % of either, falls from 105 to 71 uA, while its cancel source still sinks 94 uA. The 23 uA left over pulls ``tim_c`` and, through the shared ``lref`` (0.464 V against 0.618 V unloaded), ``tim_a`` down. The cancel cascode ``xsplit.xmxkc`` (-128 mV) and its source ``xsplit.xmxc`` (-98 mV) then load ``tim_c`` in triode, and a photoelectron gives 9.3 mV instead of 16 to 23 mV. Both the walk search and the channel's calibration end at code 63, the channel misses the single photoelectron at ff_hot_low, ``snr`` reads 18.6 and 19.0 dB, and the LSB of 0.32 to 0.34 photoelectron gives a quantisation term of 0.093 to 0.097 against the trimmed-spread limit of 0.1. The fix lies in the input stage, splitter and bias (room for the NMOS sources when hot, or a cancel source that follows the standing current itself) and is not made here.
+
+Noise split at ff_hot
+   At both ff_hot corners ``scripts/noise_split.py`` stops because the device contributions add up to 1.54 and 1.59 mV against the total of 1.08 and 1.04 mV that ngspice integrates, against 1 to 4 % at the other corners. The two largest contributions are the cancel cascodes in triode (``xm24`` and ``xm28`` of the extracted core, 0.47 mV each). The row therefore has no figure there. The SNR in the table uses the deck's own total, and the sum of the parts would give 15.5 dB. Why the parts exceed the total was not found.
+
+Comparator chatter at one photoelectron
+   At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here.
+
+SNR with low-value passives at ss_hot
+   At ss_hot_bcs the rppd loads are 18 % lower than at ss_hot (234 against 286 ohm per square). The photoelectron falls from 18.8 to 16.1 mV (-1.36 dB) while the noise falls only from 1853 to 1706 uV (-0.72 dB). The margin of 0.13 dB at ss_hot does not cover the 0.65 dB lost, so the row misses by 0.5 dB. The split of the noise by block was not compared between the two corners.
+
+Headroom
+   The worst device is ``xsplit.xmkec`` at every crossed corner but ff_hot, as at the locked corners (-81 to -152 mV quiet). At ff_hot the NMOS sources above join it, and the least branch current through a 250 pC pulse falls to 70.8 uA against 97 uA or more elsewhere.
+
+Nothing was changed in trim_dac, ota, integrator or the logic. A wider DAC range would cover the ff_hot offset only by a larger LSB at every corner, and would not restore the lost gain.
