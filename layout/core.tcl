@@ -52,6 +52,8 @@ set sizes {
     mnhoff   nmos  0.13   0.5     1  1
     mhyson   nmos  0.13   0.5     1  1
     mhysdump nmos  0.13   0.5     1  1
+    mhysca   nmos  0.13   0.5     1  1
+    mhyscc   nmos  0.13   0.5     1  1
     ms2d     pmos  0.13   2       2  1
     ms2o     pmos  0.13   2       2  1
     mnor1a   pmos  0.13   2       2  1
@@ -132,6 +134,8 @@ set connections {
     mnhoff   hys_off  hys_on   vss
     mhyson   tim_a    hys_on   hys
     mhysdump tim_c    hys_off  hys
+    mhysca   tim_a    hys_off  tim_a
+    mhyscc   tim_c    hys_on   tim_c
     ms2d     s2m      s2m      vdd
     ms2o     s2       s2m      vdd
     mnor1a   nor1x    s2       vdd
@@ -161,7 +165,7 @@ set rows {
     {psub  vss    {bare mnrst1 mnrst2 mnhen mnhoff mnor2d mnor2c mntrig mnfire mnor1d mnor1c} {align mnfire mpfire}}
     {nwell vdd    {bare mprst1 mprst2 mphen mphoff mnor2b mnor2a mptrig mpfire mnor1b mnor1a} {ms2o ms2d} {align ms2o ms2p}}
     {psub  vss    {mtail1} {minp minn} {ms2p ms2n} {bare mclamp} {mtail2} {bare mbias}}
-    {psub  vss    {rloadp rloadn} {bare mhyson mhysdump} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
+    {psub  vss    {rloadp rloadn} {bare mhysca mhyson mhysdump mhyscc} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
     {psub  vss    {mkta mxkc} {mkea} {align mkta minp}}
     {nwell vdd    {mktc mxka mkec} {mfa mga} {mba} {align mktc minp}}
     {psub  vss    {mda mta mea 1/2}}

@@ -233,6 +233,18 @@ C {lab_pin.sym} 1640 800 0 0 {name=l150 sig_type=std_logic lab=hys_off}
 C {lab_pin.sym} 1680 830 0 1 {name=l151 sig_type=std_logic lab=hys}
 C {lab_pin.sym} 1680 800 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {steers the current into load p while trig is low, so hys stays near the load level and gives no kick when MHYSON takes over} 1710 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1000 0 0 {name=MHYSCA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 970 0 1 {name=l153 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1640 1000 0 0 {name=l154 sig_type=std_logic lab=hys_off}
+C {lab_pin.sym} 1680 1030 0 1 {name=l155 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1680 1000 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {dummy with both ends on load n, switched against MHYSON. Its charge outweighs the switch, so the kick at the edge helps the decision} 1710 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MHYSCC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 1 {name=l900 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 2060 1000 0 0 {name=l901 sig_type=std_logic lab=hys_on}
+C {lab_pin.sym} 2100 1030 0 1 {name=l902 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 2100 1000 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {dummy with both ends on load p, switched against MHYSDUMP, for the same reason} 2130 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1660 1200 0 0 {name=RBIAS w=0.5e-6 l=10e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 1660 1170 0 1 {name=l157 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1660 1230 0 1 {name=l158 sig_type=std_logic lab=nb}
