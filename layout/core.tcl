@@ -70,7 +70,7 @@ set sizes {
     rloadn   rppd  25.6   1       2  1
     rpan     rppd  9.6    0.5     1  1
     rpap     rppd  9.6    0.5     1  1
-    rreft    rppd  22.8   1       2  1
+    rreft    rppd  20.5   1       2  1
     rrefb    rppd  30.5   1       2  1
     rbias    rppd  10     0.5     1  1
 }

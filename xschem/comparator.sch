@@ -13,10 +13,10 @@ C {ipin.sym} 0 -80 0 0 {name=p5 lab=ib}
 C {ipin.sym} 0 -50 0 0 {name=p6 lab=hyst_en}
 C {ipin.sym} 0 -20 0 0 {name=p7 lab=cmp_rst}
 C {opin.sym} 0 10 0 0 {name=p8 lab=trig}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREFT w=1e-6 l=22.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREFT w=1e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=lref}
-T {reference divider top, 86 uA keeps the DAC droop near 50 mV} 450 40 0 0 0.15 0.15 {}
+T {reference divider top. Sets the loads high enough that the comparator tail keeps 100 mV at ss_cold, and the DAC droop stays near 50 mV} 450 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RREFB w=1e-6 l=30.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 1 {name=l11 sig_type=std_logic lab=lref}
 C {lab_pin.sym} 400 230 0 1 {name=l12 sig_type=std_logic lab=vss}
