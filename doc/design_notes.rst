@@ -39,6 +39,12 @@ Delay change
 Hysteresis source kicking its own load
    On the merged extracted core at tt the channel's single photoelectron gave three ``trig`` edges within 6 ns, so ``events_ok`` fell to 1, while the schematic gave one. The hysteresis source was dumped into VDD while idle, which held its drain node ``hys`` near 0.69 V. When ``trig`` rose and MHYSON switched the source onto load n (``tim_a``, 0.53 V), the charge on ``hys`` and its 7 fF of wiring ran into ``tim_a`` and lifted it by 7 mV, which reversed the small overdrive near threshold before the 0.18 uA hysteresis current could pull the load the other way. The same three edges appeared with reltol at 1e-4 and with a 0.2 ns step limit, so the solver was not the cause. MHYSDUMP now steers the current into load p (``tim_c``) while ``trig`` is low, so ``hys`` always sits near the load level, and the always-off dummy on ``tim_c`` went, since the dump switch now loads that node alike. The quiet offset of the steered current is trimmed out with the rest. The channel at tt on the extracted core then gave one edge for each event (code 33), and ``walk`` 166.5 ps.
 
+Comparator offset moving with the threshold current
+   In the full threshold run at ss_cold on the extracted core, sample 28 trimmed to 0.17 photoelectron against a mean of 0.57, and it alone took the trimmed sigma to 0.094. At its code the comparator fired at a load difference of +5 mV with the threshold current off and at -2.7 mV with it on. The threshold current enters one load, so it lowers the loads' common mode by about 9 mV, and with the loads near 0.51 V the comparator's tail sat at 85 mV, below its V_dsat. Its current, the preamplifier's gain and the offset referred from the second stage then followed the common mode. The reference divider's top resistor went from 22.8 to 20.5 um, which lifts the loads by about 27 mV and leaves the tail about 105 mV at ss_cold. Sample 28 then trims to two steps above its quiet trip, and the trimmed sigma at ss_cold reads 0.066 (30 samples, extracted core). The PMOS cascodes at the loads lose the same 27 mV of headroom.
+
+SNR at ff_cold on the extracted core
+   The compact comparator left ``snr`` at 19.90 dB at ff_cold on the extracted core against 20.77 dB on the schematic, and the dummies of the hysteresis switches brought it to 19.97 dB. The common gates' channel noise, raised by the SiPM's 320 pF at high frequency, sets most of it (``xm6``, the anode common gate, 0.85 mV of 1.95 mV). A 25 fF MIM capacitor across the loads in the trim DAC narrows the noise bandwidth of the timing path and gives 20.31 dB at ff_cold, 20.62 dB at tt and 20.61 dB at ss_hot, for 5 to 7 ps of walk (ss_hot 176.8 to 183.4 ps, tt 166.5 to 171.5 ps). A 6 um square capacitor gave 20.66 dB at ff_cold for 11 ps of walk.
+
 Comparator offset
    The second stage balanced with its output near 0.67 V while the following logic gate switched at 0.55 to 0.6 V, which the preamplifier's gain of about 7 referred back as -2.2 mV at tt and -4.4 mV at ss_hot. The gate's NMOS is now a current sink from the bias diode, so the gate trips where the second stage balances, within 0.6 mV at every corner. The sink made the stage slower, and the delay change from 160 to 240 pC rose to 31 to 37 ps against 30 ps.
 
@@ -578,7 +584,7 @@ Noise split at ff_hot
    At both ff_hot corners ``scripts/noise_split.py`` stops because the device contributions add up to 1.54 and 1.59 mV against the total of 1.08 and 1.04 mV that ngspice integrates, against 1 to 4 % at the other corners. The two largest contributions are the cancel cascodes in triode (``xm24`` and ``xm28`` of the extracted core, 0.47 mV each). The row therefore has no figure there. The SNR in the table uses the deck's own total, and the sum of the parts would give 15.5 dB. Why the parts exceed the total was not found.
 
 Comparator chatter at one photoelectron
-   At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here.
+   At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here. It was then mended in the comparator (see Hysteresis source kicking its own load). With the hysteresis current steered between the loads and switched dummies against both hysteresis switches, the channel gives one edge for the single photoelectron at ss_cold_high, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold and fs_cold (the last two runs of ``channel`` on the extracted core). At ff_hot_low the photoelectron still gives no edge, because the calibration ends at code 63 (see Front end at fast, hot and 1.08 V).
 
 SNR with low-value passives at ss_hot
    At ss_hot_bcs the rppd loads are 18 % lower than at ss_hot (234 against 286 ohm per square). The photoelectron falls from 18.8 to 16.1 mV (-1.36 dB) while the noise falls only from 1853 to 1706 uV (-0.72 dB). The margin of 0.13 dB at ss_hot does not cover the 0.65 dB lost, so the row misses by 0.5 dB. The split of the noise by block was not compared between the two corners.
