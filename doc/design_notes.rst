@@ -584,7 +584,7 @@ Noise split at ff_hot
    At both ff_hot corners ``scripts/noise_split.py`` stops because the device contributions add up to 1.54 and 1.59 mV against the total of 1.08 and 1.04 mV that ngspice integrates, against 1 to 4 % at the other corners. The two largest contributions are the cancel cascodes in triode (``xm24`` and ``xm28`` of the extracted core, 0.47 mV each). The row therefore has no figure there. The SNR in the table uses the deck's own total, and the sum of the parts would give 15.5 dB. Why the parts exceed the total was not found.
 
 Comparator chatter at one photoelectron
-   At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here. It was then mended in the comparator (see Hysteresis source kicking its own load). With the hysteresis current steered between the loads and switched dummies against both hysteresis switches, the channel gives one edge for the single photoelectron at ss_cold_high, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold and fs_cold (the last two runs of ``channel`` on the extracted core). At ff_hot_low the photoelectron still gives no edge, because the calibration ends at code 63 (see Front end at fast, hot and 1.08 V).
+   At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here. It was then mended in the comparator (see Hysteresis source kicking its own load). With the hysteresis current steered between the loads (commit cdd165c), ``channel`` on the extracted core gives one edge for the single photoelectron at ss_cold_high, ss_cold_bcs, ss_hot_bcs, ff_hot_wcs, sf_cold and fs_cold, and two at ff_cold_wcs. With switched dummies against both hysteresis switches added (01fcda7), ff_cold_wcs gives one edge too. Both runs came before the reference divider and the load capacitor changed. At ff_hot_low the photoelectron still gives no edge, because the calibration ends at code 63 (see Front end at fast, hot and 1.08 V).
 
 SNR with low-value passives at ss_hot
    At ss_hot_bcs the rppd loads are 18 % lower than at ss_hot (234 against 286 ohm per square). The photoelectron falls from 18.8 to 16.1 mV (-1.36 dB) while the noise falls only from 1853 to 1706 uV (-0.72 dB). The margin of 0.13 dB at ss_hot does not cover the 0.65 dB lost, so the row misses by 0.5 dB. The split of the noise by block was not compared between the two corners.
