@@ -4,9 +4,9 @@ Hesper-Trim input-referred threshold, trimmed and untrimmed
 .include benches/common/channel_bench.spice
 
 * Differential test current into the anode pin and out of the cathode pin,
-* and a photoelectron 20 ns into the transient, which DC analyses do not see
+* and a photoelectron 300 ns into the transient, which DC analyses do not see
 itest cathode anode dc 0
-xsipm anode cathode sipm q1=160f t1=20n
+xsipm anode cathode sipm q1=160f t1=300n
 
 .control
 * Untrimmed threshold at code 32, threshold current off
@@ -21,17 +21,20 @@ set untrimmed_trip = $trip
 alter itest dc = 0
 alter vrstsel dc = 1
 destroy all
-* Solve the transient to a reltol of 1e-4. At 1e-3 its first steps can leave
-* a pin 0.8 mV off, and the couplings turn that into a load excursion of up to
-* 0.1 V that lasts 80 ns.
+* Wait 300 ns before the photoelectron. The first steps of the transient leave
+* the 100 nF couplings a little off their DC charge, within reltol of the 30 V
+* bias, and the loads can swing by up to 0.5 V before they settle. Take the
+* baseline's slope over the last 20 ns before the photoelectron out of its peak.
 option reltol=1e-4
-tran 0.5n 80n 0 0.5n
+tran 0.5n 360n 0 2n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
-meas tran vbase find vload at=19n
-meas tran vtop max vload from=20n to=80n
-let vpe = vtop - vbase
+meas tran vbase find vload at=299n
+meas tran vearly find vload at=279n
+let drift = (vbase - vearly) / 20n
+let vnet = vload - vbase - drift * (time - 299n)
+meas tran vpe max vnet from=300n to=360n
 let ipe = vpe / $zdc
-print vpe ipe
+print ipe
 set ipe = "$&ipe"
 alter vrstsel dc = 0
 let untrimmed_pe = $untrimmed_trip / $ipe
