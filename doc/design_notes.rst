@@ -40,7 +40,7 @@ Hysteresis source kicking its own load
    On the merged extracted core at tt the channel's single photoelectron gave three ``trig`` edges within 6 ns, so ``events_ok`` fell to 1, while the schematic gave one. The hysteresis source was dumped into VDD while idle, which held its drain node ``hys`` near 0.69 V. When ``trig`` rose and MHYSON switched the source onto load n (``tim_a``, 0.53 V), the charge on ``hys`` and its 7 fF of wiring ran into ``tim_a`` and lifted it by 7 mV, which reversed the small overdrive near threshold before the 0.18 uA hysteresis current could pull the load the other way. The same three edges appeared with reltol at 1e-4 and with a 0.2 ns step limit, so the solver was not the cause. MHYSDUMP now steers the current into load p (``tim_c``) while ``trig`` is low, so ``hys`` always sits near the load level, and the always-off dummy on ``tim_c`` went, since the dump switch now loads that node alike. The quiet offset of the steered current is trimmed out with the rest. The channel at tt on the extracted core then gave one edge for each event (code 33), and ``walk`` 166.5 ps.
 
 Comparator offset moving with the threshold current
-   In the full threshold run at ss_cold on the extracted core, sample 28 trimmed to 0.17 photoelectron against a mean of 0.57, and it alone took the trimmed sigma to 0.094. At its code the comparator fired at a load difference of +5 mV with the threshold current off and at -2.7 mV with it on. The threshold current enters one load, so it lowers the loads' common mode by about 9 mV, and with the loads near 0.51 V the comparator's tail sat at 85 mV, below its V_dsat. Its current, the preamplifier's gain and the offset referred from the second stage then followed the common mode. The reference divider's top resistor went from 22.8 to 20.5 um, which lifts the loads by about 27 mV and leaves the tail about 105 mV at ss_cold. Sample 28 then trims to two steps above its quiet trip, and the trimmed sigma at ss_cold reads 0.066 (30 samples, extracted core). The PMOS cascodes at the loads lose the same 27 mV of headroom.
+   In the full threshold run at ss_cold on the extracted core, sample 28 trimmed to 0.17 photoelectron against a mean of 0.57, and it alone took the trimmed sigma to 0.094. At its code the comparator fired at a load difference of +5 mV with the threshold current off and at -2.7 mV with it on. The threshold current enters one load, so it lowers the loads' common mode by about 9 mV, and with the loads near 0.51 V the comparator's tail sat at 85 mV, below its V_dsat. Its current, the preamplifier's gain and the offset referred from the second stage then followed the common mode. The reference divider's top resistor went from 22.8 to 20.5 um, which lifts the loads by about 27 mV and leaves the tail about 105 mV at ss_cold. Sample 28 then trims to two steps above its quiet trip, and the trimmed sigma at ss_cold reads 0.066 (30 samples, extracted core). The PMOS cascodes at the loads lose the same 27 mV of headroom, and with this change and the 25 fF load capacitor below, ``walk`` on the extracted core moved from 176.8 to 195.1 ps at ss_hot and from 166.5 to 168.8 ps at tt (signoff run at commit 14f03af).
 
 SNR at ff_cold on the extracted core
    The compact comparator left ``snr`` at 19.90 dB at ff_cold on the extracted core against 20.77 dB on the schematic, and the dummies of the hysteresis switches brought it to 19.97 dB. The common gates' channel noise, raised by the SiPM's 320 pF at high frequency, sets most of it (``xm6``, the anode common gate, 0.85 mV of 1.95 mV). A 25 fF MIM capacitor across the loads in the trim DAC narrows the noise bandwidth of the timing path and gives 20.31 dB at ff_cold, 20.62 dB at tt and 20.61 dB at ss_hot, for 5 to 7 ps of walk (ss_hot 176.8 to 183.4 ps, tt 166.5 to 171.5 ps). A 6 um square capacitor gave 20.66 dB at ff_cold for 11 ps of walk.
@@ -370,6 +370,22 @@ Threshold bench cost per operating point
 
 Second operating point
    Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further, and no bench shows yet that the front end leaves it at power-up.
+
+CPU budget of a CI run
+   CI must finish in 30 minutes on 8 cores, and ``signoff run`` keeps every core busy with one ngspice run each. The table gives each bench's budget and what it took in ``signoff run signoff/hesper_trim.toml -j 8`` on the extracted core (commit 14f03af, before the threshold bench's 300 ns wait, which adds less than a second a sample). That run took 17.4 minutes of wall time and 134 CPU minutes. The core's own configuration takes about 1.5 minutes more, and the netlists, layout and short tests about 3.
+
+   ============ ===== =========== ============ ==============
+   Bench        Runs  Budget, min CPU used, min Longest run, s
+   ============ ===== =========== ============ ==============
+   threshold    120   75          66.2         85
+   calibration  20    40          32.8         122
+   walk         4     18          14.8         258
+   headroom     124   12          9.3          18
+   channel      4     10          8.4          131
+   snr          4     3           2.3          35
+   zin          4     1           0.4          8
+   ota_loop     4     1           0.2          3
+   ============ ===== =========== ============ ==============
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).

@@ -58,6 +58,10 @@ Values by corner:
 | ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
 <!-- results end -->
 
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. The trimmed threshold spread, the product's main figure, is below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. Walk is 159 to 195 ps against 150 ps, set mostly by the front end's timing mirror, and the front end's headroom rows miss at every corner. Both stand on the pending list with their figures and attempts. The drawn core passes DRC and LVS, covers 260.6 by 674.6 um, and its own input impedance row (`core_zin`, from `signoff run signoff/core.toml`) reads 17.3 to 38.6 ohm. The model, the logic's own benches and flow, two of the four planted faults, the stability of the booster loops and the front end's start-up are not built yet.
+
+In `signoff/hesper_trim.toml` the core is simulated from its extracted netlist with wiring capacitance and its parallel fingers merged (`build/layout/core_merged.spice`), and the bias, trim DAC, OTA and integrator from their schematics. signoff labels every row of that configuration "on the schematic", because the configuration is of kind models.
+
 ## Ports
 
 | Port | Direction | Description |
