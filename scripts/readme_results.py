@@ -9,6 +9,7 @@ the run: signoff's own table first, then each row's values by corner.
 import argparse
 import csv
 import os
+import re
 import sys
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -44,15 +45,19 @@ def corner_table(path):
         raise TableError(f"cannot read {path}: {error}")
     if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise TableError(f"{path} is not a signoff values table")
-    found, units, sources = {}, {}, {}
+    found, units, sources, sigmas = {}, {}, {}, {}
     for number, record in enumerate(records, start=2):
-        corner = record["where"].split()[0] if record["where"] else ""
+        words = re.split(r"[\s,]+", record["where"].strip())
+        corner = words[0]
         if corner not in CORNERS:
             raise TableError(f"{path}:{number}: unknown corner {record['where']!r}")
         try:
             value = float(record["value"])
         except ValueError:
             raise TableError(f"{path}:{number}: {record['value']!r} is no number")
+        spread = re.search(r"sigma of (\d+) samples", record["where"])
+        if spread:
+            sigmas[(record["row"], corner)] = spread.group(1)
         found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
         units[record["row"]] = record["unit"]
         sources[record["row"]] = record["netlist"]
@@ -63,6 +68,8 @@ def corner_table(path):
             values = by_corner.get(corner, [])
             if not values:
                 cells.append("")
+            elif (row, corner) in sigmas and len(values) == 1:
+                cells.append(f"{values[0]:.4g} (sigma of {sigmas[(row, corner)]} samples)")
             elif len(values) == 1:
                 cells.append(f"{values[0]:.4g}")
             else:

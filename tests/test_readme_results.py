@@ -17,6 +17,8 @@ power,tt,7.5,mW,schematic
 threshold_spread,tt sample 1,0.4,photoelectron,schematic
 threshold_spread,tt sample 2,0.6,photoelectron,schematic
 threshold_spread,ss_hot sample 1,0.7,photoelectron,schematic
+spread,"ss_cold, sigma of 30 samples",0.066,photoelectron,schematic
+spread,"tt, sigma of 30 samples",0.063,photoelectron,schematic
 """
 README = f"# Title\n\n## Results\n\n{rr.BEGIN}\nold\n{rr.END}\n\n## Ports\n"
 
@@ -61,10 +63,11 @@ class ReadmeResults(unittest.TestCase):
             os.unlink(path)
         self.assertIn("| power | mW | 7.5 |  |  |  | schematic |", text)
         self.assertIn("| threshold_spread | photoelectron | 0.4 to 0.6 (2 samples) | 0.7 |  |  | schematic |", text)
+        self.assertIn("| spread | photoelectron | 0.063 (sigma of 30 samples) |  | 0.066 (sigma of 30 samples) |  | schematic |", text)
 
     def test_garbled_values(self):
         print("a garbled value or corner fails")
-        for bad in (VALUES.replace("7.5", "7.x"), VALUES.replace("ss_hot", "hot")):
+        for bad in (VALUES.replace("7.5", "7.x"), VALUES.replace("ss_hot", "hot"), VALUES.replace('"ss_cold, sigma', '"cold, sigma')):
             path = written(bad)
             try:
                 with self.assertRaises(rr.TableError):

@@ -16,22 +16,22 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 The whole channel works at every corner on the schematics: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. Two binding rows are still open and stand on the pending list with their figures. Walk is 159 to 185 ps against 150 ps, set by the front end's timing mirror. The trimmed threshold spread is not measured, because most ss_cold samples of the threshold bench fail their operating point, and at the other corners a few samples lie beyond the trim range, because the DAC's LSB still follows the planned untrimmed sigma of 1.3 photoelectrons rather than the measured 1.8 (see the design notes). The model, the logic's own benches and flow, the drawn core and the planted faults are not built yet. Every figure below is from the schematics.
 
 <!-- results begin: written by scripts/readme_results.py -->
-From `make test` in a fresh clone on 2026-12-20 (`signoff run signoff/hesper_trim.toml`, 49 minutes on 8 cores, verdict SIGNOFF OPEN). Every figure comes from the schematics; none comes from an extracted layout or the model. The threshold rows are not measured because 22 of their 30 ss_cold samples failed their operating point.
+From `make test` run by `.ci/run` in a fresh clone of commit 8da95ac on 2026-12-20: `signoff run signoff/hesper_trim.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS, and the whole CI run took 20 minutes on 8 cores. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic". No figure comes from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
 | after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
-| supply power with a quiet input, from a transient, transistors | at most 10 | 7.7137 | mW | tt | 7.7137 | 7.7137 | met on the schematic |
-| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted | at least 20 | 20.765 | dB | ff_cold | 20.765 | 21.719 | met on the schematic |
-| snr_stretch | at least 26 | 20.765 | dB | ff_cold | 20.765 | 21.719 | missed on the schematic (stretch) |
-| input impedance of the anode input at 1 MHz, transistors | at most 50 | 33.101 | ohm | ss_hot | 17.958 | 33.101 | met on the schematic |
-| input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.754 | ohm | ss_hot | 16.414 | 38.754 | met on the schematic |
-| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 184.73 | ps | ss_hot | 158.97 | 184.73 | missed on the schematic |
-| walk_stretch | at most 80 | 184.73 | ps | ss_hot | 158.97 | 184.73 | missed on the schematic (stretch) |
-| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 |  | photoelectron |  |  |  | not measured |
-| threshold before trim, reported beside the trimmed spread | no limit |  | photoelectron |  |  |  | not measured (stretch) |
-| start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_cold sample 5 | 0 | 1 | met on the schematic |
+| supply power with a quiet input, from a transient, transistors | at most 10 | 7.7204 | mW | tt | 7.7204 | 7.7204 | met on the schematic |
+| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted | at least 20 | 20.454 | dB | ff_cold | 20.454 | 21.374 | met on the schematic |
+| snr_stretch | at least 26 | 20.454 | dB | ff_cold | 20.454 | 21.374 | missed on the schematic (stretch) |
+| input impedance of the anode input at 1 MHz, transistors | at most 50 | 32.374 | ohm | ss_hot | 17.304 | 32.374 | met on the schematic |
+| input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.607 | ohm | ss_hot | 16.288 | 38.607 | met on the schematic |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.11 | ps | ss_hot | 159.28 | 195.11 | missed on the schematic |
+| walk_stretch | at most 80 | 195.11 | ps | ss_hot | 159.28 | 195.11 | missed on the schematic (stretch) |
+| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.067447 | photoelectron | ss_hot, sigma of 30 samples | 0.062886 | 0.067447 | met on the schematic |
+| threshold before trim, reported beside the trimmed spread | no limit | 1.3892 | photoelectron | tt, sigma of 30 samples | 1.3892 | 1.4762 | measured on the schematic (stretch) |
+| start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_hot sample 3 | 0 | 1 | met on the schematic |
 | integrator OTA loop with its feedback capacitor and next-stage load | at least 60 | 84.755 | degree | ff_cold | 84.755 | 94.112 | met on the schematic |
 | energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 |  | % of full scale |  |  |  | not measured |
 | model against transistors on threshold-crossing time across the charge sweep | at most 50 |  | ps |  |  |  | not measured |
@@ -40,6 +40,9 @@ From `make test` in a fresh clone on 2026-12-20 (`signoff run signoff/hesper_tri
 | routing and DRC violations of the logic through the kit's stock OpenROAD flow | at least 0, at most 0 |  | violations |  |  |  | not measured |
 | worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| least V_DS - V_dsat of the front end's mA sources and cascodes, input quiet at mid code | at least 50 | -154.59 | mV | ss_hot sample 21 | -154.59 | -77.784 | missed on the schematic |
+| least V_DS - V_dsat of the same devices through a 250 pC pulse, timing copies aside, nominal devices | at least 50 | -256.19 | mV | ss_cold | -256.19 | -127.17 | missed on the schematic |
+| least current in the common gates and mirror diodes through a 250 pC pulse, nominal devices | at least 1 | 96.719 | uA | ss_hot | 96.719 | 104.88 | met on the schematic |
 
 Values by corner:
 
@@ -47,15 +50,20 @@ Values by corner:
 |---|---|---|---|---|---|---|
 | function_typical | events | 2 |  |  |  | schematic |
 | function | events | 2 | 2 | 2 | 2 | schematic |
-| power | mW | 7.714 |  |  |  | schematic |
-| snr | dB | 21 | 20.93 | 21.72 | 20.77 | schematic |
-| snr_stretch | dB | 21 | 20.93 | 21.72 | 20.77 | schematic |
-| zin_anode | ohm | 24.19 | 33.1 | 29.55 | 17.96 | schematic |
-| zin_cathode | ohm | 25.16 | 38.75 | 28.71 | 16.41 | schematic |
-| walk | ps | 173.9 | 184.7 | 171.3 | 159 | schematic |
-| walk_stretch | ps | 173.9 | 184.7 | 171.3 | 159 | schematic |
-| calibration | LSB | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 1 (5 samples) | schematic |
+| power | mW | 7.72 |  |  |  | schematic |
+| snr | dB | 20.77 | 20.79 | 21.37 | 20.45 | schematic |
+| snr_stretch | dB | 20.77 | 20.79 | 21.37 | 20.45 | schematic |
+| zin_anode | ohm | 23.29 | 32.37 | 29.04 | 17.3 | schematic |
+| zin_cathode | ohm | 25.02 | 38.61 | 28.57 | 16.29 | schematic |
+| walk | ps | 168.8 | 195.1 | 170 | 159.3 | schematic |
+| walk_stretch | ps | 168.8 | 195.1 | 170 | 159.3 | schematic |
+| threshold_spread | photoelectron | 0.06289 (sigma of 30 samples) | 0.06745 (sigma of 30 samples) | 0.06593 (sigma of 30 samples) | 0.06522 (sigma of 30 samples) | schematic |
+| threshold_spread_untrimmed | photoelectron | 1.389 (sigma of 30 samples) | 1.476 (sigma of 30 samples) | 1.39 (sigma of 30 samples) | 1.438 (sigma of 30 samples) | schematic |
+| calibration | LSB | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 0 (5 samples) | 0 to 0 (5 samples) | schematic |
 | ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
+| headroom_quiet | mV | -122.6 to -117.9 (30 samples) | -154.6 to -150.5 (30 samples) | -148.9 to -145.3 (30 samples) | -85.11 to -77.78 (30 samples) | schematic |
+| headroom_pulse | mV | -198.5 | -252.7 | -256.2 | -127.2 | schematic |
+| branch_current | uA | 100.2 | 96.72 | 99.39 | 104.9 | schematic |
 <!-- results end -->
 
 The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. The trimmed threshold spread, the product's main figure, is below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. Walk is 159 to 195 ps against 150 ps, set mostly by the front end's timing mirror, and the front end's headroom rows miss at every corner. Both stand on the pending list with their figures and attempts. The drawn core passes DRC and LVS, covers 260.6 by 674.6 um, and its own input impedance row (`core_zin`, from `signoff run signoff/core.toml`) reads 17.3 to 38.6 ohm. The model, the logic's own benches and flow, two of the four planted faults, the stability of the booster loops and the front end's start-up are not built yet.
