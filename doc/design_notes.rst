@@ -593,6 +593,23 @@ fs_cold        channel      1 event, 2 edges at 1 pe, code 26, 6.69 mW          
 
 The 200 pC event gave one edge at every corner. Its ``vint`` step, net of the pedestal, is -246 to -316 mV against -334 mV expected, inside the channel bench's 50 % window but 5 to 26 % short, and shortest at ff_hot_wcs. For comparison, the same commit gives ``snr`` 20.13 dB at ss_hot and 20.16 dB at tt, ``walk`` 178.7 ps at ss_hot and 158.5 ps at ff_cold, and ``channel`` 1 event at ff_cold (9 edges at 1 pe) and 2 events at ss_cold. The walk at ff_hot is therefore 28 to 34 ps beyond the worst locked corner.
 
+After the comparator, reference divider and load capacitor changes, the same benches but ``dac_scale``, ``ota_loop`` and ``headroom`` were run again at all eight corners on the extracted core (``signoff sim benches/blocks/crossed.toml channel snr zin walk``, commit a90d8f3, whose circuits are those of the CI run):
+
+============== ============================ ======================= ============= ===================
+Corner         channel (1 pe edges, events) snr, dB                 walk, ps      zin, ohm
+============== ============================ ======================= ============= ===================
+ss_cold_high   1, 2 events                  21.35                   163.9         21.7 / 22.6
+ff_hot_low     0, 1 event                   19.06 (deck, no figure) 231.5         22.2 / 28.7
+ss_cold_bcs    1, 2 events                  20.71                   162.5         26.3 / 25.1
+ss_hot_bcs     1, 2 events                  20.05                   184.8         29.4 / 34.6
+ff_cold_wcs    1, 2 events                  21.20                   213.5         19.5 / 18.8
+ff_hot_wcs     0, 1 event                   19.49 (deck, no figure) 230.9         25.0 / 32.3
+sf_cold        1, 2 events                  21.00                   166.7         23.8 / 24.8
+fs_cold        1, 2 events                  21.14                   167.2         23.3 / 24.9
+============== ============================ ======================= ============= ===================
+
+The chatter is gone and SNR at ss_hot_bcs now meets 20 dB. Both ff_hot corners still fail as below, and now neither gives an edge for the photoelectron. Walk at ff_cold_wcs rose from 160.9 to 213.5 ps with these changes, and its cause was not looked into.
+
 Front end at fast, hot and 1.08 V
    At ff_hot_low and ff_hot_wcs the quiet loads sit at 0.36 V (``tim_a``) and 0.27 V (``tim_c``) against 0.55 to 0.58 V at ff_cold_wcs, 98 mV apart, or 10.6 photoelectrons against a DAC range of 10.0 upward on nominal devices. The NMOS nodes that a gate-source voltage sets fall with the threshold (``cathode`` 0.260 V, ``drain_a`` 0.256 V), while the L = 4 um sources need more V_dsat when hot, so ``xinput.xmic`` (-66 mV), ``xinput.xmsa`` (-61 mV) and the reference devices ``xbias.xmnra`` and ``xbias.xmnrc`` leave saturation. The cathode branch's standing current, the difference between the NMOS bias sources and the PMOS subtraction sources and only 4 to 6 % of either, falls from 105 to 71 uA, while its cancel source still sinks 94 uA. The 23 uA left over pulls ``tim_c`` and, through the shared ``lref`` (0.464 V against 0.618 V unloaded), ``tim_a`` down. The cancel cascode ``xsplit.xmxkc`` (-128 mV) and its source ``xsplit.xmxc`` (-98 mV) then load ``tim_c`` in triode, and a photoelectron gives 9.3 mV instead of 16 to 23 mV. Both the walk search and the channel's calibration end at code 63, the channel misses the single photoelectron at ff_hot_low, ``snr`` reads 18.6 and 19.0 dB, and the LSB of 0.32 to 0.34 photoelectron gives a quantisation term of 0.093 to 0.097 against the trimmed-spread limit of 0.1. The fix lies in the input stage, splitter and bias (room for the NMOS sources when hot, or a cancel source that follows the standing current itself) and is not made here.
 
