@@ -60,10 +60,12 @@ rdint bint_rst int_rst 500
 .tran 1n {trel+8.8u}
 
 * Run the tran card, since an op before it would start the co-simulator twice,
-* and stop once the sweep is done
+* and stop once the sweep is done. Stop above the highest half-supply level
+* (0.66 V), because a stop at 0.5 V can end the run before sweep_done crosses
+* v(half) at 1.08 V and leave done_at nothing to find.
 .control
 save v(half) v(sweep_done) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(vdd) v(ntrel) v(xsipm.railf) v(xsipm.kt)
-stop when v(sweep_done) > 0.5
+stop when v(sweep_done) > 0.95
 run
 let tbefore = v(ntrel)[0] - 1n
 set tbefore = "$&tbefore"
