@@ -16,7 +16,7 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 The whole channel works at every corner on the schematics: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. Two binding rows are still open and stand on the pending list with their figures. Walk is 159 to 185 ps against 150 ps, set by the front end's timing mirror. The trimmed threshold spread is not measured, because most ss_cold samples of the threshold bench fail their operating point, and at the other corners a few samples lie beyond the trim range, because the DAC's LSB still follows the planned untrimmed sigma of 1.3 photoelectrons rather than the measured 1.8 (see the design notes). The model, the logic's own benches and flow, the drawn core and the planted faults are not built yet. Every figure below is from the schematics.
 
 <!-- results begin: written by scripts/readme_results.py -->
-From `make test` run by `.ci/run` in a fresh clone of commit 8da95ac on 2026-12-20: `signoff run signoff/hesper_trim.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS, and the whole CI run took 20 minutes on 8 cores. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic". No figure comes from the model.
+From `make test` run by `.ci/run` in a fresh clone of commit f6914ac on 2026-12-20: `signoff run signoff/hesper_trim.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS, and the whole CI run took 19 minutes on 8 cores. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic". No figure comes from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ From `make test` run by `.ci/run` in a fresh clone of commit 8da95ac on 2026-12-
 | snr_stretch | at least 26 | 20.454 | dB | ff_cold | 20.454 | 21.374 | missed on the schematic (stretch) |
 | input impedance of the anode input at 1 MHz, transistors | at most 50 | 32.374 | ohm | ss_hot | 17.304 | 32.374 | met on the schematic |
 | input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.607 | ohm | ss_hot | 16.288 | 38.607 | met on the schematic |
-| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.11 | ps | ss_hot | 159.28 | 195.11 | missed on the schematic |
-| walk_stretch | at most 80 | 195.11 | ps | ss_hot | 159.28 | 195.11 | missed on the schematic (stretch) |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.19 | ps | ss_hot | 159.29 | 195.19 | missed on the schematic |
+| walk_stretch | at most 80 | 195.19 | ps | ss_hot | 159.29 | 195.19 | missed on the schematic (stretch) |
 | threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.067447 | photoelectron | ss_hot, sigma of 30 samples | 0.062886 | 0.067447 | met on the schematic |
 | threshold before trim, reported beside the trimmed spread | no limit | 1.3892 | photoelectron | tt, sigma of 30 samples | 1.3892 | 1.4762 | measured on the schematic (stretch) |
 | start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_hot sample 3 | 0 | 1 | met on the schematic |
@@ -55,9 +55,9 @@ Values by corner:
 | snr_stretch | dB | 20.77 | 20.79 | 21.37 | 20.45 | schematic |
 | zin_anode | ohm | 23.29 | 32.37 | 29.04 | 17.3 | schematic |
 | zin_cathode | ohm | 25.02 | 38.61 | 28.57 | 16.29 | schematic |
-| walk | ps | 168.8 | 195.1 | 170 | 159.3 | schematic |
-| walk_stretch | ps | 168.8 | 195.1 | 170 | 159.3 | schematic |
-| threshold_spread | photoelectron | 0.06289 (sigma of 30 samples) | 0.06745 (sigma of 30 samples) | 0.06593 (sigma of 30 samples) | 0.06522 (sigma of 30 samples) | schematic |
+| walk | ps | 168.8 | 195.2 | 170 | 159.3 | schematic |
+| walk_stretch | ps | 168.8 | 195.2 | 170 | 159.3 | schematic |
+| threshold_spread | photoelectron | 0.06289 (sigma of 30 samples) | 0.06745 (sigma of 30 samples) | 0.06593 (sigma of 30 samples) | 0.06524 (sigma of 30 samples) | schematic |
 | threshold_spread_untrimmed | photoelectron | 1.389 (sigma of 30 samples) | 1.476 (sigma of 30 samples) | 1.39 (sigma of 30 samples) | 1.438 (sigma of 30 samples) | schematic |
 | calibration | LSB | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 0 (5 samples) | 0 to 0 (5 samples) | schematic |
 | ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
