@@ -117,12 +117,11 @@ def merge_mos(devices):
         for key in ("w", "l") + JUNCTIONS:
             if key not in params:
                 raise NetlistError(f"{device['name']}: no {key}")
-        copies = number(params.get("m", "1")) * number(params.get("ng", "1"))
-        width = number(params["w"])
-        finger = width / number(params.get("ng", "1"))
-        key = (device["model"], gate, bulk, frozenset((drain, source)),
-               round(number(params["l"]) * 1e9), round(finger * 1e9))
         multiplier = number(params.get("m", "1"))
+        fingers = number(params.get("ng", "1"))
+        width = number(params["w"])
+        key = (device["model"], gate, bulk, frozenset((drain, source)),
+               round(number(params["l"]) * 1e9), round(width / fingers * 1e9))
         entry = groups.get(key)
         if entry is None:
             entry = {"name": device["name"], "model": device["model"], "drain": drain, "gate": gate,
@@ -131,7 +130,7 @@ def merge_mos(devices):
             groups[key] = entry
         straight = drain == entry["drain"]
         entry["w"] += width * multiplier
-        entry["ng"] += copies
+        entry["ng"] += multiplier * fingers
         entry["fingers"] += 1
         entry["ad"] += multiplier * number(params["ad" if straight else "as"])
         entry["as"] += multiplier * number(params["as" if straight else "ad"])

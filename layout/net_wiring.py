@@ -4,10 +4,11 @@
 # A net is matched by its whole name or by its name after the block prefix (s2 for xcmp_s2).
 
 import argparse
+import os
 import sys
 from collections import defaultdict
 
-sys.path.insert(0, __import__("os").path.dirname(__file__))
+sys.path.insert(0, os.path.dirname(__file__))
 from merge_fingers import NetlistError, logical_lines, number
 
 
