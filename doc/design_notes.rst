@@ -436,6 +436,15 @@ Headroom at 1.08 V
 Timing loads with no room for both cascodes
    The NMOS timing copy of the anode keeps its cascoded node at the level of its diode (``drain_a``), and the PMOS timing copy of the cathode keeps its node at ``drain_c``, so that both copies match their diodes. Both loads sit at one level, because the comparator compares them. At ss_cold the NMOS cascode then needs the loads above 0.416 + 0.120 + 0.05 = 0.59 V, while the PMOS cascode needs them below 0.623 - 0.133 - 0.05 = 0.44 V. The window stays shut whenever V_GS of the NMOS diode, V_SG of the PMOS diode, both cascode V_dsat and 100 mV add up to more than VDD, here 1.23 V against 1.08 V. Moving the cascoded node off the diode level does not help, because at L = 0.25 um in weak inversion the copy moves 2.3 % for 18 mV of V_DS (ratio 0.977 on nominal devices at ss_cold). The fix needs another topology in the timing path. One is to fold the cathode copy through one more NMOS mirror, so that every timing sink is an NMOS at one load and the pull-ups are long uncascoded PMOS cancel sources, which opens a window of 0.59 to 0.83 V at ss_cold. That adds a mirror pole in the cathode path, so it belongs with the walk work.
 
+Low-voltage cascoded mirror diodes (fourth headroom attempt)
+   Tried on an edited copy of the schematic netlists, operating points of the channel on nominal devices at the four corners (quiet, code 32), not drawn and not committed. Each mirror diode got an input cascode the size of its copy's cascode (``xmkda`` 40/0.25 um on ``vk_na``, ``xmkdc`` 100/0.25 um on ``vk_pc``) with the diode's gate on the input node, so that the diode and its timing and energy copies share one low drain level. The bias made the two lines from a cascode diode over a device with its gate on the line (NMOS 1/1 um, PMOS 2/1 um), and kept its own diode-stack lines for its reference cascodes. ``xsplit.xmkec`` was removed, with ``xmec`` driving ``ener``.
+
+   The copies' drains then sit at 0.15 to 0.18 V and at ``vdd`` - 0.25 V, and the timing cascodes ``xmkta`` and ``xmktc`` went from -4 / -10 mV (ss_hot / ss_cold) to 180 / 176 mV and more at every corner. The copies themselves keep 35 to 50 mV and the PMOS input cascode 8 / 5 / 118 / -14 mV (tt / ss_hot / ss_cold / ff_cold), which the two line generators can share out to about 55 to 65 mV each, since the diode's V_GS (0.32 to 0.43 V) holds both. Removing ``xmkec`` alone takes ``xmec`` from -105 to -79 mV through 250 pC at ss_hot.
+
+   The cancel cascodes then bind. ``xmxka`` needs ``tim_a`` below its source, which copies the anode's level (V_DD - V_SG of the booster), by V_dsat + 50 mV, and ``xmxkc`` needs ``tim_c`` above the cathode's level (V_GS of the booster) by as much, with both loads at one level. That asks for the anode 0.35 to 0.4 V above the cathode, while at ss_hot they are 0.29 V apart and at ss_cold 0.22 V (``xmxka`` -10 / -23 mV, ``xmxkc`` 18 mV at ss_hot). The cathode cannot go lower, because its NMOS source ``xmic`` keeps only 23 mV at ss_hot, and the anode can rise only by the booster's V_SG above a PMOS threshold (0.42 V at ss_cold), about 50 mV. Without the cancel cascodes the cancel sources drive the loads from drain levels that move with the supply, and the quiet load difference (``tim_a`` - ``tim_c``, code 32, threshold current off) became +46 / +12 / -6 / +73 mV, about +2.4 / +0.6 / -0.3 / +3.8 photoelectrons, against +5 / -17 / -29 / +21 mV with them: a spread of 4.1 photoelectrons over the corners against the 0.5 sigma_u (about 0.7) of the plan, so that was not taken either.
+
+   So with the anode held at V_DD - V_SG and the cathode at V_GS of their boosters, the cancel cascodes, the cathode's NMOS source and the booster loads cannot all keep 50 mV at 1.08 V on ss devices, Through 250 pC at ss_cold the diode's drain rises from 0.42 to 0.65 V while the anode rises only from 0.61 to 0.70 V, which leaves the common gate ``xmca`` 111 mV short of the row; the anode would have to sit about 0.16 V higher, which leaves the anode source ``xmia`` (169 mV through the pulse) with about 8 mV. Closing both rows needs another front end (a level-shifted booster input, or a timing path that does not subtract the bias at the loads), which changes the drawn core, the walk and the SNR together. The rows stay open with these figures.
+
 Offset beyond the trim range
    Sample 29 read -7.03 photoelectrons untrimmed at ss_cold and -6.61 at ss_hot (threshold bench, previous DAC) and landed on code 0 at both. It is no gain collapse, because its I_pe (1.65 uA at ss_cold, 1.56 uA at ss_hot) is only 4 % below the median of its corner. At ss_cold the anode load carries a residue of +8.9 uA, against -0.55 uA on nominal devices. Half of it is I_s (+5.0 uA, from the common gate +3.2 uA and the subtraction sources -1.9 uA), and half is the 1:1 timing mirror, whose ratio is 1.020 against 0.977 nominal (+4.3 uA). The cathode load adds 4.2 uA of the same sign. The loads sit 134 mV apart at mid code, which pulls ``tim_a`` down to 0.473 V and puts ``xmkta`` 34 mV into triode. In the run made here the 160 fC transient of this sample finished normally.
 
