@@ -100,3 +100,9 @@ test:
 robustness: netlists layout $(VVP)
 	signoff sim signoff/hesper_trim.toml calibration --corner tt --samples 0 --at vdef=30 --out build/robustness_switch_on
 	signoff sim signoff/hesper_trim.toml calibration --corner tt --samples 0 --at vdef=0.074 --out build/robustness_6ms
+
+# Datasheet tables and plots from the last `make signoff` in this folder
+DATASHEET_RUN ?= From the last sign-off run in this working copy (build/signoff).
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/hesper_trim/spec build/signoff/core/spec --run "$(DATASHEET_RUN)"

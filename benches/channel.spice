@@ -49,7 +49,8 @@ ccal cal_done 0 5f
 
 .control
 save v(trig) v(vint) v(int_gate) v(cal_done) i(vsup) i(v.xsipm.vpe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 1n 6.3u
+save v(xdut.tim_a) v(xdut.tim_c)
+tran 1n 7u
 let trig = v(trig)
 let vint = v(vint)
 let int_gate = v(int_gate)
@@ -62,8 +63,10 @@ let t3 = v(t3)
 let t2 = v(t2)
 let t1 = v(t1)
 let t0 = v(t0)
+let load_a = v(xdut.tim_a)
+let load_c = v(xdut.tim_c)
 set wr_singlescale
 set wr_vecnames
-linearize trig vint int_gate cal_done supply photo t5 t4 t3 t2 t1 t0
-wrdata channel.txt trig vint int_gate cal_done supply photo t5 t4 t3 t2 t1 t0
+linearize trig vint int_gate cal_done supply photo t5 t4 t3 t2 t1 t0 load_a load_c
+wrdata channel.txt trig vint int_gate cal_done supply photo t5 t4 t3 t2 t1 t0 load_a load_c
 .endc

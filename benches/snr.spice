@@ -20,6 +20,12 @@ noise v(xdut.tim_c, xdut.tim_a) itest dec 20 1k 10g 1
 let noise_rms = noise2.onoise_total
 set noise_rms = "$&noise_rms"
 
+* Noise below 1 MHz, which stays nearly the same over the 15 samples of one
+* bit's vote (about 0.9 us), so the vote does not average it
+noise v(xdut.tim_c, xdut.tim_a) itest dec 20 1k 1meg 1
+let slow_noise = noise4.onoise_total
+set slow_noise = "$&slow_noise"
+
 * Keep each device's integrated noise for the split by block
 setplot noise2
 print all > noise_parts.txt
@@ -46,5 +52,6 @@ let snr_db = 20 * log10(vpe / $noise_rms)
 let noise_uv = $noise_rms * 1e6
 let vpe_mv = vpe * 1e3
 let jitter_ps = $noise_rms / slope_at * 1e12
-print snr_db noise_uv vpe_mv jitter_ps
+let slow_noise_uv = $slow_noise * 1e6
+print snr_db noise_uv vpe_mv jitter_ps slow_noise_uv
 .endc

@@ -27,5 +27,16 @@ alter @iac_c[acmag] = 1
 ac lin 1 1meg 1meg
 let cathode_ohm = mag(v(cathode))
 print cathode_ohm
+
+* Sweep both pins from 1 to 100 MHz for the datasheet
+ac dec 10 1meg 100meg
+let cathode_sweep = mag(v(cathode))
+alter @iac_c[acmag] = 0
+alter @iac_a[acmag] = 1
+ac dec 10 1meg 100meg
+let anode_sweep = mag(v(anode))
+set wr_singlescale
+set wr_vecnames
+wrdata zin_sweep.txt anode_sweep ac3.cathode_sweep
 .endc
 .end

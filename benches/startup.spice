@@ -1,0 +1,54 @@
+Hesper-Trim front end at power-up
+.include benches/sipm.spice
+.include spice/hesper_trim.spice
+
+* Supply and reference current come up together in 10 us; the operating point
+* below takes their final values, the transient starts from zero
+vsup vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsup vsupply vdd 0.2
+iref 0 iref_pin dc 10u pwl(0 0 10u 10u)
+rref iref_pin 0 100meg
+cref iref_pin 0 1p
+
+* Control inputs at the logic's reset levels, following the supply: mid code,
+* enables low, comparator and integrator held in reset
+bhigh shigh 0 v = v(vdd)
+vlow slow 0 0
+r5 shigh t5 500
+r4 slow t4 500
+r3 slow t3 500
+r2 slow t2 500
+r1 slow t1 500
+r0 slow t0 500
+rthr slow thr_en 500
+rhyst slow hyst_en 500
+rrst shigh cmp_rst 500
+rgate slow int_gate 500
+rintrst shigh int_rst 500
+
+* SiPM biased before the chip is powered, and the channel with its next-stage loads
+xsipm anode cathode sipm
+xdut vdd 0 anode cathode iref_pin trig vint t5 t4 t3 t2 t1 t0 thr_en hyst_en cmp_rst int_gate int_rst hesper_trim
+ctrig trig 0 10f
+cvint vint 0 1p
+
+.control
+* Quiet load difference at the intended operating point
+op
+let settled = v(xdut.tim_c) - v(xdut.tim_a)
+set settled = "$&settled"
+
+* Power up and wait 6 ms, the earliest reset release, for the couplings. Near
+* 0.55 V the cathode side snaps out of its low state within 0.3 us, where
+* trapezoidal steps of up to 1 us stop with "timestep too small" at ss_cold and
+* ff_cold (0.1 us steps pass through it); Gear integration keeps the 1 us steps.
+option method=gear
+tran 10n 6m 0 1u
+meas tran load_a find v(xdut.tim_a) at=6m
+meas tran load_c find v(xdut.tim_c) at=6m
+let startup_load_mv = (load_c - load_a) * 1e3
+let settled_load_mv = $settled * 1e3
+let startup_error_mv = abs(startup_load_mv - settled_load_mv)
+print settled_load_mv startup_load_mv startup_error_mv
+.endc
+.end

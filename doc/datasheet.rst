@@ -1,0 +1,136 @@
+Hesper-Trim datasheet
+=====================
+
+Hesper-Trim is one readout channel for a silicon photomultiplier (SiPM) in a PET/MR detector module, on IHP SG13G2 with sg13_lv devices. You connect the SiPM's anode and cathode through coupling capacitors, and the channel gives you a timing edge (``trig``) at a leading-edge threshold of 0.5 photoelectron and an integrator voltage (``vint``) that measures the charge of the event. At start-up the channel trims its own threshold offset with a 6-bit current DAC, so that the threshold spread between channels stays below 0.1 photoelectron sigma.
+
+The SiPM is read differentially. The anode drives a PMOS common-gate branch and the cathode an NMOS common-gate branch, each held at a low input impedance by a booster loop. Scaled mirrors split each branch into a timing copy and an energy copy, and a matched source from the same branch's bias cancels the standing part of every copy. The timing copies meet in a pair of resistive loads returned to one reference, so a pulse pulls the loads apart while common-mode pickup moves them together. A differential preamplifier and a positive-feedback stage with switchable hysteresis turn the load difference into ``trig``. The energy copies are summed into a gated integrator built on a folded-cascode OTA.
+
+Block diagram
+-------------
+
+::
+
+    anode ──► input_stage (PMOS CG) ──► splitter ─┬─ timing  ──► load p ─┐
+                                                  └─ energy ─┐           ├─► comparator ──► trig
+    cathode ─► input_stage (NMOS CG) ──► splitter ─┬─ timing ─┼─► load n ─┘      ▲
+                                                   └─ energy ─┴─► integrator ──► vint
+                            trim_dac + threshold current ──► loads p, n
+    clk, rst_n ──► hesper_ctrl ──► trim[5:0], thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done
+
+The input stage, splitter and comparator are drawn as one core. The trim DAC, bias, OTA and integrator are schematic cells, and ``hesper_ctrl`` is synthesisable SystemVerilog.
+
+.. image:: core_layout.png
+   :width: 40%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``anode``, ``cathode``
+     - analog in
+     - SiPM terminals through external 100 nF coupling capacitors
+   * - ``iref``
+     - analog in
+     - 10 uA bias reference into the pin
+   * - ``clk``
+     - in
+     - 100 MHz clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, calibration starts at its release
+   * - ``cfg_thr_en``, ``cfg_hyst_en``
+     - in
+     - threshold and hysteresis enables, followed after calibration
+   * - ``trig``
+     - out
+     - timing edge
+   * - ``vint``
+     - analog out
+     - integrator output, falling 1.67 mV/pC from V_ref and held after the gate
+   * - ``cal_done``, ``trim[5:0]``
+     - out
+     - calibration finished, and the code it found
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply ``vdd``
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference current ``iref``
+     - 10 uA from a high-impedance source
+   * - Clock
+     - 100 MHz
+   * - SiPM
+     - 320 pF terminal capacitance, gain 1e6 (160 fC a photoelectron), 7 ns rise, 38 ns decay, 200 pC for a 511 keV event
+   * - Load on ``vint``
+     - 1 pF (the ADC sampler)
+
+Start-up
+--------
+
+You must release ``rst_n`` at least 6 ms after ``vdd`` and ``iref`` are up and at least 12 ms after the SiPM bias has settled. The 100 nF couplings charge through the SiPM's 10 kohm bias resistors with a 1 ms time constant, and a charging current still flowing at release is trimmed out as an offset that later decays. After any change of the SiPM bias, pulse ``rst_n`` again to run the calibration anew.
+
+After release the logic holds the integrator in reset, drives ``thr_en`` and ``hyst_en`` low and waits 16 clocks for the front end to settle. It then sets each trim bit from the MSB and decides it by a majority of 15 samples of ``trig``, each taken 4 clocks after its own one-clock ``cmp_rst`` pulse, clearing the bit when the comparator fires. A bit's vote ends as soon as 8 equal samples are in. One pedestal gate of the normal length follows with the input quiet, and ``vint`` is held 8 clocks so that your readout can subtract the pedestal. ``cal_done`` then rises and ``thr_en`` and ``hyst_en`` follow their configuration inputs. The calibration time is given in the table of characteristics below.
+
+Normal operation
+----------------
+
+While armed, the integrator is held in reset. A rising ``trig`` opens ``int_gate`` and releases ``int_rst`` at once. The gate stays open for 32 clocks (320 ns), ``vint`` is held for 8 clocks for your ADC, and ``int_rst`` is asserted for 4 clocks before the channel re-arms. Read ``vint`` during the hold and subtract the pedestal taken at calibration.
+
+Performance
+-----------
+
+Every row of the specification at every corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C), ss_cold (ss, 1.08 V, 0 C) and ff_cold (ff, 1.32 V, 0 C). "Extracted core" means the channel with its drawn core extracted (wiring capacitance, parallel fingers merged) and the bias, trim DAC, OTA and integrator from their schematics. "Extracted" means the core alone, and "model" the real-number model with its parameters from block runs at that corner. Rows still open are listed in the project's pending list with their figures.
+
+.. performance begin: written by scripts/datasheet.py
+
+.. performance end
+
+Characteristics
+---------------
+
+These figures are not rows of the specification. Each names the bench of the run above that made it. The jitter is an estimate, the rms noise from ``.noise`` divided by the slope of the load difference at half of one photoelectron's peak, because the devices are silent in a transient. Larger pulses have a steeper slope at the threshold and less jitter.
+
+The decision noise is the noise that the comparator sees during calibration, left after the 15-sample vote. Noise below 1 MHz stays nearly constant over the 0.9 us of one vote and is not averaged, while the faster part is reduced as a majority of 15 samples reduces it, by a factor of sqrt(pi/30). Add it in quadrature to the trimmed spread for silicon: at ss_hot the trimmed sigma of the DC bench and this term together give the spread you should expect.
+
+The baseline shift is an estimate. Every event's charge returns through the coupling capacitors over their 1 ms time constant, so at an event rate r the mean input current moves by Q times r against the signal, which raises the effective threshold by Q r / I_pe photoelectrons. Above a few thousand events per second you should run the calibration with the expected rate present or correct the threshold for it.
+
+The recovery is the time after the onset of a 200 pC pulse until the load difference returns for good to within 0.1 V_pe of its value before the pulse. The loads clip during the pulse and undershoot after it.
+
+.. figures begin: written by scripts/datasheet.py
+
+.. figures end
+
+Main curves
+-----------
+
+The threshold of each of the 30 mismatch samples at each corner, before and after the start-up trim (``threshold`` bench, DC, extracted core):
+
+.. image:: threshold_trim.png
+
+The delay of ``trig`` after the pulse onset from 160 to 240 pC (``walk`` bench). Walk is the spread of these delays:
+
+.. image:: walk_charge.png
+
+The input impedance of each pin from 1 to 100 MHz (``zin`` bench, threshold current on). The booster loops lower it below a few MHz, so it rises towards the common gates' own 1/gm above that:
+
+.. image:: zin_frequency.png
+
+The load difference for one photoelectron and for a 200 pC pulse in the whole channel at tt (``channel`` bench, trimmed code, threshold and hysteresis on). Note that a firing comparator kicks its own loads by about 0.7 V_pe after the edge:
+
+.. image:: load_waveforms.png
