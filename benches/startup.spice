@@ -2,11 +2,11 @@ Hesper-Trim front end at power-up
 .include benches/sipm.spice
 .include spice/hesper_trim.spice
 
-* Supply and reference current come up together in 10 us; the operating point
+* Supply and reference current come up together in 100 us; the operating point
 * below takes their final values, the transient starts from zero
-vsup vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsup vsupply 0 dc {vdd} pwl(0 0 100u {vdd})
 rsup vsupply vdd 0.2
-iref 0 iref_pin dc 10u pwl(0 0 10u 10u)
+iref 0 iref_pin dc 10u pwl(0 0 100u 10u)
 rref iref_pin 0 100meg
 cref iref_pin 0 1p
 
@@ -38,10 +38,12 @@ op
 let settled = v(xdut.tim_c) - v(xdut.tim_a)
 set settled = "$&settled"
 
-* Power up and wait 6 ms, the earliest reset release, for the couplings. Near
-* 0.55 V the cathode side snaps out of its low state within 0.3 us, where
-* trapezoidal steps of up to 1 us stop with "timestep too small" at ss_cold and
-* ff_cold (0.1 us steps pass through it); Gear integration keeps the 1 us steps.
+* Power up and wait 6 ms, the earliest reset release, for the couplings. The
+* cathode side snaps out of its low state near 0.55 V and the integrator's OTA
+* comes alive near 0.69 V, each within a fraction of a microsecond. With
+* trapezoidal steps of up to 1 us these stop the run with "timestep too small"
+* at ss_cold and ff_cold, while 0.02 us steps pass through them, so Gear
+* integration is used, which keeps the 1 us steps.
 option method=gear
 tran 10n 6m 0 1u
 meas tran load_a find v(xdut.tim_a) at=6m

@@ -505,6 +505,23 @@ Trimmed-spread budget
 
    The trimmed mean sits about LSB/2 above the threshold current, because the search keeps the highest code that does not fire, and it moves by 0.10 V_pe over the corners (0.568 to 0.670). A threshold current smaller by LSB/2 would centre it on 0.5 V_pe. The untrimmed mean moves from -1.18 to +1.12 V_pe, more than the 0.5 sigma_u that the plan allows for the systematic residue.
 
+Power-up
+   The ``startup`` bench ramps the supply and the reference current from zero in 100 us with the SiPM already biased, and after 6 ms, the earliest reset release, compares the quiet load difference with the one of the operating point at full supply. It reads 0.40 / 0.19 / 0.15 / 0.62 mV apart at tt / ss_hot / ss_cold / ff_cold (``signoff sim signoff/hesper_trim.toml startup``, extracted core), so the second DC solution that source stepping finds (``tim_c`` at 0.10 V) is not where the front end lands. During the ramp the cathode side does sit in that low state up to about 0.55 V and then snaps out of it within 0.3 us, and near 0.69 V the integrator's OTA comes alive as quickly. With a 10 us ramp and trapezoidal steps of up to 1 us these events stopped the run with "timestep too small" at ss_cold and ff_cold. Steps of 0.02 us pass through them, so the bench uses Gear integration with the 1 us steps, and the 100 us ramp, which also passes at ff_cold where the 10 us ramp still failed with Gear.
+
+Loop stability
+   The ``loops`` bench breaks each loop at one gate inside the cells (the gate of the common gate for each booster loop, the gate of the level shifter for the dump servo), puts a probe source pair there, and takes the loop gain from voltage and current injection (Tian's method, as ``ota_loop`` does). The boosters are broken in the extracted core, the servo in the integrator's schematic.
+
+   ============ ====================== ====================== ======================
+   Corner       Anode booster          Cathode booster        Dump servo
+   ============ ====================== ====================== ======================
+   tt           85.4 deg, 1.21 MHz     85.8 deg, 1.32 MHz     82.9 deg, 2.91 MHz
+   ss_hot       95.7 deg, 0.85 MHz     86.7 deg, 0.97 MHz     84.8 deg, 2.07 MHz
+   ss_cold      104.2 deg, 0.83 MHz    86.6 deg, 1.20 MHz     84.0 deg, 2.49 MHz
+   ff_cold      84.7 deg, 1.54 MHz     85.4 deg, 1.72 MHz     81.0 deg, 3.94 MHz
+   ============ ====================== ====================== ======================
+
+   Note that the anode booster's gain at 100 Hz is 34 dB at tt but 15 dB at ss_hot and 10 dB at ss_cold, because its load ``xmla`` is in triode there (Headroom at 1.08 V). Zin at 1 MHz still meets its row at those corners (32 and 29 ohm), since at 1 MHz the loop's gain is near one at every corner.
+
 Layout
 ------
 
