@@ -94,6 +94,15 @@ test:
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
+# Logic through the kit's stock OpenROAD flow, worked in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
+# Picture of the routed logic for the documents, after make flow
+doc/flow_layout.png: layout/core_png.py
+	klayout -zz -r layout/core_png.py -rd gds=build/flow/results/ihp-sg13g2/hesper_ctrl/base/6_final.gds -rd png=$@ -rd size=600
+
 # Start-up robustness: cathode coupling charging at reset release, just after
 # the SiPM bias came up and 6 ms after it
 .PHONY: robustness

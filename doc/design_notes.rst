@@ -544,6 +544,52 @@ Comparator placed compactly
 Run time on the extracted core
    Magic extracts every finger as a device of its own, 1505 in all against 84 in the schematic, and the channel's ``walk`` at tt took 17 minutes on that netlist against 2 on the schematic. With all 120 runs of ``threshold`` on it, a CI run did not finish in two hours. ``layout/extract.tcl`` now extracts the flattened core with wiring capacitance, and ``layout/merge_fingers.py`` joins the fingers of one size between the same nets into one device whose width, finger count and junction areas and perimeters add up, drops shorted dummies (114) and sums parallel wiring capacitors. The result has 62 MOS, 44 resistors and 520 capacitors with 5.61 pF of wiring. signoff matches it against the schematic and simulates it through the core's ``extracted`` key. On it, ``walk`` at tt took 2 min 53 s and ``threshold`` at tt (30 samples) 18.6 CPU minutes, 37 s a sample.
 
+Logic flow
+----------
+
+``make flow`` runs ``flow/run.sh``, which takes ``hesper_ctrl`` through the kit's stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform, from the RTL to a routed and filled GDS and the flow's own KLayout DRC, in ``build/flow``. The script empties that folder first, so no old result is read. It then times ``6_final.odb`` with its extracted ``6_final.spef`` in OpenROAD, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each run loading one corner only and derating every delay by 5 % (``set_timing_derate -early 0.95 -late 1.05``). ``flow/flow_figures.py`` reads the reports and prints ``violations``, ``slack_slow_ns`` and ``slack_fast_ns``, the latter two each the worse of setup and hold at that corner. A missing or unreadable report makes it exit non-zero. The ``flow`` bench of ``signoff/hesper_trim.toml`` runs the same script.
+
+Yosys's own front end (``read_verilog -sv``, the flow's default) reads the RTL without a warning, so ``read_slang`` is not used. The routed netlist ``6_final.v`` with the kit's cell models passes the logic's own Icarus test (37 of 37 checks), the same as the RTL.
+
+These settings mattered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 150 by 150 um, core from 20 to 130 um
+     - The platform's power ring needs a core of 100 um or more, 20 um inside the die. The 325 cells (4654 um2) fill about 38 % of it.
+   * - ``CORNERS``, ``HOLD_SLACK_MARGIN``
+     - ``slow fast``, 0.1 ns
+     - The stock flow otherwise repairs the typical corner only, and hold binds at the fast one
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - Liberty's fanout limit of 8 binds the clock tree too
+   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+     - The platform's tracks miss the cells' grid
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - Decap cells break rule M1.b
+   * - ``TMPDIR``, ``NUM_CORES``, ``OR_SEED``
+     - ``/tmp``, 2, 42
+     - abc hangs with a long ``TMPDIR`` and no terminal, and the seed keeps placement repeatable
+
+``flow/constraint.sdc`` puts the 100 MHz clock on ``clk`` and gives the configuration inputs and ``rst_n`` an input delay, and every output an output delay, of 20 % of the period (2 ns), with a 20 fF load as an estimate of a switch driver's gate and its wire. ``trig`` clocks the gate flip-flop ``event_gate``, so it gets a clock of its own in an asynchronous group with ``clk``. Every crossing between the two goes through the two-stage synchronisers ``gate_sync`` and ``trig_sync``, and ``arm`` clears the gate flip-flop asynchronously.
+
+The release of ``rst_n`` is timed as if the readout drove it from ``clk``. If it is released asynchronously, only ``count[0]`` and the first synchroniser stage ``trig_sync[0]`` see a D input that differs from their reset value in the first cycle, so the worst case is a settle wait one clock longer.
+
+``violations`` adds the detailed router's DRC violations (its last count in the route log, which must equal the entries of ``5_route_drc.rpt``), the KLayout DRC errors, the antenna pin violations of ``check_antennas`` after routing, the signal nets of two pins or more without a wire, and the max slew, capacitance and fanout violations of the final database at each corner.
+
+Density rules in the KLayout DRC
+   The flow's ``make drc`` (``sg13g2_minimal.lydrc``) gave 13 errors on the first run, all global density and fill coverage rules (AFil, GFil, M1 to M5 ``.j/k`` and ``Fil.h/k``) with the whole 150 um die as the marker. The block alone cannot reach a chip's density, and the chip's own fill meets these rules. The measurement counts every rule whose description names neither a density nor a coverage ratio, and reports the density errors on a line of their own.
+
+Fanout count crashing OpenROAD
+   In the timing script, ``sta::max_fanout_violation_count`` on a freshly loaded database ended OpenROAD with signal 11 in ``sta::CheckFanouts::check``. The script now runs ``report_check_types -max_slew -max_capacitance -max_fanout -violators`` first, and the counts then read 0.
+
 Crossed corners
 ---------------
 
