@@ -369,23 +369,23 @@ Threshold bench cost per operating point
    On the merged extracted core at tt one threshold sample takes about 32 s, and 26 s of it go to eleven operating points solved from scratch (two for each trip sweep, one before the transient, six in the trim search), each about 700 Newton iterations of gmin stepping. Two cheaper searches were tried on six samples and dropped. One DC sweep of the code from 0 to 63 at 0.25 steps, with the bits ramped between whole codes, gave the same codes but took 44,500 iterations (150 s). A trip found in three sweeps (1 uA, 0.1 uA, 5 nA steps) gave the same trips within 0.002 photoelectron but added an operating point, which cost more than the 80 sweep points it saved. ``option noopiter`` saves 14 % of the iterations of an operating point and was left out.
 
 Second operating point
-   Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further, and no bench shows yet that the front end leaves it at power-up.
+   Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further. The ``startup`` bench shows that the front end passes through it during a power-up ramp and leaves it near 0.55 V (see Power-up).
 
 CPU budget of a CI run
    CI must finish in 30 minutes on 8 cores, and ``signoff run`` keeps every core busy with one ngspice run each. The table gives each bench's budget and what it took in ``signoff run signoff/hesper_trim.toml -j 8`` on the extracted core (commit 14f03af, before the threshold bench's 300 ns wait, which adds less than a second a sample). That run took 17.4 minutes of wall time and 134 CPU minutes. The core's own configuration takes about 1.5 minutes more, and the netlists, layout and short tests about 3.
 
-   ============ ===== =========== ============ ==============
-   Bench        Runs  Budget, min CPU used, min Longest run, s
-   ============ ===== =========== ============ ==============
-   threshold    120   75          66.2         85
-   calibration  20    40          32.8         122
-   walk         4     18          14.8         258
-   headroom     124   12          9.3          18
-   channel      4     10          8.4          131
-   snr          4     3           2.3          35
-   zin          4     1           0.4          8
-   ota_loop     4     1           0.2          3
-   ============ ===== =========== ============ ==============
+   ============ ===== ============ ============= ==============
+   Bench        Runs  Budget, min  CPU used, min Longest run, s
+   ============ ===== ============ ============= ==============
+   threshold    120   75           66.2          85
+   calibration  20    40           32.8          122
+   walk         4     18           14.8          258
+   headroom     124   12           9.3           18
+   channel      4     10           8.4           131
+   snr          4     3            2.3           35
+   zin          4     1            0.4           8
+   ota_loop     4     1            0.2           3
+   ============ ===== ============ ============= ==============
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
