@@ -69,6 +69,11 @@ unit: $(VVP)
 	iverilog -g2012 -I benches/hdl -o build/rtl/ctrl_test.vvp rtl/hesper_ctrl.sv benches/hdl/cal_bench.sv tests/rtl/ctrl_test.sv
 	vvp -n build/rtl/ctrl_test.vvp
 
+# Logic bench around the model and the reset test, in Icarus
+.PHONY: logic
+logic:
+	bash tests/logic/run_logic.sh
+
 # Sign-off of every configuration: SIGNOFF OPEN passes while every miss is on
 # the pending list
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

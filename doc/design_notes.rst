@@ -638,3 +638,57 @@ Headroom
    The worst device is ``xsplit.xmkec`` at every crossed corner but ff_hot, as at the locked corners (-81 to -152 mV quiet). At ff_hot the NMOS sources above join it, and the least branch current through a 250 pC pulse falls to 70.8 uA against 97 uA or more elsewhere.
 
 Nothing was changed in trim_dac, ota, integrator or the logic. A wider DAC range would cover the ff_hot offset only by a larger LSB at every corner, and would not restore the lost gain.
+
+Logic bench
+-----------
+
+``make logic`` runs ``tests/logic/run_logic.sh``, which compiles ``hesper_ctrl`` with the channel model and with the reset test in Icarus, runs every case and prints ``failures`` and ``reset_unknowns``. The ``logic`` command bench of ``signoff/hesper_trim.toml`` runs the same script once, without corners. The script stops with a non-zero exit and prints no figure when a bench fails to compile, a run ends in ``$fatal`` or a runtime error, or a run prints no result. You can point it at another model source or parameter file through ``MODEL_SOURCE`` and ``MODEL_PARAMS``. The default is ``tests/cases/model_tt.params``.
+
+Every case of the model bench is one run, because the model reads its parameters at time zero. ``tests/cases/logic_bench.cases`` gives each case its offset in LSB at code 32, which the script turns into ``+offset_v`` with the file's ``lsb_v``, and the code that offset should give. The offset is placed half an LSB below a code boundary, except in ``cal_code_32``, where the model sits exactly at its trip. A second model instance, always quiet and with ``thr_en`` and ``hyst_en`` low, is stepped through all 64 codes by the bench with a ``cmp_rst`` pulse and eight clocks before each sample, and the highest code that does not fire is the reference for the search. In every case the bench also counts unknown outputs after the first clock edge and any ``thr_en`` or ``hyst_en`` high before ``cal_done``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Accepted
+   * - ``cal_code_0`` to ``cal_code_63`` (0, 1, 20, 32, 44, 62, 63)
+     - offsets of both signs, zero and near both rails
+     - sweep gives the intended code, search within 1 LSB of the sweep, 48 samples (every vote ends at its eighth equal sample), one pedestal gate
+   * - ``pulse_pe_last_vote``
+     - a photoelectron just after the first sample of bit 0's vote, code 45 sitting half an LSB below the trip
+     - search within 1 LSB, no event gate
+   * - ``pulse_200pc_msb_vote``
+     - 200 pC at the first sample of bit 5's vote
+     - any code, no event gate, then after a new ``rst_n`` pulse a search within 1 LSB
+   * - ``pulse_train_msb_vote``
+     - four 200 pC pulses 150 ns apart from the first sample of bit 5's vote
+     - as above
+   * - ``event_reset``
+     - ``rst_n`` falls 150 ns into the gate of a 200 pC event
+     - reset levels within 1 ns (gate closed, ``int_rst`` high, ``trim`` 32, enables low), then a new search within 1 LSB and a normal 10 pC event
+   * - ``back_to_back``
+     - 10 pC, a second 10 pC 100 ns into its gate, a third 20 ns after re-arming
+     - two gates of 320 ns within 10 ns, each opening within 2 ns of its ``trig`` edge, ``vint`` steps within 50 % of 1.67 mV/pC
+   * - ``enables``
+     - ``cfg_thr_en`` and ``cfg_hyst_en`` stepped every 70 ns during the search, then all four levels
+     - enables low until ``cal_done`` and equal to the configuration after it, search within 1 LSB, no gate for 2 us with the input quiet, one gate for a photoelectron
+
+The calibration has no defence against a pulse besides the vote. A bit is cleared only when ``trig`` is high in 8 of its up to 15 samples, that is for about 400 ns of one vote. With the model's example parameters a single 200 pC pulse keeps ``trig`` high for 7 samples and is outvoted (code 44 as intended, after 15 samples of bit 5), while the train of four clears bits 5 and 4 (code 15 for 44). A pulse that does corrupt the code is not detected by the logic, so the readout must pulse ``rst_n`` again, which repeats the whole search.
+
+The reset test drives ``rst_n`` low from time zero with the clock running into two instances, one with ``trig``, ``cfg_thr_en`` and ``cfg_hyst_en`` low and one with them at x. Every output bit is checked on both clock edges and on every change, from the first rising clock edge after ``rst_n`` falls until 60 clocks after release, and the inputs go to defined levels at release. The second instance then calibrates, opens an event gate and is reset again with its inputs at x. ``reset_unknowns`` is the number of output bits, summed over the three cases, that were x or z at any checked instant.
+
+A vote that ends early and one that runs to its fifteenth sample are covered by ``tests/rtl/ctrl_test.sv`` (48 and 90 samples), so the model bench checks only the early end.
+
+Failures met while building the bench:
+
+Icarus runs a case statement on strings wrongly
+   A ``case`` on the case name gave ``VVP ERROR: %cmp/u operand width mismatch``, then ran the first branch for every name, and vvp still exited 0. The names are compared with ``if`` now, and the script treats ``VVP ERROR`` in a log as a failed run.
+
+$isunknown on a concatenation
+   Icarus 13 returns 1 for ``$isunknown({a, b})`` with both parts known, so every case counted 1375 unknown outputs. The bench uses a reduction XOR compared with x instead.
+
+Event gate measured before it opened
+   The event check waited for ``int_gate`` to be low, which it already was just after the pulse, so it measured the pedestal gate and reported no ``vint`` step. It now waits for the gate to open, then to close, each with a bound.
+
+No fault was found in ``hesper_ctrl``, and the RTL is unchanged.

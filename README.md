@@ -110,4 +110,4 @@ You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus V
 
 ## Use
 
-`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, draws and extracts the core, and runs `signoff run` on `signoff/core.toml` and `signoff/hesper_trim.toml`, each of which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make robustness` runs the calibration with the cathode coupling still charging at reset release, once just after the SiPM bias came up and once 6 ms after it.
+`make sim` builds the netlists and the logic and runs the whole channel at typical, printing its figures. `make test` builds everything, runs the short tests of the project's own measurements and logic, draws and extracts the core, and runs `signoff run` on `signoff/core.toml` and `signoff/hesper_trim.toml`, each of which must end in `SIGNOFF PASS` or `SIGNOFF OPEN`. `.ci/run` installs what it uses and calls `make test`. `make logic` runs the logic's self-checking bench around the model and its reset test in Icarus and prints `failures` and `reset_unknowns` (the `logic` bench of `signoff/hesper_trim.toml` runs the same script). `make robustness` runs the calibration with the cathode coupling still charging at reset release, once just after the SiPM bias came up and once 6 ms after it.
