@@ -668,7 +668,7 @@ Every case of the model bench is one run, because the model reads its parameters
      - ``rst_n`` falls 150 ns into the gate of a 200 pC event
      - reset levels within 1 ns (gate closed, ``int_rst`` high, ``trim`` 32, enables low), then a new search within 1 LSB and a normal 10 pC event
    * - ``back_to_back``
-     - 10 pC, a second 10 pC 100 ns into its gate, a third 20 ns after re-arming
+     - 10 pC, a second 10 pC 100 ns into its gate, a third 20 ns after re-arming (or after ``trig`` falls, if that comes later)
      - two gates of 320 ns within 10 ns, each opening within 2 ns of its ``trig`` edge, ``vint`` steps within 50 % of 1.67 mV/pC
    * - ``enables``
      - ``cfg_thr_en`` and ``cfg_hyst_en`` stepped every 70 ns during the search, then all four levels

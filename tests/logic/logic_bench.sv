@@ -306,7 +306,9 @@ module logic_bench;
         #100 model.pulse(10.0);
         check_event(20.0, "first gate with a second pulse inside it");
 
-        // Third pulse 20 ns after the channel re-arms
+        // Third pulse 20 ns after the channel re-arms. The gate opens on a
+        // rising trig, so the pulse waits for trig to fall if the tail of the
+        // first two still holds it high.
         fork
             begin
                 wait (control.arm === 1'b1);
@@ -317,6 +319,10 @@ module logic_bench;
         disable fork;
         check(armed, "channel re-arms after the first event");
         if (!armed) return;
+        if (trig) begin
+            $display("  trig still high at re-arming, third pulse waits for it to fall");
+            wait (!trig);
+        end
         #20 model.pulse(10.0);
         wait_gate(1'b1, 1000.0, opened);
         check(opened && $realtime - last_trig < 2.0 && last_trig > first_edge + 400.0,
