@@ -754,4 +754,7 @@ $isunknown on a concatenation
 Event gate measured before it opened
    The event check waited for ``int_gate`` to be low, which it already was just after the pulse, so it measured the pedestal gate and reported no ``vint`` step. It now waits for the gate to open, then to close, each with a bound.
 
+A hung case gave no figure
+   With the planted fault ``tests/faults/enable_before_cal_done.patch`` (``thr_en`` no longer gated by ``cal_done``) the ``back_to_back`` case never saw ``trig`` fall, and the bench's watchdog ended the run with ``$fatal``, so the script printed no figures and signoff could not tell a caught fault from a broken bench. A case that runs past 200 us now counts as one failed check and ends normally. With the fault the bench reads ``failures = 6`` and ``reset_unknowns = 2`` (the model's example parameters).
+
 No fault was found in ``hesper_ctrl``, and the RTL is unchanged.

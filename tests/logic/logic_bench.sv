@@ -404,10 +404,14 @@ module logic_bench;
         $finish;
     end
 
-    // Stop a hung run
+    // Fail a case that hangs; a sequence that never ends is a fault of the logic,
+    // so it is counted rather than left without a figure
     initial begin
         #200000;
-        $fatal(1, "logic bench: case %s timed out", case_name);
+        check(1'b0, "the case ends within 200 us");
+        $display("case %s fail", case_name);
+        $display("failures = %0d", failures);
+        $finish;
     end
 
 endmodule
