@@ -43,16 +43,15 @@ xsplit_xmda xdut.xcore.drain_a xdut.xcore.drain_a 0 0 replica_n w=100u l=0.25u n
 xsplit_xmta xdut.xcore.xsplit_ta xdut.xcore.drain_a 0 0 replica_n w=100u l=0.25u ng=100
 xsplit_xmkta xdut.tim_a xdut.vk_na xdut.xcore.xsplit_ta 0 replica_n w=40u l=0.25u ng=8
 xsplit_xmea xdut.xcore.xsplit_ea xdut.xcore.drain_a 0 0 replica_n w=1u l=0.25u ng=1
-xsplit_xmkea xdut.xcore.xsplit_fa xdut.vk_na xdut.xcore.xsplit_ea 0 replica_n w=4u l=0.25u ng=1
-xsplit_xmga xdut.ener xdut.xcore.xsplit_fa vdd vdd replica_p w=10u l=1u ng=2
+xsplit_xmkea xdut.xcore.xsplit_fa xdut.vk_na xdut.xcore.xsplit_ea 0 replica_n w=16u l=0.25u ng=4
+xsplit_xmga xdut.ener xdut.xcore.xsplit_fa vdd vdd replica_p w=40u l=1u ng=8
 xsplit_xmxa xdut.xcore.xsplit_xta xdut.gate_pa vdd vdd replica_p w=88.89u l=2u ng=9
 xsplit_xmxka xdut.tim_a xdut.vk_pa xdut.xcore.xsplit_xta vdd replica_p w=100u l=0.25u ng=10
 xsplit_xmya xdut.ener xdut.gate_na 0 0 replica_n w=1u l=14.96u ng=1
 xsplit_xmdc xdut.xcore.drain_c xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
 xsplit_xmtc xdut.xcore.xsplit_tc xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
 xsplit_xmktc xdut.tim_c xdut.vk_pc xdut.xcore.xsplit_tc vdd replica_p w=100u l=0.25u ng=10
-xsplit_xmec xdut.xcore.xsplit_ec xdut.xcore.drain_c vdd vdd replica_p w=2.5u l=0.25u ng=1
-xsplit_xmkec xdut.ener xdut.vk_pc xdut.xcore.xsplit_ec vdd replica_p w=10u l=0.25u ng=2
+xsplit_xmec xdut.ener xdut.xcore.drain_c vdd vdd replica_p w=2.5u l=0.25u ng=1
 xsplit_xmxc xdut.xcore.xsplit_xtc xdut.gate_nc 0 0 replica_n w=22.22u l=4u ng=2
 xsplit_xmxkc xdut.tim_c xdut.vk_nc xdut.xcore.xsplit_xtc 0 replica_n w=40u l=0.25u ng=8
 xsplit_xmyc xdut.ener xdut.gate_nc 0 0 replica_n w=1u l=16.58u ng=1
@@ -84,7 +83,7 @@ set judged_n = ( $judged_n xsplit_xmea xsplit_xmkea xsplit_xmya xsplit_xmxc xspl
 set judged_n = ( $judged_n xbias_xmnsa xbias_xmnka xbias_xmnra xbias_xmnkc xbias_xmnrc )
 set judged_n = ( $judged_n xbias_xmncc xbias_xmnkcc )
 set judged_p = ( xinput_xmia xinput_xmca xinput_xmba xinput_xmsc xinput_xmlc )
-set judged_p = ( $judged_p xsplit_xmga xsplit_xmxa xsplit_xmxka xsplit_xmec xsplit_xmkec )
+set judged_p = ( $judged_p xsplit_xmga xsplit_xmxa xsplit_xmxka xsplit_xmec )
 set judged_p = ( $judged_p xbias_xmpka xbias_xmpra xbias_xmpca xbias_xmpkca xbias_xmpsc )
 set judged_p = ( $judged_p xbias_xmpkc xbias_xmprc )
 

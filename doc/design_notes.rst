@@ -436,6 +436,9 @@ Headroom at 1.08 V
 Timing loads with no room for both cascodes
    The NMOS timing copy of the anode keeps its cascoded node at the level of its diode (``drain_a``), and the PMOS timing copy of the cathode keeps its node at ``drain_c``, so that both copies match their diodes. Both loads sit at one level, because the comparator compares them. At ss_cold the NMOS cascode then needs the loads above 0.416 + 0.120 + 0.05 = 0.59 V, while the PMOS cascode needs them below 0.623 - 0.133 - 0.05 = 0.44 V. The window stays shut whenever V_GS of the NMOS diode, V_SG of the PMOS diode, both cascode V_dsat and 100 mV add up to more than VDD, here 1.23 V against 1.08 V. Moving the cascoded node off the diode level does not help, because at L = 0.25 um in weak inversion the copy moves 2.3 % for 18 mV of V_DS (ratio 0.977 on nominal devices at ss_cold). The fix needs another topology in the timing path. One is to fold the cathode copy through one more NMOS mirror, so that every timing sink is an NMOS at one load and the pull-ups are long uncascoded PMOS cancel sources, which opens a window of 0.59 to 0.83 V at ss_cold. That adds a mirror pole in the cathode path, so it belongs with the walk work.
 
+Energy copies through 250 pC
+   The model's block runs on the extracted core gave an energy INL of 0.97 / 1.43 / 0.93 / 0.81 % of full scale at tt / ss_hot / ss_cold / ff_cold, against 1 %, with ``vint`` falling by 1.37 mV/pC at 10 pC and by 1.26 mV/pC at 250 pC at ss_hot. The devices that carry the energy copies through the 250 pC peak (45 uA) were the ones that left saturation in the ``headroom`` pulse run: the cathode copy's cascode ``xmkec`` (-250 mV at ss_hot), the anode flip mirror ``xmga`` (-52 mV) and its cascode ``xmkea`` (-18 mV). ``xmkec`` was removed, so ``xmec`` drives ``ener`` directly, and the flip mirror ``xmfa``/``xmga`` (10 to 40 um) and ``xmkea`` (4 to 16 um) were widened. On the schematics, with six charges from 10 to 250 pC (operating-point deck on nominal devices, not committed), the INL went from 0.85 / 1.26 / 0.82 / 0.72 % to 0.34 / 0.84 / 0.61 / 0.46 %. On the extracted core the ``headroom`` bench then reads -7 / -103 / -123 / -17 mV quiet and -21 / -115 / -134 / -27 mV through 250 pC (nominal devices, four corners), against -120 / -152 / -147 / -81 and -199 / -253 / -256 / -127 mV before. The core was redrawn from the size tables (62 devices after the finger merge), and ``signoff run signoff/core.toml`` passes DRC, LVS and ``core_zin``.
+
 Low-voltage cascoded mirror diodes (fourth headroom attempt)
    Tried on an edited copy of the schematic netlists, operating points of the channel on nominal devices at the four corners (quiet, code 32), not drawn and not committed. Each mirror diode got an input cascode the size of its copy's cascode (``xmkda`` 40/0.25 um on ``vk_na``, ``xmkdc`` 100/0.25 um on ``vk_pc``) with the diode's gate on the input node, so that the diode and its timing and energy copies share one low drain level. The bias made the two lines from a cascode diode over a device with its gate on the line (NMOS 1/1 um, PMOS 2/1 um), and kept its own diode-stack lines for its reference cascodes. ``xsplit.xmkec`` was removed, with ``xmec`` driving ``ener``.
 

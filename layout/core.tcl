@@ -22,15 +22,14 @@ set sizes {
     mea      nmos  0.25   1       1  1
     mkta     nmos  0.25   5       2  4
     mxkc     nmos  0.25   5       2  4
-    mkea     nmos  0.25   4       1  1
+    mkea     nmos  0.25   4       4  1
     mdc      pmos  0.25   2.5     2 50
     mtc      pmos  0.25   2.5     2 50
     mec      pmos  0.25   2.5     1  1
     mktc     pmos  0.25   10      2  5
     mxka     pmos  0.25   10      2  5
-    mkec     pmos  0.25   5       2  1
-    mfa      pmos  1      5       1  2
-    mga      pmos  1      5       1  2
+    mfa      pmos  1      5       4  2
+    mga      pmos  1      5       4  2
     minp     nmos  0.6    4       2  2
     minn     nmos  0.6    4       2  2
     mbias    nmos  0.5    2       2  1
@@ -107,10 +106,9 @@ set connections {
     mkea     fa       vk_na    ea
     mdc      drain_c  drain_c  vdd
     mtc      tc       drain_c  vdd
-    mec      ec       drain_c  vdd
+    mec      ener     drain_c  vdd
     mktc     tim_c    vk_pc    tc
     mxka     tim_a    vk_pa    xta
-    mkec     ener     vk_pc    ec
     mfa      fa       fa       vdd
     mga      ener     fa       vdd
     minp     pan      tim_c    tail1
@@ -167,7 +165,7 @@ set rows {
     {psub  vss    {mtail1} {minp minn} {ms2p ms2n} {bare mclamp} {mtail2} {bare mbias}}
     {psub  vss    {rloadp rloadn} {bare mhysca mhyson mhysdump mhyscc} {rpan rpap} {bare mhys} {rreft rrefb rbias} {align rloadp minp}}
     {psub  vss    {mkta mxkc} {mkea} {align mkta minp}}
-    {nwell vdd    {mktc mxka mkec} {mfa mga} {mba} {align mktc minp}}
+    {nwell vdd    {mktc mxka} {mfa mga} {mba} {align mktc minp}}
     {psub  vss    {mda mta mea 1/2}}
     {psub  vss    {mda mta mea 2/2}}
     {psub  vss    {msa mla mya 1/2}}
@@ -216,7 +214,7 @@ set spacings {drain_a 1.2 drain_c 1.2 tim_a 1.0 tim_c 1.0 pan 1.0 pap 1.0}
 # Schematic blocks of the inner nets, whose flat names carry the instance
 set blocks {
     xinput {cg_a cg_c}
-    xsplit {ta ea fa xta tc ec xtc}
+    xsplit {ta ea fa xta tc xtc}
     xcmp   {lref pan pap tail1 tail2 nb s2 s2m rst_n rst_i hen_n fire fire_n nor1x nor2x hys hys_on hys_off}
 }
 

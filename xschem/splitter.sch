@@ -44,20 +44,20 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {energy cascode, wide to stay saturated at 45u} 1560 45 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MKEA l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cascode, 16u so that 45u at 250 pC leaves it saturated} 1560 45 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MKEA l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=vk_na}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {flip mirror input} 1960 45 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MFA l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {flip mirror input, 40u for a low V_dsat at 45u} 1960 45 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MFA l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {flip mirror output, sources into ener} -40 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MGA l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {flip mirror output, sources into ener, matches MFA} -40 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MGA l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=ener}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -98,18 +98,12 @@ C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=tim_c}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=vk_pc}
 C {lab_pin.sym} 20 570 0 1 {name=l51 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {energy copy 1:100, one finger} 360 645 0 0 0 0.15 0.15 {}
+T {energy copy 1:100, one finger, straight into ener, which the integrator holds} 360 645 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MEC l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 1 {name=l53 sig_type=std_logic lab=ec}
+C {lab_pin.sym} 420 630 0 1 {name=l53 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 380 600 0 0 {name=l54 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 420 570 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {energy cascode, wide to stay saturated at 45u} 760 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MKEC l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 1 {name=l57 sig_type=std_logic lab=ener}
-C {lab_pin.sym} 780 600 0 0 {name=l58 sig_type=std_logic lab=vk_pc}
-C {lab_pin.sym} 820 570 0 1 {name=l59 sig_type=std_logic lab=ec}
-C {lab_pin.sym} 820 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {timing cancel, 100/450 of a bias unit} 1160 645 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MXC l=4u w=22.22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l61 sig_type=std_logic lab=xtc}
