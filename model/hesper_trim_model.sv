@@ -1,0 +1,366 @@
+// Hesper-Trim channel model
+`timescale 1ns / 1ps
+
+// Parameters, read from the file named by +model_params=PATH, each one also
+// settable by a plusarg of its own name (+offset_v=-0.012)
+//
+//   Name                       Unit  Meaning
+//   transimpedance_ohm         ohm   photocurrent to load difference at DC
+//   input_pole_ns              ns    input pole, 320 pF times the loop the photocurrent sees
+//   mirror_pole_ns             ns    mirror pole of the timing and energy copies
+//   load_pole_ns               ns    pole of the load pair
+//   load_limit_v               V     highest load difference a pulse reaches
+//   offset_v                   V     quiet load difference at code 32, threshold off, comparator offset included
+//   lsb_v                      V     load difference per code step
+//   threshold_v                V     load difference taken away by the threshold current
+//   hysteresis_v               V     trip lowered while trig and hyst_en are high
+//   delay_points               1     entries of the delay table, 2 to 16
+//   delay_slope_K_v_per_ns     V/ns  slope of the load difference at the crossing, entry K (1 up)
+//   delay_K_ns                 ns    delay from the crossing to the trig edge at that slope, held
+//                                    beyond the first and last entries
+//   reset_level_v              V     vint while int_rst is high
+//   pedestal_v                 V     vint step of a quiet gate of gate_ns
+//   gate_ns                    ns    gate length of the energy table runs
+//   integrator_gain_v_per_c    V/C   best-line slope of the energy table, used beyond its ends
+//   swing_low_v                V     lowest vint
+//   energy_points              1     entries of the energy table, 2 to 32
+//   energy_charge_K_c          C     pulse charge, entry K (1 up)
+//   energy_step_K_v            V     vint step at that charge, pedestal taken off
+
+module hesper_trim_model (
+    input  logic [5:0] trim,
+    input  logic       thr_en,
+    input  logic       hyst_en,
+    input  logic       cmp_rst,
+    input  logic       int_gate,
+    input  logic       int_rst,
+    output logic       trig
+);
+    real load_difference;   // comparator input, tim_c - tim_a, V
+    real vint;              // integrator output, V
+
+    // Evaluation steps in ns. The fine step with an interpolated crossing keeps
+    // the trig edge within 1 ps of a ten times finer step; the coarse step is
+    // taken only while the load difference is far from the trip.
+    localparam real STEP_NS = 0.01;
+    localparam real COARSE_NS = 0.2;
+    localparam real NEAR_V = 0.001;
+    localparam int MAX_ENTRIES = 64;
+    localparam int MAX_DELAYS = 16;
+    localparam int MAX_CHARGES = 32;
+
+    // Parameter file
+    string file_names[0:MAX_ENTRIES-1];
+    real file_values[0:MAX_ENTRIES-1];
+    int file_count = 0;
+
+    real transimpedance_ohm, input_pole_ns, mirror_pole_ns, load_pole_ns, load_limit_v;
+    real offset_v, lsb_v, threshold_v, hysteresis_v;
+    real reset_level_v, pedestal_v, gate_ns, integrator_gain_v_per_c, swing_low_v;
+    int delay_points, energy_points;
+    real delay_slope_v_per_ns[1:MAX_DELAYS];
+    real delay_ns[1:MAX_DELAYS];
+    real energy_charge_c[1:MAX_CHARGES];
+    real energy_step_v[1:MAX_CHARGES];
+
+    // State
+    real photo_slow = 0.0, photo_fast = 0.0;   // the two exponential terms of the photocurrent, A
+    real input_node = 0.0, mirror_node = 0.0;  // current after the input and mirror poles, A
+    real gate_charge = 0.0, gate_open_ns = 0.0;
+    real last_ns = 0.0;
+    bit ready = 0;
+    bit decided = 0;            // comparator state ahead of its delay
+    int epoch = 0;              // bumped by cmp_rst to drop edges in flight
+    real last_edge_ns = 0.0;
+    real last_slope = 0.0;
+    event wake;
+
+    function automatic bit known(input string name);
+        foreach (file_names[i])
+            if (i < file_count && file_names[i] == name) return 1;
+        return 0;
+    endfunction
+
+    function automatic real parameter_value(input string name);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value)) return value;
+        for (int i = 0; i < file_count; i++)
+            if (file_names[i] == name) return file_values[i];
+        $fatal(1, "hesper_trim_model: parameter %s is missing", name);
+        return 0.0;
+    endfunction
+
+    function automatic bit expected(input string name);
+        string fixed[0:15] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
+            "load_pole_ns", "load_limit_v", "offset_v", "lsb_v", "threshold_v", "hysteresis_v",
+            "delay_points", "reset_level_v", "pedestal_v", "gate_ns",
+            "integrator_gain_v_per_c", "swing_low_v", "energy_points"};
+        foreach (fixed[i])
+            if (fixed[i] == name) return 1;
+        for (int k = 1; k <= MAX_DELAYS; k++)
+            if (name == $sformatf("delay_slope_%0d_v_per_ns", k) || name == $sformatf("delay_%0d_ns", k))
+                return 1;
+        for (int k = 1; k <= MAX_CHARGES; k++)
+            if (name == $sformatf("energy_charge_%0d_c", k) || name == $sformatf("energy_step_%0d_v", k))
+                return 1;
+        return 0;
+    endfunction
+
+    // Read the file: one name and value a line, # starts a comment
+    task automatic read_file();
+        string path, line, name, extra;
+        real value;
+        int handle, fields, number = 0;
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "hesper_trim_model: no +model_params=PATH given");
+        handle = $fopen(path, "r");
+        if (handle == 0) $fatal(1, "hesper_trim_model: cannot open %s", path);
+        while (!$feof(handle)) begin
+            line = "";
+            if ($fgets(line, handle) == 0) break;
+            number++;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+            name = "";
+            fields = $sscanf(line, "%s %f %s", name, value, extra);
+            if (fields <= 0 || name == "") continue;
+            if (fields != 2)
+                $fatal(1, "hesper_trim_model: %s line %0d is garbled: %s", path, number, line);
+            if (!expected(name))
+                $fatal(1, "hesper_trim_model: %s line %0d names no parameter: %s", path, number, name);
+            if (known(name))
+                $fatal(1, "hesper_trim_model: %s line %0d repeats %s", path, number, name);
+            if (file_count == MAX_ENTRIES)
+                $fatal(1, "hesper_trim_model: %s has more than %0d entries", path, MAX_ENTRIES);
+            file_names[file_count] = name;
+            file_values[file_count] = value;
+            file_count++;
+        end
+        $fclose(handle);
+    endtask
+
+    task automatic read_parameters();
+        read_file();
+        transimpedance_ohm = parameter_value("transimpedance_ohm");
+        input_pole_ns = parameter_value("input_pole_ns");
+        mirror_pole_ns = parameter_value("mirror_pole_ns");
+        load_pole_ns = parameter_value("load_pole_ns");
+        load_limit_v = parameter_value("load_limit_v");
+        offset_v = parameter_value("offset_v");
+        lsb_v = parameter_value("lsb_v");
+        threshold_v = parameter_value("threshold_v");
+        hysteresis_v = parameter_value("hysteresis_v");
+        reset_level_v = parameter_value("reset_level_v");
+        pedestal_v = parameter_value("pedestal_v");
+        gate_ns = parameter_value("gate_ns");
+        integrator_gain_v_per_c = parameter_value("integrator_gain_v_per_c");
+        swing_low_v = parameter_value("swing_low_v");
+
+        delay_points = int'(parameter_value("delay_points"));
+        if (delay_points < 2 || delay_points > MAX_DELAYS)
+            $fatal(1, "hesper_trim_model: delay_points %0d is outside 2 to %0d", delay_points, MAX_DELAYS);
+        for (int k = 1; k <= delay_points; k++) begin
+            delay_slope_v_per_ns[k] = parameter_value($sformatf("delay_slope_%0d_v_per_ns", k));
+            delay_ns[k] = parameter_value($sformatf("delay_%0d_ns", k));
+            if (delay_slope_v_per_ns[k] <= 0.0 || (k > 1 && delay_slope_v_per_ns[k] <= delay_slope_v_per_ns[k-1]))
+                $fatal(1, "hesper_trim_model: delay slopes must be positive and rising (entry %0d)", k);
+        end
+
+        energy_points = int'(parameter_value("energy_points"));
+        if (energy_points < 2 || energy_points > MAX_CHARGES)
+            $fatal(1, "hesper_trim_model: energy_points %0d is outside 2 to %0d", energy_points, MAX_CHARGES);
+        for (int k = 1; k <= energy_points; k++) begin
+            energy_charge_c[k] = parameter_value($sformatf("energy_charge_%0d_c", k));
+            energy_step_v[k] = parameter_value($sformatf("energy_step_%0d_v", k));
+            if (energy_charge_c[k] <= 0.0 || (k > 1 && energy_charge_c[k] <= energy_charge_c[k-1]))
+                $fatal(1, "hesper_trim_model: energy charges must be positive and rising (entry %0d)", k);
+        end
+
+        if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || load_pole_ns <= 0.0 || gate_ns <= 0.0)
+            $fatal(1, "hesper_trim_model: poles and gate length must be positive");
+    endtask
+
+    // Quiet load difference set by the code and the threshold current
+    function automatic real static_level();
+        return offset_v + lsb_v * (real'(trim) - 32.0) - (thr_en === 1'b1 ? threshold_v : 0.0);
+    endfunction
+
+    function automatic real trip();
+        return (trig === 1'b1 && hyst_en === 1'b1) ? -hysteresis_v : 0.0;
+    endfunction
+
+    // Delay table, interpolated in the logarithm of the slope
+    function automatic real comparator_delay(input real slope_v_per_ns);
+        real s, f;
+        s = slope_v_per_ns < 0.0 ? -slope_v_per_ns : slope_v_per_ns;
+        if (s <= delay_slope_v_per_ns[1]) return delay_ns[1];
+        if (s >= delay_slope_v_per_ns[delay_points]) return delay_ns[delay_points];
+        for (int k = 1; k < delay_points; k++)
+            if (s < delay_slope_v_per_ns[k+1]) begin
+                f = $ln(s / delay_slope_v_per_ns[k]) / $ln(delay_slope_v_per_ns[k+1] / delay_slope_v_per_ns[k]);
+                return delay_ns[k] + f * (delay_ns[k+1] - delay_ns[k]);
+            end
+        return delay_ns[delay_points];
+    endfunction
+
+    // Energy table: zero at no charge, the gain beyond the last entry
+    function automatic real energy_step(input real charge_c);
+        real f;
+        if (charge_c <= 0.0) return 0.0;
+        if (charge_c <= energy_charge_c[1]) return energy_step_v[1] * charge_c / energy_charge_c[1];
+        for (int k = 1; k < energy_points; k++)
+            if (charge_c <= energy_charge_c[k+1]) begin
+                f = (charge_c - energy_charge_c[k]) / (energy_charge_c[k+1] - energy_charge_c[k]);
+                return energy_step_v[k] + f * (energy_step_v[k+1] - energy_step_v[k]);
+            end
+        return energy_step_v[energy_points] - integrator_gain_v_per_c * (charge_c - energy_charge_c[energy_points]);
+    endfunction
+
+    // Move the trig output after the comparator delay
+    task automatic schedule_edge(input bit value, input real crossing_ns, input real slope_v_per_ns);
+        real edge_ns;
+        int my_epoch;
+        edge_ns = crossing_ns + comparator_delay(slope_v_per_ns);
+        if (edge_ns < last_edge_ns) edge_ns = last_edge_ns;
+        if (edge_ns < $realtime) edge_ns = $realtime;
+        last_edge_ns = edge_ns;
+        my_epoch = epoch;
+        fork
+            begin
+                #(edge_ns - $realtime);
+                if (my_epoch == epoch && cmp_rst !== 1'b1) begin
+                    trig = value;
+                    ->wake;
+                end
+            end
+        join_none
+    endtask
+
+    // Advance every state from the last evaluation to now
+    task automatic advance();
+        real dt, slow_mean, fast_mean, current, input_old, mirror_old, target, previous, decay;
+        real crossing_ns, slope;
+        if (!ready) return;
+        dt = $realtime - last_ns;
+        previous = load_difference;
+        slope = 0.0;
+        if (dt > 0.0) begin
+            // Photocurrent averaged over the step
+            slow_mean = photo_slow * 38.0 / dt * (1.0 - $exp(-dt / 38.0));
+            fast_mean = photo_fast * 7.0 / dt * (1.0 - $exp(-dt / 7.0));
+            current = slow_mean - fast_mean;
+            photo_slow = photo_slow * $exp(-dt / 38.0);
+            photo_fast = photo_fast * $exp(-dt / 7.0);
+
+            // Input, mirror and load poles in cascade
+            input_old = input_node;
+            input_node = current + (input_node - current) * $exp(-dt / input_pole_ns);
+            mirror_old = mirror_node;
+            mirror_node = 0.5 * (input_old + input_node)
+                          + (mirror_node - 0.5 * (input_old + input_node)) * $exp(-dt / mirror_pole_ns);
+            target = transimpedance_ohm * 0.5 * (mirror_old + mirror_node) + static_level();
+            decay = $exp(-dt / load_pole_ns);
+            load_difference = target + (load_difference - target) * decay;
+            if (load_difference > load_limit_v) load_difference = load_limit_v;
+
+            // Integrator
+            if (int_rst === 1'b1) begin
+                gate_charge = 0.0;
+                gate_open_ns = 0.0;
+                vint = reset_level_v;
+            end else if (int_gate === 1'b1) begin
+                gate_charge += 0.5 * (mirror_old + mirror_node) * dt * 1e-9;
+                gate_open_ns += dt;
+                vint = reset_level_v + pedestal_v * gate_open_ns / gate_ns + energy_step(gate_charge);
+                if (vint < swing_low_v) vint = swing_low_v;
+            end
+            slope = (load_difference - previous) / dt;
+            last_slope = slope;
+        end
+
+        // Comparator, with the crossing placed inside the step
+        if (cmp_rst === 1'b1) begin
+            decided = 0;
+        end else if (!decided && load_difference > trip()) begin
+            decided = 1;
+            crossing_ns = previous < trip() && load_difference != previous
+                ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+            schedule_edge(1'b1, crossing_ns, slope);
+        end else if (decided && load_difference <= trip()) begin
+            decided = 0;
+            crossing_ns = previous > trip() && load_difference != previous
+                ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+            schedule_edge(1'b0, crossing_ns, slope);
+        end
+        last_ns = $realtime;
+    endtask
+
+    // Nothing left to evaluate: no photocurrent, every pole settled, gate shut
+    function automatic bit settled();
+        return photo_slow < 1e-9 && input_node < 1e-9 && input_node > -1e-9
+            && mirror_node < 1e-9 && mirror_node > -1e-9
+            && (load_difference - static_level() < 1e-7) && (load_difference - static_level() > -1e-7)
+            && int_gate !== 1'b1;
+    endfunction
+
+    // Fine steps while the photocurrent rises or a crossing may come within
+    // four coarse steps
+    function automatic bit near_trip();
+        real margin, reach;
+        margin = load_difference - trip();
+        if (margin < 0.0) margin = -margin;
+        reach = (last_slope < 0.0 ? -last_slope : last_slope) * 4.0 * COARSE_NS;
+        return photo_fast / 7.0 > photo_slow / 38.0 || margin < NEAR_V + reach;
+    endfunction
+
+    task automatic pulse(input real charge_pc);
+        advance();
+        photo_slow += charge_pc * 1e-12 / 31e-9;
+        photo_fast += charge_pc * 1e-12 / 31e-9;
+        ->wake;
+    endtask
+
+    initial begin
+        trig = 1'b0;
+        vint = 0.0;
+        read_parameters();
+        load_difference = static_level();
+        vint = reset_level_v;
+        last_ns = $realtime;
+        ready = 1;
+    end
+
+    // Inputs take effect from their change
+    always @(trim or thr_en or hyst_en or int_gate or int_rst) begin
+        advance();
+        ->wake;
+    end
+
+    always @(cmp_rst) begin
+        advance();
+        if (cmp_rst === 1'b1) begin
+            epoch++;
+            decided = 0;
+            trig = 1'b0;
+        end
+        ->wake;
+    end
+
+    // Fixed step while anything moves, asleep while the channel is quiet
+    initial begin
+        wait (ready);
+        forever begin
+            if (settled() && !(decided == 0 && load_difference > trip() && cmp_rst !== 1'b1)
+                    && !(decided == 1 && load_difference <= trip()))
+                @(wake);
+            else if (near_trip())
+                #(STEP_NS);
+            else
+                #(COARSE_NS);
+            advance();
+        end
+    end
+endmodule
