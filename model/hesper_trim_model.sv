@@ -14,10 +14,8 @@
 //   lsb_v                      V     load difference per code step
 //   threshold_v                V     load difference taken away by the threshold current
 //   hysteresis_v               V     trip lowered while trig and hyst_en are high
-//   delay_points               1     entries of the delay table, 2 to 16
-//   delay_slope_K_v_per_ns     V/ns  slope of the load difference at the crossing, entry K (1 up)
-//   delay_K_ns                 ns    delay from the crossing to the trig edge at that slope, held
-//                                    beyond the first and last entries
+//   comparator_area_v_ns       V ns  overdrive integrated over time that turns the comparator
+//   comparator_delay_ns        ns    delay from the turn to the trig edge
 //   reset_level_v              V     vint while int_rst is high
 //   pedestal_v                 V     vint step of a quiet gate of gate_ns
 //   gate_ns                    ns    gate length of the energy table runs
@@ -46,7 +44,6 @@ module hesper_trim_model (
     localparam real COARSE_NS = 0.2;
     localparam real NEAR_V = 0.001;
     localparam int MAX_ENTRIES = 64;
-    localparam int MAX_DELAYS = 16;
     localparam int MAX_CHARGES = 32;
 
     // Parameter file
@@ -55,11 +52,9 @@ module hesper_trim_model (
     int file_count = 0;
 
     real transimpedance_ohm, input_pole_ns, mirror_pole_ns, load_pole_ns, load_limit_v;
-    real offset_v, lsb_v, threshold_v, hysteresis_v;
+    real offset_v, lsb_v, threshold_v, hysteresis_v, comparator_area_v_ns, comparator_delay_ns;
     real reset_level_v, pedestal_v, gate_ns, integrator_gain_v_per_c, swing_low_v;
-    int delay_points, energy_points;
-    real delay_slope_v_per_ns[1:MAX_DELAYS];
-    real delay_ns[1:MAX_DELAYS];
+    int energy_points;
     real energy_charge_c[1:MAX_CHARGES];
     real energy_step_v[1:MAX_CHARGES];
 
@@ -70,6 +65,7 @@ module hesper_trim_model (
     real last_ns = 0.0;
     bit ready = 0;
     bit decided = 0;            // comparator state ahead of its delay
+    real drive = 0.0;           // overdrive integral, V ns, held within the area either side
     int epoch = 0;              // bumped by cmp_rst to drop edges in flight
     real last_edge_ns = 0.0;
     real last_slope = 0.0;
@@ -91,15 +87,12 @@ module hesper_trim_model (
     endfunction
 
     function automatic bit expected(input string name);
-        string fixed[0:15] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
+        string fixed[0:16] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
             "load_pole_ns", "load_limit_v", "offset_v", "lsb_v", "threshold_v", "hysteresis_v",
-            "delay_points", "reset_level_v", "pedestal_v", "gate_ns",
+            "comparator_area_v_ns", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
             "integrator_gain_v_per_c", "swing_low_v", "energy_points"};
         foreach (fixed[i])
             if (fixed[i] == name) return 1;
-        for (int k = 1; k <= MAX_DELAYS; k++)
-            if (name == $sformatf("delay_slope_%0d_v_per_ns", k) || name == $sformatf("delay_%0d_ns", k))
-                return 1;
         for (int k = 1; k <= MAX_CHARGES; k++)
             if (name == $sformatf("energy_charge_%0d_c", k) || name == $sformatf("energy_step_%0d_v", k))
                 return 1;
@@ -153,21 +146,13 @@ module hesper_trim_model (
         lsb_v = parameter_value("lsb_v");
         threshold_v = parameter_value("threshold_v");
         hysteresis_v = parameter_value("hysteresis_v");
+        comparator_area_v_ns = parameter_value("comparator_area_v_ns");
+        comparator_delay_ns = parameter_value("comparator_delay_ns");
         reset_level_v = parameter_value("reset_level_v");
         pedestal_v = parameter_value("pedestal_v");
         gate_ns = parameter_value("gate_ns");
         integrator_gain_v_per_c = parameter_value("integrator_gain_v_per_c");
         swing_low_v = parameter_value("swing_low_v");
-
-        delay_points = int'(parameter_value("delay_points"));
-        if (delay_points < 2 || delay_points > MAX_DELAYS)
-            $fatal(1, "hesper_trim_model: delay_points %0d is outside 2 to %0d", delay_points, MAX_DELAYS);
-        for (int k = 1; k <= delay_points; k++) begin
-            delay_slope_v_per_ns[k] = parameter_value($sformatf("delay_slope_%0d_v_per_ns", k));
-            delay_ns[k] = parameter_value($sformatf("delay_%0d_ns", k));
-            if (delay_slope_v_per_ns[k] <= 0.0 || (k > 1 && delay_slope_v_per_ns[k] <= delay_slope_v_per_ns[k-1]))
-                $fatal(1, "hesper_trim_model: delay slopes must be positive and rising (entry %0d)", k);
-        end
 
         energy_points = int'(parameter_value("energy_points"));
         if (energy_points < 2 || energy_points > MAX_CHARGES)
@@ -181,6 +166,8 @@ module hesper_trim_model (
 
         if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || load_pole_ns <= 0.0 || gate_ns <= 0.0)
             $fatal(1, "hesper_trim_model: poles and gate length must be positive");
+        if (comparator_area_v_ns < 0.0 || comparator_delay_ns < 0.0)
+            $fatal(1, "hesper_trim_model: comparator area and delay must not be negative");
     endtask
 
     // Quiet load difference set by the code and the threshold current
@@ -190,20 +177,6 @@ module hesper_trim_model (
 
     function automatic real trip();
         return (trig === 1'b1 && hyst_en === 1'b1) ? -hysteresis_v : 0.0;
-    endfunction
-
-    // Delay table, interpolated in the logarithm of the slope
-    function automatic real comparator_delay(input real slope_v_per_ns);
-        real s, f;
-        s = slope_v_per_ns < 0.0 ? -slope_v_per_ns : slope_v_per_ns;
-        if (s <= delay_slope_v_per_ns[1]) return delay_ns[1];
-        if (s >= delay_slope_v_per_ns[delay_points]) return delay_ns[delay_points];
-        for (int k = 1; k < delay_points; k++)
-            if (s < delay_slope_v_per_ns[k+1]) begin
-                f = $ln(s / delay_slope_v_per_ns[k]) / $ln(delay_slope_v_per_ns[k+1] / delay_slope_v_per_ns[k]);
-                return delay_ns[k] + f * (delay_ns[k+1] - delay_ns[k]);
-            end
-        return delay_ns[delay_points];
     endfunction
 
     // Energy table: zero at no charge, the gain beyond the last entry
@@ -220,10 +193,10 @@ module hesper_trim_model (
     endfunction
 
     // Move the trig output after the comparator delay
-    task automatic schedule_edge(input bit value, input real crossing_ns, input real slope_v_per_ns);
+    task automatic schedule_edge(input bit value, input real turn_ns);
         real edge_ns;
         int my_epoch;
-        edge_ns = crossing_ns + comparator_delay(slope_v_per_ns);
+        edge_ns = turn_ns + comparator_delay_ns;
         if (edge_ns < last_edge_ns) edge_ns = last_edge_ns;
         if (edge_ns < $realtime) edge_ns = $realtime;
         last_edge_ns = edge_ns;
@@ -242,11 +215,10 @@ module hesper_trim_model (
     // Advance every state from the last evaluation to now
     task automatic advance();
         real dt, slow_mean, fast_mean, current, input_old, mirror_old, target, previous, decay;
-        real crossing_ns, slope;
+        real turn_ns, area;
         if (!ready) return;
         dt = $realtime - last_ns;
         previous = load_difference;
-        slope = 0.0;
         if (dt > 0.0) begin
             // Photocurrent averaged over the step
             slow_mean = photo_slow * 38.0 / dt * (1.0 - $exp(-dt / 38.0));
@@ -277,23 +249,37 @@ module hesper_trim_model (
                 vint = reset_level_v + pedestal_v * gate_open_ns / gate_ns + energy_step(gate_charge);
                 if (vint < swing_low_v) vint = swing_low_v;
             end
-            slope = (load_difference - previous) / dt;
-            last_slope = slope;
+            last_slope = (load_difference - previous) / dt;
         end
 
-        // Comparator, with the crossing placed inside the step
+        // Comparator: the overdrive integral turns it, placed inside the step
         if (cmp_rst === 1'b1) begin
             decided = 0;
-        end else if (!decided && load_difference > trip()) begin
-            decided = 1;
-            crossing_ns = previous < trip() && load_difference != previous
-                ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
-            schedule_edge(1'b1, crossing_ns, slope);
-        end else if (decided && load_difference <= trip()) begin
-            decided = 0;
-            crossing_ns = previous > trip() && load_difference != previous
-                ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
-            schedule_edge(1'b0, crossing_ns, slope);
+            drive = -comparator_area_v_ns;
+        end else if (comparator_area_v_ns == 0.0) begin
+            if (!decided && load_difference > trip()) begin
+                decided = 1;
+                turn_ns = previous < trip() && load_difference != previous
+                    ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+                schedule_edge(1'b1, turn_ns);
+            end else if (decided && load_difference <= trip()) begin
+                decided = 0;
+                turn_ns = previous > trip() && load_difference != previous
+                    ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+                schedule_edge(1'b0, turn_ns);
+            end
+        end else if (dt > 0.0) begin
+            area = dt * (0.5 * (previous + load_difference) - trip());
+            if (!decided && drive + area > 0.0) begin
+                decided = 1;
+                schedule_edge(1'b1, last_ns + dt * (-drive / area));
+            end else if (decided && drive + area < 0.0) begin
+                decided = 0;
+                schedule_edge(1'b0, last_ns + dt * (-drive / area));
+            end
+            drive += area;
+            if (drive > comparator_area_v_ns) drive = comparator_area_v_ns;
+            if (drive < -comparator_area_v_ns) drive = -comparator_area_v_ns;
         end
         last_ns = $realtime;
     endtask
@@ -306,14 +292,15 @@ module hesper_trim_model (
             && int_gate !== 1'b1;
     endfunction
 
-    // Fine steps while the photocurrent rises or a crossing may come within
-    // four coarse steps
+    // Fine steps while the photocurrent rises, a crossing may come within four
+    // coarse steps, or the comparator is turning
     function automatic bit near_trip();
         real margin, reach;
         margin = load_difference - trip();
         if (margin < 0.0) margin = -margin;
         reach = (last_slope < 0.0 ? -last_slope : last_slope) * 4.0 * COARSE_NS;
-        return photo_fast / 7.0 > photo_slow / 38.0 || margin < NEAR_V + reach;
+        return photo_fast / 7.0 > photo_slow / 38.0 || margin < NEAR_V + reach
+            || (!decided && load_difference > trip()) || (decided && load_difference <= trip());
     endfunction
 
     task automatic pulse(input real charge_pc);
@@ -344,6 +331,7 @@ module hesper_trim_model (
         if (cmp_rst === 1'b1) begin
             epoch++;
             decided = 0;
+            drive = -comparator_area_v_ns;
             trig = 1'b0;
         end
         ->wake;

@@ -1,0 +1,98 @@
+Hesper-Trim model runs: trim, DAC, front-end transfer and comparator
+.include benches/sipm.spice
+.include spice/hesper_trim.spice
+.include benches/common/channel_bench.spice
+.param rate=0 span=1u
+
+* Test current at the pins, a quiet SiPM, and a source beside its photocurrent
+itest cathode anode dc 0
+xsipm anode cathode sipm
+iac xsipm.k xsipm.a dc 0 ac 1
+
+* Differential ramp into the loads from 1 ns, rising at rate (A/s) up to span,
+* then falling back to zero at the same rate
+iramp_c 0 xdut.tim_c pwl(0 0 1n 0 {1n+span} {rate*span} {1n+2*span} 0)
+iramp_a xdut.tim_a 0 pwl(0 0 1n 0 {1n+span} {rate*span} {1n+2*span} 0)
+
+.control
+.include benches/common/trim_search.ctl
+set trimmed = $code
+
+* Quiet load difference at the trimmed code, threshold off and on, and at
+* codes 0, 32 and 63 with the threshold off
+foreach setting 0 1
+  alter vthr dc = $setting
+  destroy all
+  op
+  let vload = v(xdut.tim_c) - v(xdut.tim_a)
+  echo "quiet_thr$setting = $&vload"
+end
+alter vthr dc = 0
+foreach trial 0 32 63
+  alter vcode dc = $trial
+  destroy all
+  op
+  let vload = v(xdut.tim_c) - v(xdut.tim_a)
+  echo "quiet_code$trial = $&vload"
+end
+alter vcode dc = $trimmed
+
+* Load difference at the comparator's rising trip, threshold off and on:
+* a coarse sweep, then a fine one across its crossing
+foreach setting 0 1
+  alter vthr dc = $setting
+  destroy all
+  dc itest -4u 4u 0.1u
+  meas dc coarse when v(trig)=v(half) rise=1
+  let low = coarse - 0.1u
+  let high = coarse + 0.1u
+  set low = "$&low"
+  set high = "$&high"
+  destroy all
+  dc itest $low $high 2n
+  let vload = v(xdut.tim_c) - v(xdut.tim_a)
+  meas dc at_trip find vload when v(trig)=v(half) rise=1
+  echo "trip_thr$setting = $&at_trip"
+  set trip_on = "$&at_trip"
+end
+
+* Transfer from the photocurrent to the loads, threshold on, comparator held
+* in reset as in the walk bench's level run
+alter vthr dc = 1
+alter vrstsel dc = 1
+destroy all
+ac dec 20 100k 5g
+let vload = v(xdut.tim_c) - v(xdut.tim_a)
+let magnitude = abs(vload)
+let phase = 180 / pi * cph(vload)
+wrdata transfer.txt magnitude phase
+
+* Comparator on ramps into the loads, threshold and hysteresis on, written
+* out for the fit of its delay
+alterparam code = $trimmed
+alterparam thr = 1
+alterparam hyst = 1
+alterparam rst = 0
+alterparam span = 20n
+foreach rate 150 500 1500 5000
+  alterparam rate = $rate
+  reset
+  destroy all
+  option reltol=1e-4
+  tran 10p 12n 0 10p
+  let vload = v(xdut.tim_c) - v(xdut.tim_a)
+  let output = v(trig) - v(half)
+  wrdata ramp$rate.txt vload output
+end
+
+* Hysteresis on a slow ramp up and down
+alterparam rate = 10
+alterparam span = 100n
+reset
+destroy all
+option reltol=1e-4
+tran 0.2n 210n 0 0.2n
+let vload = v(xdut.tim_c) - v(xdut.tim_a)
+let output = v(trig) - v(half)
+wrdata hysteresis.txt vload output
+.endc

@@ -1,0 +1,463 @@
+"""Model parameters from the transistor runs, and the model's figures"""
+
+import cmath
+import math
+import re
+
+NUMBER = r"([-+0-9.eE]+|\S+)"
+
+
+class FitError(Exception):
+    pass
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FitError(f"{name} = {text!r} is no number")
+    if not math.isfinite(value):
+        raise FitError(f"{name} = {text} is not finite")
+    return value
+
+
+def named(text, name):
+    """Every value printed as 'name = value', in order"""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$")
+    return [number(name, match[1]) for match in map(pattern.match, text.split("\n")) if match]
+
+
+def single(text, name):
+    values = named(text, name)
+    if len(values) != 1:
+        raise FitError(f"{len(values)} values of {name}, not 1")
+    return values[0]
+
+
+def charge_pc(text):
+    """A charge as ngspice echoes it (1E-11, 1e-10) or as written (10p), in pC"""
+    match = re.fullmatch(r"([-+0-9.eE]+)(p?)", text.strip())
+    if not match:
+        raise FitError(f"charge {text!r} is no number")
+    value = float(match[1])
+    return value if match[2] else value * 1e12
+
+
+def keyed(text, name, fields):
+    """Lines 'name Q = v1 v2 ...' as {charge in pC: [v1, v2, ...]}"""
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) < 3 or words[0] != name or words[2] != "=":
+            continue
+        if len(words) != 3 + fields:
+            raise FitError(f"garbled line: {line.strip()}")
+        charge = round(charge_pc(words[1]), 6)
+        if charge in found:
+            raise FitError(f"{name} at {charge} pC given twice")
+        found[charge] = [number(f"{name} {words[1]}", word) for word in words[3:]]
+    return found
+
+
+def expect_charges(found, charges, name):
+    missing = [q for q in charges if round(float(q), 6) not in found]
+    if missing:
+        raise FitError(f"no {name} value at {', '.join(str(q) for q in missing)} pC")
+    return {float(q): found[round(float(q), 6)] for q in charges}
+
+
+def timing_values(text):
+    values = {"code": int(single(text, "code"))}
+    for name in ["quiet_thr0", "quiet_thr1", "quiet_code0", "quiet_code32", "quiet_code63",
+                 "trip_thr0", "trip_thr1"]:
+        values[name] = single(text, name)
+    return values
+
+
+def crossing_values(text, charges):
+    found = keyed(text, "crossing", 1)
+    return {q: values[0] for q, values in expect_charges(found, charges, "crossing").items()}
+
+
+def energy_values(text, charges):
+    return expect_charges(keyed(text, "energy", 3), charges, "energy")
+
+
+def ota_values(text):
+    return {name: single(text, name) for name in ["ota_out", "ota_gain", "ota_lowest"]}
+
+
+def nelder_mead(cost, start, scale, iterations=4000, tolerance=1e-12):
+    """Minimise cost from start with a simplex of the given scale"""
+    size = len(start)
+    simplex = [list(start)]
+    for k in range(size):
+        point = list(start)
+        point[k] += scale[k]
+        simplex.append(point)
+    values = [cost(point) for point in simplex]
+    for _ in range(iterations):
+        order = sorted(range(size + 1), key=lambda i: values[i])
+        simplex = [simplex[i] for i in order]
+        values = [values[i] for i in order]
+        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + tolerance):
+            break
+        centre = [sum(point[k] for point in simplex[:-1]) / size for k in range(size)]
+
+        def toward(factor):
+            return [centre[k] + factor * (simplex[-1][k] - centre[k]) for k in range(size)]
+
+        reflected = toward(-1.0)
+        reflected_value = cost(reflected)
+        if reflected_value < values[0]:
+            expanded = toward(-2.0)
+            expanded_value = cost(expanded)
+            if expanded_value < reflected_value:
+                simplex[-1], values[-1] = expanded, expanded_value
+            else:
+                simplex[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            simplex[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = toward(0.5)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                simplex[-1], values[-1] = contracted, contracted_value
+            else:
+                for i in range(1, size + 1):
+                    simplex[i] = [simplex[0][k] + 0.5 * (simplex[i][k] - simplex[0][k]) for k in range(size)]
+                    values[i] = cost(simplex[i])
+    best = min(range(size + 1), key=lambda i: values[i])
+    return simplex[best], values[best]
+
+
+def pole_transfer(frequency, gain, poles_s):
+    response = complex(gain)
+    for tau in poles_s:
+        response /= 1 + 2j * math.pi * frequency * tau
+    return response
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting"""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
+        if rows[pivot][column] == 0:
+            raise FitError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for i in range(column + 1, size):
+            factor = rows[i][column] / rows[column][column]
+            for k in range(column, size + 1):
+                rows[i][k] -= factor * rows[column][k]
+    result = [0.0] * size
+    for i in reversed(range(size)):
+        result[i] = (rows[i][size] - sum(rows[i][k] * result[k] for k in range(i + 1, size))) / rows[i][i]
+    return result
+
+
+def least_squares(residuals, start, iterations=200):
+    """Levenberg-Marquardt on a residual function, numerical Jacobian"""
+    point = list(start)
+    current = residuals(point)
+    cost = sum(r * r for r in current)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = []
+        for k in range(len(point)):
+            moved = list(point)
+            moved[k] += 1e-6
+            jacobian.append([(a - b) / 1e-6 for a, b in zip(residuals(moved), current)])
+        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(len(point))]
+                  for i in range(len(point))]
+        gradient = [sum(a * r for a, r in zip(jacobian[i], current)) for i in range(len(point))]
+        improved = False
+        while damping < 1e10:
+            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(len(point))]
+                      for i in range(len(point))]
+            step = solve(damped, [-g for g in gradient])
+            trial = [a + b for a, b in zip(point, step)]
+            trial_residuals = residuals(trial)
+            trial_cost = sum(r * r for r in trial_residuals)
+            if trial_cost < cost:
+                point, current = trial, trial_residuals
+                finished = cost - trial_cost < 1e-12 * cost
+                cost = trial_cost
+                damping = max(damping / 10, 1e-12)
+                improved = True
+                break
+            damping *= 10
+        if not improved or finished:
+            break
+    return point, cost
+
+
+def fit_transfer(points, poles=3, start_poles_s=(25e-9, 2.5e-9, 0.7e-9, 0.2e-9)):
+    """Gain and real poles of a transfer given as (Hz, magnitude, degrees) rows,
+    fitted on the complex logarithm; poles come back slowest first"""
+    if len(points) < 2 * (poles + 1):
+        raise FitError(f"{len(points)} transfer points are too few")
+    measured = []
+    for frequency, magnitude, degrees in points:
+        if frequency <= 0 or magnitude <= 0:
+            raise FitError(f"transfer point {frequency} Hz, {magnitude} is not usable")
+        measured.append((frequency, math.log(magnitude), math.radians(degrees)))
+
+    # Read the sign from the phase at the lowest frequency
+    turns = round(measured[0][2] / math.pi)
+    sign = -1.0 if turns % 2 else 1.0
+
+    def residuals(logs):
+        taus = [math.exp(x) for x in logs[1:]]
+        out = []
+        for frequency, magnitude, phase in measured:
+            model_magnitude = logs[0]
+            model_phase = turns * math.pi
+            for tau in taus:
+                omega_tau = 2 * math.pi * frequency * tau
+                model_magnitude -= 0.5 * math.log1p(omega_tau ** 2)
+                model_phase -= math.atan(omega_tau)
+            out += [model_magnitude - magnitude, model_phase - phase]
+        return out
+
+    start = [measured[0][1]] + [math.log(t) for t in start_poles_s[:poles]]
+    best, cost = least_squares(residuals, start)
+    taus = sorted((math.exp(x) for x in best[1:]), reverse=True)
+    return {"gain": sign * math.exp(best[0]), "poles_s": taus,
+            "rms_log_error": math.sqrt(cost / (2 * len(measured)))}
+
+
+def read_transfer(path):
+    """Rows of an ngspice wrdata file of magnitude and phase"""
+    points = []
+    with open(path) as handle:
+        for number_of_line, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 4:
+                raise FitError(f"{path} line {number_of_line} is garbled")
+            frequency, magnitude, again, phase = (number(path, word) for word in words)
+            if again != frequency:
+                raise FitError(f"{path} line {number_of_line} mixes two frequencies")
+            points.append((frequency, magnitude, phase))
+    return points
+
+
+def best_line(xs, ys):
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FitError("a straight line needs two or more points")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise FitError("a straight line needs two distinct charges")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def inl_percent(charges, outputs):
+    """Worst deviation from the least-squares line, in % of the line's span
+    over the charges"""
+    slope, intercept = best_line(charges, outputs)
+    span = abs(slope) * (max(charges) - min(charges))
+    if span == 0:
+        raise FitError("the output does not move with the charge")
+    worst = max(abs(y - (slope * x + intercept)) for x, y in zip(charges, outputs))
+    return 100.0 * worst / span
+
+
+def worst_difference(first, second):
+    """Charge and value of the largest absolute difference of two
+    {charge: time} maps over the same charges"""
+    if set(first) != set(second) or not first:
+        raise FitError("the two sets of crossing times cover different charges")
+    charge = max(first, key=lambda q: abs(first[q] - second[q]))
+    return charge, abs(first[charge] - second[charge])
+
+
+def read_waveform(path):
+    """Rows of an ngspice wrdata file of two vectors: time and the two values"""
+    rows = []
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 4:
+                raise FitError(f"{path} line {line_number} is garbled")
+            time, first, again, second = (number(path, word) for word in words)
+            if again != time:
+                raise FitError(f"{path} line {line_number} mixes two times")
+            if rows and time <= rows[-1][0]:
+                raise FitError(f"{path} line {line_number} goes back in time")
+            rows.append((time, first, second))
+    if len(rows) < 2:
+        raise FitError(f"{path} holds no waveform")
+    return rows
+
+
+def crossing(rows, column, level, rising, after=None):
+    """First time the column crosses the level in the given direction"""
+    for (t0, *values0), (t1, *values1) in zip(rows, rows[1:]):
+        if after is not None and t1 <= after:
+            continue
+        v0, v1 = values0[column], values1[column]
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    return None
+
+
+def turn_time(rows, trip, start, area, rising=True):
+    """Time at which the overdrive past the trip, integrated from start,
+    reaches the area (V s)"""
+    total = 0.0
+    sign = 1.0 if rising else -1.0
+    for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
+        if t1 <= start:
+            continue
+        if t0 < start:
+            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+            t0 = start
+        step = sign * (t1 - t0) * (0.5 * (v0 + v1) - trip)
+        if total + step >= area and step > 0:
+            return t0 + (t1 - t0) * (area - total) / step
+        total += step
+    return None
+
+
+def ramp_events(rows, trip):
+    """Time the loads cross the trip, and the trig edge after it"""
+    start = crossing(rows, 0, trip, True)
+    edge = crossing(rows, 1, 0.0, True)
+    if start is None or edge is None or edge <= start:
+        raise FitError("a comparator ramp gave no crossing and edge in order")
+    return start, edge
+
+
+def fit_comparator(ramps, trip):
+    """Area and delay of the integrating comparator from ramp waveforms:
+    the area is searched, and the delay is the mean remainder at each area"""
+    events = [ramp_events(rows, trip) for rows in ramps]
+    if len(events) < 2:
+        raise FitError("the comparator fit needs two or more ramps")
+
+    def spread(area):
+        remainders = []
+        for rows, (start, edge) in zip(ramps, events):
+            turn = turn_time(rows, trip, start, area)
+            if turn is None or turn > edge:
+                return math.inf, 0.0
+            remainders.append(edge - turn)
+        delay = sum(remainders) / len(remainders)
+        return sum((r - delay) ** 2 for r in remainders), delay
+
+    low, high = 0.0, 1e-9
+    while spread(high)[0] < math.inf and high < 1e-6:
+        high *= 2
+    for _ in range(200):
+        first = low + (high - low) * 0.382
+        second = low + (high - low) * 0.618
+        if spread(first)[0] <= spread(second)[0]:
+            high = second
+        else:
+            low = first
+    area = 0.5 * (low + high)
+    residual, delay = spread(area)
+    if residual == math.inf:
+        raise FitError("no comparator area fits the ramps")
+    return area, delay, math.sqrt(residual / len(ramps))
+
+
+def falling_trip(rows, rising_trip, area, delay):
+    """Trip of the falling edge on a slow ramp up and down: the level whose
+    integrated underdrive reaches the area at the edge less the delay"""
+    edge = crossing(rows, 1, 0.0, False)
+    if edge is None:
+        raise FitError("the hysteresis ramp gave no falling edge")
+    target = edge - delay
+    low, high = min(v for _, v, _ in rows), rising_trip
+    for _ in range(100):
+        level = 0.5 * (low + high)
+        start = crossing(rows, 0, level, False, after=crossing(rows, 1, 0.0, True))
+        turn = None if start is None else turn_time(rows, level, start, area, rising=False)
+        if turn is None or turn > target:
+            low = level
+        else:
+            high = level
+    return 0.5 * (low + high)
+
+
+def parameters(timing, transfer, comparator, energy, ota, gate_ns):
+    """Model parameters, by name, from the parsed runs. The model's load
+    difference is the loads' difference less the comparator's trip in the
+    same threshold state, so the trip itself is zero."""
+    if transfer["gain"] <= 0:
+        raise FitError("the photocurrent moves the loads away from the trip")
+    poles = transfer["poles_s"]
+    if len(poles) != 3:
+        raise FitError(f"{len(poles)} poles, the model takes 3")
+
+    area, delay, falling = comparator
+    if not 0 <= delay < 10e-9 or area < 0:
+        raise FitError(f"comparator delay {delay} s or area {area} V s is out of reach")
+
+    charges = sorted(energy)
+    if not charges or charges[0] != 0:
+        raise FitError("the energy runs need a quiet gate (0 pC) for the pedestal")
+    reset_level = energy[0][0]
+    pedestal = energy[0][1] - energy[0][0]
+    table = [(q * 1e-12, energy[q][1] - energy[q][0] - pedestal) for q in charges[1:]]
+    slope, _ = best_line([q for q, _ in table], [step for _, step in table])
+    if slope >= 0:
+        raise FitError("vint does not fall with the charge")
+    load_limit = max(values[2] for values in energy.values()) - timing["trip_thr1"]
+
+    found = {
+        "transimpedance_ohm": transfer["gain"],
+        "input_pole_ns": poles[0] * 1e9,
+        "load_pole_ns": poles[1] * 1e9,
+        "mirror_pole_ns": poles[2] * 1e9,
+        "load_limit_v": load_limit,
+        "offset_v": timing["quiet_code32"] - timing["trip_thr0"],
+        "lsb_v": (timing["quiet_code63"] - timing["quiet_code0"]) / 63,
+        "threshold_v": (timing["quiet_thr0"] - timing["trip_thr0"])
+                       - (timing["quiet_thr1"] - timing["trip_thr1"]),
+        "hysteresis_v": timing["trip_thr1"] - falling,
+        "comparator_area_v_ns": area * 1e9,
+        "comparator_delay_ns": delay * 1e9,
+    }
+    found.update({
+        "reset_level_v": reset_level,
+        "pedestal_v": pedestal,
+        "gate_ns": gate_ns,
+        "integrator_gain_v_per_c": -slope,
+        "swing_low_v": ota["ota_lowest"],
+        "energy_points": len(table),
+    })
+    for k, (charge, step) in enumerate(table, 1):
+        found[f"energy_charge_{k}_c"] = charge
+        found[f"energy_step_{k}_v"] = step
+    if found["lsb_v"] <= 0 or found["threshold_v"] <= 0 or found["hysteresis_v"] < 0:
+        raise FitError("the DAC step, threshold or hysteresis has the wrong sign")
+    return found
+
+
+def write_parameters(path, values, first_line):
+    with open(path, "w") as handle:
+        handle.write(f"# {first_line}\n")
+        for name, value in values.items():
+            handle.write(f"{name} {value:.9g}\n")
+
+
+def model_values(text, charges):
+    """Crossing time (ns) and vint (V) of the model bench for each charge"""
+    found = {}
+    pattern = re.compile(r"^charge_pc = (\S+) crossing_ns = (\S+) vint_v = (\S+)\s*$")
+    for line in text.split("\n"):
+        match = pattern.match(line)
+        if match:
+            charge = round(number("charge_pc", match[1]), 6)
+            found[charge] = (number("crossing_ns", match[2]), number("vint_v", match[3]))
+    return expect_charges(found, charges, "model")

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Model bench: block runs on transistors, the model's parameters, and its figures"""
+
+import os
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_fit  # noqa: E402
+
+CROSSING_CHARGES_PC = [10, 40, 100, 160, 200, 250]
+ENERGY_CHARGES_PC = [[0, 10, 25, 40, 60, 80], [100, 130, 160, 200, 220, 250]]
+GATE_DELAY_NS = 2.0
+GATE_NS = 320.0
+TRANSFER_BAND_HZ = (1e5, 3e8)
+RAMP_RATES = [150, 500, 1500, 5000]
+MODEL_SOURCES = ["model/hesper_trim_model.sv", "model/model_bench.sv"]
+
+
+class RunError(Exception):
+    pass
+
+
+def compose(template, root, header, netlist, settings):
+    """Deck text: the template's title, the corner and cells, the body with
+    root-relative includes made absolute, and settings opening .control"""
+    lines = template.split("\n")
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {os.path.join(root, words[1])}"
+        out.append(line)
+        if line.strip().lower() == ".control":
+            out.append("set num_threads=1")
+            for name, value in settings.items():
+                out.append(f"set {name} = {value}")
+    return "\n".join(out) + "\n.end\n"
+
+
+def run_deck(template_name, root, workdir, settings, name=None):
+    name = name or template_name
+    with open(os.path.join(root, "benches", "model", f"{template_name}.spice")) as handle:
+        template = handle.read()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck = os.path.join(workdir, f"{name}.sp")
+    log = os.path.join(workdir, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(compose(template, root, header, netlist, settings))
+    print(f"model: running {name}", flush=True)
+    started = time.process_time()
+    wall = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    used = time.time() - wall
+    with open(log) as handle:
+        text = handle.read()
+    print(f"model: {name} took {used:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise RunError(f"ngspice stopped on {name} with exit code {result.returncode}, see {log}")
+    del started
+    return text
+
+
+def run_model(root, workdir, params, charges):
+    """Compile and run the model's charge sweep in Icarus"""
+    program = os.path.join(workdir, "model_bench.vvp")
+    sources = [os.path.join(root, path) for path in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", program] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"iverilog failed: {result.stderr.strip()}")
+    print("model: running the model", flush=True)
+    arguments = [f"+model_params={params}", "+charges=" + ",".join(str(q) for q in charges),
+                 f"+gate_delay_ns={GATE_DELAY_NS}"]
+    result = subprocess.run(["vvp", "-n", program] + arguments, capture_output=True, text=True)
+    with open(os.path.join(workdir, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RunError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return result.stdout
+
+
+def main():
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: environment incomplete: {error}", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+    try:
+        # Trim, DAC, front end and comparator
+        timing = model_fit.timing_values(run_deck("timing", root, workdir, {}))
+        code = timing["code"]
+        ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}.txt")) for rate in RAMP_RATES]
+        area, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
+        slow = model_fit.read_waveform(os.path.join(workdir, "hysteresis.txt"))
+        falling = model_fit.falling_trip(slow, timing["trip_thr1"], area, delay)
+        print(f"model: comparator area {area * 1e9 * 1e3:.4g} mV ns, delay {delay * 1e12:.1f} ps, "
+              f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps", flush=True)
+
+        # Transistor crossing times at the trimmed code
+        charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
+        text = run_deck("crossing", root, workdir, {"code": code, "charges": f"( {charges} )"})
+        crossings = model_fit.crossing_values(text, CROSSING_CHARGES_PC)
+
+        # Energy transfer in two runs
+        energy = {}
+        for part, group in enumerate(ENERGY_CHARGES_PC):
+            charges = " ".join(f"{q}p" for q in group)
+            settings = {"code": code, "supply": supply, "gate_delay": f"{GATE_DELAY_NS}n",
+                        "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
+            text = run_deck("energy", root, workdir, settings, f"energy{part + 1}")
+            energy.update(model_fit.energy_values(text, group))
+
+        # OTA at the full-scale level of vint
+        bottom = energy[max(energy)][1]
+        ota = model_fit.ota_values(run_deck("ota", root, workdir, {"bottom": f"{bottom:.4f}"}))
+    except (RunError, model_fit.FitError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Fit, and write the parameter file
+    try:
+        points = model_fit.read_transfer(os.path.join(workdir, "transfer.txt"))
+        band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
+        transfer = model_fit.fit_transfer(band)
+        values = model_fit.parameters(timing, transfer, (area, delay, falling), energy, ota, GATE_NS)
+    except (model_fit.FitError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    params = os.path.join(workdir, "model.params")
+    model_fit.write_parameters(params, values, f"Model parameters at {corner}, fitted by model/model_run.py")
+    print(f"model: transfer fit rms log error {transfer['rms_log_error']:.4f}")
+
+    # Model over the energy charges, which hold the crossing charges too
+    charges = sorted(q for group in ENERGY_CHARGES_PC for q in group if q > 0)
+    try:
+        text = run_model(root, workdir, params, charges)
+        found = model_fit.model_values(text, charges)
+    except (RunError, model_fit.FitError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    model_code = model_fit.single(text, "code")
+
+    # Figures
+    inl = model_fit.inl_percent([q for q in charges], [found[q][1] for q in charges])
+    model_crossing = {q: found[float(q)][0] * 1e3 for q in CROSSING_CHARGES_PC}
+    transistor_crossing = {q: crossings[q] * 1e12 for q in CROSSING_CHARGES_PC}
+    worst_charge, worst = model_fit.worst_difference(model_crossing, transistor_crossing)
+    for q in CROSSING_CHARGES_PC:
+        print(f"crossing at {q} pC: model {model_crossing[q]:.1f} ps, transistors {transistor_crossing[q]:.1f} ps")
+    print(f"model: trimmed code {code} on transistors, {model_code:.0f} in the model")
+    print(f"model: worst crossing difference at {worst_charge} pC")
+    print(f"energy_inl_pct = {inl:.4g}")
+    print(f"crossing_error_ps = {worst:.4g}")
+    print(f"ota_gain_bottom_db = {ota['ota_gain']:.4g}")
+    print(f"ota_bottom_v = {ota['ota_out']:.4g}")
+    print(f"transistor_code = {code}")
+    print(f"model_code = {model_code:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

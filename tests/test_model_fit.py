@@ -1,0 +1,210 @@
+"""Model fit and figures"""
+
+import math
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import model_fit  # noqa: E402
+
+
+def three_poles(gain, taus):
+    points = []
+    for k in range(61):
+        frequency = 1e5 * 10 ** (k / 20)
+        response = model_fit.pole_transfer(frequency, gain, taus)
+        points.append((frequency, abs(response), math.degrees(math.atan2(response.imag, response.real))))
+    # unwrap the phase as ngspice's cph does
+    unwrapped, previous = [], None
+    for frequency, magnitude, degrees in points:
+        if previous is not None:
+            while degrees - previous > 180:
+                degrees -= 360
+            while degrees - previous < -180:
+                degrees += 360
+        unwrapped.append((frequency, magnitude, degrees))
+        previous = degrees
+    return unwrapped
+
+
+TIMING_LOG = """
+code = 33
+quiet_thr0 = -0.0014
+quiet_thr1 = -0.0111
+quiet_code0 = -0.1493
+quiet_code32 = -0.0059
+quiet_code63 = 0.1329
+trip_thr0 = -0.0003
+trip_thr1 = -0.0004
+"""
+
+
+class TransferFit(unittest.TestCase):
+    def test_recovers_gain_and_poles(self):
+        print("transfer fit: three known poles")
+        fit = model_fit.fit_transfer(three_poles(11000.0, [30e-9, 2.4e-9, 0.8e-9]))
+        self.assertAlmostEqual(fit["gain"] / 11000.0, 1.0, places=3)
+        for found, known in zip(fit["poles_s"], [30e-9, 2.4e-9, 0.8e-9]):
+            self.assertAlmostEqual(found / known, 1.0, places=3)
+
+    def test_inverted_transfer_gives_negative_gain(self):
+        print("transfer fit: inverted sign")
+        fit = model_fit.fit_transfer(three_poles(-5000.0, [20e-9, 3e-9, 1e-9]))
+        self.assertAlmostEqual(fit["gain"] / -5000.0, 1.0, places=3)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_transfer(three_poles(1.0, [1e-9])[:5])
+
+
+class Nonlinearity(unittest.TestCase):
+    def test_known_bump(self):
+        print("energy INL: a bump of 0.1 on a slope of 0.5")
+        charges = [0, 1, 2, 3, 4]
+        rising = [0.5 * x + (0.1 if x == 2 else 0.0) for x in charges]
+        falling = [1.0 - 0.5 * x + (0.1 if x == 2 else 0.0) for x in charges]
+        self.assertAlmostEqual(model_fit.inl_percent(charges, rising), 4.0)
+        self.assertAlmostEqual(model_fit.inl_percent(charges, falling), 4.0)
+
+    def test_straight_line_is_zero(self):
+        self.assertAlmostEqual(model_fit.inl_percent([10, 100, 250], [0.7, 0.55, 0.3]), 0.0, places=9)
+
+    def test_flat_output_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.inl_percent([10, 100, 250], [0.5, 0.5, 0.5])
+
+
+class WorstDifference(unittest.TestCase):
+    def test_picks_the_largest_in_both_orders(self):
+        print("crossing error: worst of unequal differences")
+        model = {10: 2500.0, 40: 1800.0, 250: 1200.0}
+        transistors = {10: 2530.0, 40: 1750.0, 250: 1190.0}
+        self.assertEqual(model_fit.worst_difference(model, transistors), (40, 50.0))
+        self.assertEqual(model_fit.worst_difference(transistors, model), (40, 50.0))
+
+    def test_different_charges_fail(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.worst_difference({10: 1.0}, {40: 1.0})
+
+
+def ramp_rows(slope, area, delay, trip=0.0, start=-0.005):
+    """Load ramp from start at slope (V/s) and the edge of an integrating
+    comparator of the given area and delay, sampled every 5 ps"""
+    crossing = (trip - start) / slope
+    edge = crossing + math.sqrt(2 * area / slope) + delay
+    rows = []
+    for k in range(int((edge + 2e-9) / 5e-12)):
+        time = k * 5e-12
+        rows.append((time, start + slope * time, 0.5 if time >= edge else -0.5))
+    return rows
+
+
+class Comparator(unittest.TestCase):
+    def test_recovers_area_and_delay(self):
+        print("comparator fit: ramps of a known area and delay")
+        ramps = [ramp_rows(slope, 4e-13, 0.8e-9) for slope in (2e6, 6e6, 2e7, 6e7)]
+        area, delay, residual = model_fit.fit_comparator(ramps, 0.0)
+        self.assertAlmostEqual(area / 4e-13, 1.0, delta=0.02)
+        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.01)
+        self.assertLess(residual, 2e-12)
+
+    def test_trip_moves_the_crossing(self):
+        ramps = [ramp_rows(slope, 4e-13, 0.8e-9, trip=0.002) for slope in (2e6, 2e7)]
+        area, delay, _ = model_fit.fit_comparator(ramps, 0.002)
+        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.01)
+
+    def test_no_edge_fails(self):
+        rows = [(k * 1e-11, k * 1e-4, -0.5) for k in range(100)]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_comparator([rows, rows], 0.0)
+
+    def test_falling_trip(self):
+        print("comparator fit: falling trip on a triangle")
+        area, delay, slope, falling = 4e-13, 0.8e-9, 1.3e5, -0.002
+        rows, state, drive = [], False, -area
+        turn = None
+        for k in range(42000):
+            time = k * 5e-12
+            load = -0.006 + slope * (time if time < 100e-9 else 200e-9 - time)
+            level = 0.0 if not state else falling
+            drive = min(area, max(-area, drive + 5e-12 * (load - level)))
+            if not state and drive >= 0 and turn is None:
+                turn = ("rise", time + delay)
+            if state and drive <= 0 and turn is None:
+                turn = ("fall", time + delay)
+            if turn and time >= turn[1]:
+                state = turn[0] == "rise"
+                turn = None
+            rows.append((time, load, 0.5 if state else -0.5))
+        found = model_fit.falling_trip(rows, 0.0, area, delay)
+        self.assertAlmostEqual(found, falling, delta=5e-5)
+
+    def test_garbled_waveform_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.read_waveform(os.path.join(ROOT, "tests", "cases", "model_ramp_garbled.txt"))
+
+
+class Parsing(unittest.TestCase):
+    def test_timing_log(self):
+        values = model_fit.timing_values(TIMING_LOG)
+        self.assertEqual(values["code"], 33)
+        self.assertEqual(values["trip_thr1"], -0.0004)
+
+    def test_missing_value_fails(self):
+        print("parsing: a missing and a garbled value must fail")
+        with self.assertRaises(model_fit.FitError):
+            model_fit.timing_values(TIMING_LOG.replace("trip_thr1 = -0.0004\n", ""))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.timing_values(TIMING_LOG.replace("trip_thr1 = -0.0004", "trip_thr1 = nan"))
+        with self.assertRaises(model_fit.FitError):
+            model_fit.timing_values(TIMING_LOG.replace("trip_thr1 = -0.0004", "trip_thr1 = 4.2.1"))
+
+    def test_charges_as_ngspice_echoes_them(self):
+        text = "crossing 1E-11 = 2.5e-09\ncrossing 4E-11 = 1.8e-09\n"
+        self.assertEqual(model_fit.crossing_values(text, [10, 40]), {10.0: 2.5e-9, 40.0: 1.8e-9})
+        with self.assertRaises(model_fit.FitError):
+            model_fit.crossing_values(text, [10, 40, 100])
+
+    def test_garbled_energy_line_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.energy_values("energy 1E-11 = 0.78 0.76\n", [10])
+
+
+class Parameters(unittest.TestCase):
+    def fitted(self):
+        timing = model_fit.timing_values(TIMING_LOG)
+        transfer = {"gain": 11000.0, "poles_s": [30e-9, 2.4e-9, 0.8e-9]}
+        energy = {0.0: [0.78, 0.776, 0.1], 10.0: [0.78, 0.7593, 0.5], 250.0: [0.78, 0.3585, 1.1]}
+        ota = {"ota_out": 0.36, "ota_gain": 80.0, "ota_lowest": 0.05}
+        comparator = (4e-13, 0.8e-9, -0.0024)
+        return model_fit.parameters(timing, transfer, comparator, energy, ota, 320.0)
+
+    def test_levels_and_signs(self):
+        print("parameters: offset, LSB, threshold, hysteresis and energy table from known runs")
+        values = self.fitted()
+        self.assertAlmostEqual(values["offset_v"], -0.0056)
+        self.assertAlmostEqual(values["lsb_v"], 0.2822 / 63)
+        self.assertAlmostEqual(values["threshold_v"], -0.0011 - (-0.0107))
+        self.assertAlmostEqual(values["hysteresis_v"], 0.002)
+        self.assertAlmostEqual(values["pedestal_v"], -0.004)
+        self.assertAlmostEqual(values["energy_step_1_v"], -0.0167)
+        self.assertAlmostEqual(values["energy_step_2_v"], -0.4175)
+        self.assertAlmostEqual(values["integrator_gain_v_per_c"] * 240e-12 / 0.4008, 1.0)
+        self.assertAlmostEqual(values["load_limit_v"], 1.1004)
+        self.assertAlmostEqual(values["comparator_area_v_ns"], 4e-4)
+        self.assertAlmostEqual(values["comparator_delay_ns"], 0.8)
+        self.assertAlmostEqual(values["input_pole_ns"], 30.0)
+        self.assertAlmostEqual(values["mirror_pole_ns"], 0.8)
+
+    def test_inverted_transfer_fails(self):
+        timing = model_fit.timing_values(TIMING_LOG)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 3}, (0, 0, 0), {}, {}, 320.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
