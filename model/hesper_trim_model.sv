@@ -14,7 +14,9 @@
 //   lsb_v                      V     load difference per code step
 //   threshold_v                V     load difference taken away by the threshold current
 //   hysteresis_v               V     trip lowered while trig and hyst_en are high
-//   comparator_area_v_ns       V ns  overdrive integrated over time that turns the comparator
+//   comparator_exponent        1     power of the overdrive that the comparator integrates
+//   comparator_area            V^exponent ns
+//                                    integral of that power that turns the comparator
 //   comparator_delay_ns        ns    delay from the turn to the trig edge
 //   reset_level_v              V     vint while int_rst is high
 //   pedestal_v                 V     vint step of a quiet gate of gate_ns
@@ -52,7 +54,7 @@ module hesper_trim_model (
     int file_count = 0;
 
     real transimpedance_ohm, input_pole_ns, mirror_pole_ns, load_pole_ns, load_limit_v;
-    real offset_v, lsb_v, threshold_v, hysteresis_v, comparator_area_v_ns, comparator_delay_ns;
+    real offset_v, lsb_v, threshold_v, hysteresis_v, comparator_area, comparator_exponent, comparator_delay_ns;
     real reset_level_v, pedestal_v, gate_ns, integrator_gain_v_per_c, swing_low_v;
     int energy_points;
     real energy_charge_c[1:MAX_CHARGES];
@@ -65,7 +67,7 @@ module hesper_trim_model (
     real last_ns = 0.0;
     bit ready = 0;
     bit decided = 0;            // comparator state ahead of its delay
-    real drive = 0.0;           // overdrive integral, V ns, held within the area either side
+    real drive = 0.0;           // overdrive integral, held within the area either side
     int epoch = 0;              // bumped by cmp_rst to drop edges in flight
     real last_edge_ns = 0.0;
     real last_slope = 0.0;
@@ -87,9 +89,9 @@ module hesper_trim_model (
     endfunction
 
     function automatic bit expected(input string name);
-        string fixed[0:16] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
+        string fixed[0:17] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
             "load_pole_ns", "load_limit_v", "offset_v", "lsb_v", "threshold_v", "hysteresis_v",
-            "comparator_area_v_ns", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
+            "comparator_area", "comparator_exponent", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
             "integrator_gain_v_per_c", "swing_low_v", "energy_points"};
         foreach (fixed[i])
             if (fixed[i] == name) return 1;
@@ -146,7 +148,8 @@ module hesper_trim_model (
         lsb_v = parameter_value("lsb_v");
         threshold_v = parameter_value("threshold_v");
         hysteresis_v = parameter_value("hysteresis_v");
-        comparator_area_v_ns = parameter_value("comparator_area_v_ns");
+        comparator_area = parameter_value("comparator_area");
+        comparator_exponent = parameter_value("comparator_exponent");
         comparator_delay_ns = parameter_value("comparator_delay_ns");
         reset_level_v = parameter_value("reset_level_v");
         pedestal_v = parameter_value("pedestal_v");
@@ -166,8 +169,8 @@ module hesper_trim_model (
 
         if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || load_pole_ns <= 0.0 || gate_ns <= 0.0)
             $fatal(1, "hesper_trim_model: poles and gate length must be positive");
-        if (comparator_area_v_ns < 0.0 || comparator_delay_ns < 0.0)
-            $fatal(1, "hesper_trim_model: comparator area and delay must not be negative");
+        if (comparator_area < 0.0 || comparator_delay_ns < 0.0 || comparator_exponent <= 0.0)
+            $fatal(1, "hesper_trim_model: comparator area, exponent or delay out of range");
     endtask
 
     // Quiet load difference set by the code and the threshold current
@@ -177,6 +180,12 @@ module hesper_trim_model (
 
     function automatic real trip();
         return (trig === 1'b1 && hyst_en === 1'b1) ? -hysteresis_v : 0.0;
+    endfunction
+
+    // Rate of the comparator's state: the overdrive to the exponent, signed
+    function automatic real overdrive_rate(input real overdrive);
+        if (overdrive >= 0.0) return overdrive ** comparator_exponent;
+        return -((-overdrive) ** comparator_exponent);
     endfunction
 
     // Energy table: zero at no charge, the gain beyond the last entry
@@ -255,8 +264,8 @@ module hesper_trim_model (
         // Comparator: the overdrive integral turns it, placed inside the step
         if (cmp_rst === 1'b1) begin
             decided = 0;
-            drive = -comparator_area_v_ns;
-        end else if (comparator_area_v_ns == 0.0) begin
+            drive = -comparator_area;
+        end else if (comparator_area == 0.0) begin
             if (!decided && load_difference > trip()) begin
                 decided = 1;
                 turn_ns = previous < trip() && load_difference != previous
@@ -269,7 +278,7 @@ module hesper_trim_model (
                 schedule_edge(1'b0, turn_ns);
             end
         end else if (dt > 0.0) begin
-            area = dt * (0.5 * (previous + load_difference) - trip());
+            area = 0.5 * dt * (overdrive_rate(previous - trip()) + overdrive_rate(load_difference - trip()));
             if (!decided && drive + area > 0.0) begin
                 decided = 1;
                 schedule_edge(1'b1, last_ns + dt * (-drive / area));
@@ -278,8 +287,8 @@ module hesper_trim_model (
                 schedule_edge(1'b0, last_ns + dt * (-drive / area));
             end
             drive += area;
-            if (drive > comparator_area_v_ns) drive = comparator_area_v_ns;
-            if (drive < -comparator_area_v_ns) drive = -comparator_area_v_ns;
+            if (drive > comparator_area) drive = comparator_area;
+            if (drive < -comparator_area) drive = -comparator_area;
         end
         last_ns = $realtime;
     endtask
@@ -331,7 +340,7 @@ module hesper_trim_model (
         if (cmp_rst === 1'b1) begin
             epoch++;
             decided = 0;
-            drive = -comparator_area_v_ns;
+            drive = -comparator_area;
             trig = 1'b0;
         end
         ->wake;

@@ -309,9 +309,15 @@ def crossing(rows, column, level, rising, after=None):
     return None
 
 
-def turn_time(rows, trip, start, area, rising=True):
-    """Time at which the overdrive past the trip, integrated from start,
-    reaches the area (V s)"""
+def overdrive_rate(overdrive, exponent):
+    """Rate at which the comparator's state moves: the overdrive raised to
+    the exponent, with its sign"""
+    return math.copysign(abs(overdrive) ** exponent, overdrive)
+
+
+def turn_time(rows, trip, start, area, exponent=1.0, rising=True):
+    """Time at which the overdrive past the trip, raised to the exponent and
+    integrated from start, reaches the area (V^exponent s)"""
     total = 0.0
     sign = 1.0 if rising else -1.0
     for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
@@ -320,11 +326,25 @@ def turn_time(rows, trip, start, area, rising=True):
         if t0 < start:
             v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
             t0 = start
-        step = sign * (t1 - t0) * (0.5 * (v0 + v1) - trip)
+        rate0 = overdrive_rate(sign * (v0 - trip), exponent)
+        rate1 = overdrive_rate(sign * (v1 - trip), exponent)
+        step = (t1 - t0) * 0.5 * (rate0 + rate1)
         if total + step >= area and step > 0:
             return t0 + (t1 - t0) * (area - total) / step
         total += step
     return None
+
+
+def golden(cost, low, high, iterations):
+    """Minimum of a one-dimensional cost between low and high"""
+    for _ in range(iterations):
+        first = low + (high - low) * 0.382
+        second = low + (high - low) * 0.618
+        if cost(first) <= cost(second):
+            high = second
+        else:
+            low = first
+    return 0.5 * (low + high)
 
 
 def ramp_events(rows, trip):
@@ -337,56 +357,51 @@ def ramp_events(rows, trip):
 
 
 def fit_comparator(ramps, trip):
-    """Area and delay of the integrating comparator from ramp waveforms:
-    the area is searched, and the delay is the mean remainder at each area"""
+    """Area, exponent and delay of the integrating comparator from ramp
+    waveforms. For each exponent the area is searched and the delay is the
+    mean remainder from the turn to the edge; the exponent is searched last."""
     events = [ramp_events(rows, trip) for rows in ramps]
-    if len(events) < 2:
-        raise FitError("the comparator fit needs two or more ramps")
+    if len(events) < 3:
+        raise FitError("the comparator fit needs three or more ramps")
 
-    def spread(area):
+    def spread(area, exponent):
         remainders = []
         for rows, (start, edge) in zip(ramps, events):
-            turn = turn_time(rows, trip, start, area)
+            turn = turn_time(rows, trip, start, area, exponent)
             if turn is None or turn > edge:
                 return math.inf, 0.0
             remainders.append(edge - turn)
         delay = sum(remainders) / len(remainders)
         return sum((r - delay) ** 2 for r in remainders), delay
 
-    low, high = 0.0, 1e-9
-    while spread(high)[0] < math.inf and high < 1e-6:
-        high *= 2
-    for _ in range(200):
-        first = low + (high - low) * 0.382
-        second = low + (high - low) * 0.618
-        if spread(first)[0] <= spread(second)[0]:
-            high = second
-        else:
-            low = first
-    area = 0.5 * (low + high)
-    residual, delay = spread(area)
-    if residual == math.inf:
+    def best_area(exponent):
+        high = 1e-18
+        while spread(high, exponent)[0] < math.inf and high < 1.0:
+            high *= 2
+        return golden(lambda area: spread(area, exponent)[0], 0.0, high, 50)
+
+    exponent = golden(lambda q: spread(best_area(q), q)[0], 0.05, 1.5, 30)
+    area = best_area(exponent)
+    residual, delay = spread(area, exponent)
+    if residual == math.inf or delay < 0:
         raise FitError("no comparator area fits the ramps")
-    return area, delay, math.sqrt(residual / len(ramps))
+    return area, exponent, delay, math.sqrt(residual / len(ramps))
 
 
-def falling_trip(rows, rising_trip, area, delay):
-    """Trip of the falling edge on a slow ramp up and down: the level whose
-    integrated underdrive reaches the area at the edge less the delay"""
-    edge = crossing(rows, 1, 0.0, False)
+def hysteresis_step(rows, before=(20e-9, 2e-9), after=10e-9):
+    """Step of the load difference when trig rises on a slow ramp: the load
+    difference after the step less the ramp's own line through it"""
+    edge = crossing(rows, 1, 0.0, True)
     if edge is None:
-        raise FitError("the hysteresis ramp gave no falling edge")
-    target = edge - delay
-    low, high = min(v for _, v, _ in rows), rising_trip
-    for _ in range(100):
-        level = 0.5 * (low + high)
-        start = crossing(rows, 0, level, False, after=crossing(rows, 1, 0.0, True))
-        turn = None if start is None else turn_time(rows, level, start, area, rising=False)
-        if turn is None or turn > target:
-            low = level
-        else:
-            high = level
-    return 0.5 * (low + high)
+        raise FitError("the hysteresis ramp gave no rising edge")
+    if edge + after > rows[-1][0]:
+        raise FitError("the hysteresis ramp ended before its step settled")
+    line = [(t, v) for t, v, _ in rows if edge - before[0] <= t <= edge - before[1]]
+    if len(line) < 3:
+        raise FitError("the hysteresis ramp rose too early for its line")
+    slope, intercept = best_line([t for t, _ in line], [v for _, v in line])
+    settled = min(rows, key=lambda row: abs(row[0] - edge - after))
+    return settled[1] - (slope * settled[0] + intercept)
 
 
 def parameters(timing, transfer, comparator, energy, ota, gate_ns):
@@ -399,9 +414,9 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
     if len(poles) != 3:
         raise FitError(f"{len(poles)} poles, the model takes 3")
 
-    area, delay, falling = comparator
-    if not 0 <= delay < 10e-9 or area < 0:
-        raise FitError(f"comparator delay {delay} s or area {area} V s is out of reach")
+    area, exponent, delay, hysteresis = comparator
+    if not 0 <= delay < 10e-9 or area < 0 or exponent <= 0:
+        raise FitError(f"comparator delay {delay} s, area {area} or exponent {exponent} is out of reach")
 
     charges = sorted(energy)
     if not charges or charges[0] != 0:
@@ -424,8 +439,9 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
         "lsb_v": (timing["quiet_code63"] - timing["quiet_code0"]) / 63,
         "threshold_v": (timing["quiet_thr0"] - timing["trip_thr0"])
                        - (timing["quiet_thr1"] - timing["trip_thr1"]),
-        "hysteresis_v": timing["trip_thr1"] - falling,
-        "comparator_area_v_ns": area * 1e9,
+        "hysteresis_v": hysteresis,
+        "comparator_area": area * 1e9,
+        "comparator_exponent": exponent,
         "comparator_delay_ns": delay * 1e9,
     }
     found.update({

@@ -2,6 +2,7 @@
 """Model bench: block runs on transistors, the model's parameters, and its figures"""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -50,7 +51,6 @@ def run_deck(template_name, root, workdir, settings, name=None):
     with open(deck, "w") as handle:
         handle.write(compose(template, root, header, netlist, settings))
     print(f"model: running {name}", flush=True)
-    started = time.process_time()
     wall = time.time()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
@@ -61,7 +61,6 @@ def run_deck(template_name, root, workdir, settings, name=None):
     print(f"model: {name} took {used:.0f} s", flush=True)
     if result.returncode != 0:
         raise RunError(f"ngspice stopped on {name} with exit code {result.returncode}, see {log}")
-    del started
     return text
 
 
@@ -97,11 +96,11 @@ def main():
         # Trim, DAC, front end and comparator
         timing = model_fit.timing_values(run_deck("timing", root, workdir, {}))
         code = timing["code"]
-        ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}.txt")) for rate in RAMP_RATES]
-        area, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
-        slow = model_fit.read_waveform(os.path.join(workdir, "hysteresis.txt"))
-        falling = model_fit.falling_trip(slow, timing["trip_thr1"], area, delay)
-        print(f"model: comparator area {area * 1e9 * 1e3:.4g} mV ns, delay {delay * 1e12:.1f} ps, "
+        ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}")) for rate in RAMP_RATES]
+        area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
+        slow = model_fit.read_waveform(os.path.join(workdir, "hysteresis"))
+        hysteresis = model_fit.hysteresis_step(slow)
+        print(f"model: comparator area {area * 1e9:.4g} V^{exponent:.3f} ns, delay {delay * 1e12:.1f} ps, "
               f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps", flush=True)
 
         # Transistor crossing times at the trimmed code
@@ -127,10 +126,10 @@ def main():
 
     # Fit, and write the parameter file
     try:
-        points = model_fit.read_transfer(os.path.join(workdir, "transfer.txt"))
+        points = model_fit.read_transfer(os.path.join(workdir, "transfer"))
         band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
         transfer = model_fit.fit_transfer(band)
-        values = model_fit.parameters(timing, transfer, (area, delay, falling), energy, ota, GATE_NS)
+        values = model_fit.parameters(timing, transfer, (area, exponent, delay, hysteresis), energy, ota, GATE_NS)
     except (model_fit.FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -163,6 +162,8 @@ def main():
     print(f"ota_bottom_v = {ota['ota_out']:.4g}")
     print(f"transistor_code = {code}")
     print(f"model_code = {model_code:.0f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in ngspice, Icarus and vvp")
     return 0
 
 

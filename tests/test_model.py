@@ -24,7 +24,8 @@ def read_params(path):
 def reference_crossing(p, code, charge_pc, step=0.5e-12):
     """Trig delay after onset by a fine integration of the same equations"""
     static = p["offset_v"] + p["lsb_v"] * (code - 32) - p["threshold_v"]
-    area = p["comparator_area_v_ns"] * 1e-9
+    area = p["comparator_area"] * 1e-9
+    exponent = p["comparator_exponent"]
     taus = [p["input_pole_ns"] * 1e-9, p["mirror_pole_ns"] * 1e-9, p["load_pole_ns"] * 1e-9]
     nodes = [0.0, 0.0, static]
     drive = -area
@@ -34,7 +35,8 @@ def reference_crossing(p, code, charge_pc, step=0.5e-12):
         inputs = [current, nodes[0], p["transimpedance_ohm"] * nodes[1] + static]
         for k in range(3):
             nodes[k] += step * (inputs[k] - nodes[k]) / taus[k]
-        drive = min(area, max(-area, drive + step * nodes[2]))
+        rate = math.copysign(abs(nodes[2]) ** exponent, nodes[2])
+        drive = min(area, max(-area, drive + step * rate))
         time += step
         if drive >= 0:
             return (time + p["comparator_delay_ns"] * 1e-9) * 1e9

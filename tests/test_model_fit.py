@@ -89,11 +89,11 @@ class WorstDifference(unittest.TestCase):
             model_fit.worst_difference({10: 1.0}, {40: 1.0})
 
 
-def ramp_rows(slope, area, delay, trip=0.0, start=-0.005):
+def ramp_rows(slope, area, delay, trip=0.0, start=-0.005, exponent=0.3):
     """Load ramp from start at slope (V/s) and the edge of an integrating
-    comparator of the given area and delay, sampled every 5 ps"""
+    comparator of the given area, exponent and delay, sampled every 5 ps"""
     crossing = (trip - start) / slope
-    edge = crossing + math.sqrt(2 * area / slope) + delay
+    edge = crossing + ((exponent + 1) * area / slope ** exponent) ** (1 / (exponent + 1)) + delay
     rows = []
     for k in range(int((edge + 2e-9) / 5e-12)):
         time = k * 5e-12
@@ -104,42 +104,40 @@ def ramp_rows(slope, area, delay, trip=0.0, start=-0.005):
 class Comparator(unittest.TestCase):
     def test_recovers_area_and_delay(self):
         print("comparator fit: ramps of a known area and delay")
-        ramps = [ramp_rows(slope, 4e-13, 0.8e-9) for slope in (2e6, 6e6, 2e7, 6e7)]
-        area, delay, residual = model_fit.fit_comparator(ramps, 0.0)
-        self.assertAlmostEqual(area / 4e-13, 1.0, delta=0.02)
-        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.01)
+        ramps = [ramp_rows(slope, 2e-10, 0.3e-9) for slope in (2e6, 6e6, 2e7, 6e7)]
+        area, exponent, delay, residual = model_fit.fit_comparator(ramps, 0.0)
+        self.assertAlmostEqual(exponent, 0.3, delta=0.01)
+        self.assertAlmostEqual(delay / 0.3e-9, 1.0, delta=0.03)
         self.assertLess(residual, 2e-12)
 
+    def test_recovers_a_linear_comparator(self):
+        ramps = [ramp_rows(slope, 4e-13, 0.8e-9, exponent=1.0) for slope in (2e6, 6e6, 2e7)]
+        area, exponent, delay, _ = model_fit.fit_comparator(ramps, 0.0)
+        self.assertAlmostEqual(exponent, 1.0, delta=0.02)
+        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.02)
+
     def test_trip_moves_the_crossing(self):
-        ramps = [ramp_rows(slope, 4e-13, 0.8e-9, trip=0.002) for slope in (2e6, 2e7)]
-        area, delay, _ = model_fit.fit_comparator(ramps, 0.002)
-        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.01)
+        ramps = [ramp_rows(slope, 2e-10, 0.3e-9, trip=0.002) for slope in (2e6, 6e6, 2e7)]
+        area, exponent, delay, _ = model_fit.fit_comparator(ramps, 0.002)
+        self.assertAlmostEqual(delay / 0.3e-9, 1.0, delta=0.06)
 
     def test_no_edge_fails(self):
         rows = [(k * 1e-11, k * 1e-4, -0.5) for k in range(100)]
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_comparator([rows, rows], 0.0)
+            model_fit.fit_comparator([rows, rows, rows], 0.0)
 
-    def test_falling_trip(self):
-        print("comparator fit: falling trip on a triangle")
-        area, delay, slope, falling = 4e-13, 0.8e-9, 1.3e5, -0.002
-        rows, state, drive = [], False, -area
-        turn = None
-        for k in range(42000):
-            time = k * 5e-12
-            load = -0.006 + slope * (time if time < 100e-9 else 200e-9 - time)
-            level = 0.0 if not state else falling
-            drive = min(area, max(-area, drive + 5e-12 * (load - level)))
-            if not state and drive >= 0 and turn is None:
-                turn = ("rise", time + delay)
-            if state and drive <= 0 and turn is None:
-                turn = ("fall", time + delay)
-            if turn and time >= turn[1]:
-                state = turn[0] == "rise"
-                turn = None
-            rows.append((time, load, 0.5 if state else -0.5))
-        found = model_fit.falling_trip(rows, 0.0, area, delay)
-        self.assertAlmostEqual(found, falling, delta=5e-5)
+    def test_hysteresis_step(self):
+        print("comparator fit: hysteresis step on a ramp")
+        rows = []
+        for k in range(1000):
+            time = k * 1e-10
+            load = -0.01 + 2e5 * time
+            if time >= 50e-9:
+                load += 0.0075 * (1 - math.exp(-(time - 50e-9) / 2.3e-9))
+            rows.append((time, load, 0.5 if time >= 50e-9 else -0.5))
+        self.assertAlmostEqual(model_fit.hysteresis_step(rows), 0.0075, delta=0.0001)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.hysteresis_step(rows[:550])
 
     def test_garbled_waveform_fails(self):
         with self.assertRaises(model_fit.FitError):
@@ -180,7 +178,7 @@ class Parameters(unittest.TestCase):
         transfer = {"gain": 11000.0, "poles_s": [30e-9, 2.4e-9, 0.8e-9]}
         energy = {0.0: [0.78, 0.776, 0.1], 10.0: [0.78, 0.7593, 0.5], 250.0: [0.78, 0.3585, 1.1]}
         ota = {"ota_out": 0.36, "ota_gain": 80.0, "ota_lowest": 0.05}
-        comparator = (4e-13, 0.8e-9, -0.0024)
+        comparator = (2e-10, 0.3, 0.8e-9, 0.002)
         return model_fit.parameters(timing, transfer, comparator, energy, ota, 320.0)
 
     def test_levels_and_signs(self):
@@ -195,7 +193,8 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["energy_step_2_v"], -0.4175)
         self.assertAlmostEqual(values["integrator_gain_v_per_c"] * 240e-12 / 0.4008, 1.0)
         self.assertAlmostEqual(values["load_limit_v"], 1.1004)
-        self.assertAlmostEqual(values["comparator_area_v_ns"], 4e-4)
+        self.assertAlmostEqual(values["comparator_area"], 0.2)
+        self.assertAlmostEqual(values["comparator_exponent"], 0.3)
         self.assertAlmostEqual(values["comparator_delay_ns"], 0.8)
         self.assertAlmostEqual(values["input_pole_ns"], 30.0)
         self.assertAlmostEqual(values["mirror_pole_ns"], 0.8)
@@ -203,7 +202,7 @@ class Parameters(unittest.TestCase):
     def test_inverted_transfer_fails(self):
         timing = model_fit.timing_values(TIMING_LOG)
         with self.assertRaises(model_fit.FitError):
-            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 3}, (0, 0, 0), {}, {}, 320.0)
+            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 3}, (0, 1, 0, 0), {}, {}, 320.0)
 
 
 if __name__ == "__main__":

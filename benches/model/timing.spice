@@ -65,7 +65,7 @@ ac dec 20 100k 5g
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 let magnitude = abs(vload)
 let phase = 180 / pi * cph(vload)
-wrdata transfer.txt magnitude phase
+wrdata transfer magnitude phase
 
 * Comparator on ramps into the loads, threshold and hysteresis on, written
 * out for the fit of its delay
@@ -78,21 +78,25 @@ foreach rate 150 500 1500 5000
   alterparam rate = $rate
   reset
   destroy all
+  delete all
+  stop when v(trig) > 0.95
   option reltol=1e-4
-  tran 10p 12n 0 10p
+  tran 10p 20n 0 10p
   let vload = v(xdut.tim_c) - v(xdut.tim_a)
   let output = v(trig) - v(half)
-  wrdata ramp$rate.txt vload output
+  wrdata ramp$rate vload output
 end
 
-* Hysteresis on a slow ramp up and down
-alterparam rate = 10
+* Hysteresis on a slow ramp: the source steers into the loads once trig is
+* high, so it shows as a step of the load difference
+alterparam rate = 15
 alterparam span = 100n
 reset
 destroy all
 option reltol=1e-4
-tran 0.2n 210n 0 0.2n
+delete all
+tran 0.2n 100n 0 0.2n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 let output = v(trig) - v(half)
-wrdata hysteresis.txt vload output
+wrdata hysteresis vload output
 .endc
