@@ -8,6 +8,7 @@
 //   transimpedance_ohm         ohm   photocurrent to load difference at DC
 //   input_pole_ns              ns    input pole, 320 pF times the loop the photocurrent sees
 //   mirror_pole_ns             ns    mirror pole of the timing and energy copies
+//   cascode_pole_ns            ns    pole between the timing copy and the loads
 //   load_pole_ns               ns    pole of the load pair
 //   load_limit_v               V     highest load difference a pulse reaches
 //   offset_v                   V     quiet load difference at code 32, threshold off, comparator offset included
@@ -53,7 +54,7 @@ module hesper_trim_model (
     real file_values[0:MAX_ENTRIES-1];
     int file_count = 0;
 
-    real transimpedance_ohm, input_pole_ns, mirror_pole_ns, load_pole_ns, load_limit_v;
+    real transimpedance_ohm, input_pole_ns, mirror_pole_ns, cascode_pole_ns, load_pole_ns, load_limit_v;
     real offset_v, lsb_v, threshold_v, hysteresis_v, comparator_area, comparator_exponent, comparator_delay_ns;
     real reset_level_v, pedestal_v, gate_ns, integrator_gain_v_per_c, swing_low_v;
     int energy_points;
@@ -63,6 +64,7 @@ module hesper_trim_model (
     // State
     real photo_slow = 0.0, photo_fast = 0.0;   // the two exponential terms of the photocurrent, A
     real input_node = 0.0, mirror_node = 0.0;  // current after the input and mirror poles, A
+    real cascode_node = 0.0;                   // timing copy after its cascode pole, A
     real gate_charge = 0.0, gate_open_ns = 0.0;
     real last_ns = 0.0;
     bit ready = 0;
@@ -71,6 +73,7 @@ module hesper_trim_model (
     int epoch = 0;              // bumped by cmp_rst to drop edges in flight
     real last_edge_ns = 0.0;
     real last_slope = 0.0;
+    real static_before = 0.0;   // quiet level at the last evaluation
     event wake;
 
     function automatic bit known(input string name);
@@ -89,7 +92,7 @@ module hesper_trim_model (
     endfunction
 
     function automatic bit expected(input string name);
-        string fixed[0:17] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns",
+        string fixed[0:18] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns", "cascode_pole_ns",
             "load_pole_ns", "load_limit_v", "offset_v", "lsb_v", "threshold_v", "hysteresis_v",
             "comparator_area", "comparator_exponent", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
             "integrator_gain_v_per_c", "swing_low_v", "energy_points"};
@@ -142,6 +145,7 @@ module hesper_trim_model (
         transimpedance_ohm = parameter_value("transimpedance_ohm");
         input_pole_ns = parameter_value("input_pole_ns");
         mirror_pole_ns = parameter_value("mirror_pole_ns");
+        cascode_pole_ns = parameter_value("cascode_pole_ns");
         load_pole_ns = parameter_value("load_pole_ns");
         load_limit_v = parameter_value("load_limit_v");
         offset_v = parameter_value("offset_v");
@@ -167,11 +171,21 @@ module hesper_trim_model (
                 $fatal(1, "hesper_trim_model: energy charges must be positive and rising (entry %0d)", k);
         end
 
-        if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || load_pole_ns <= 0.0 || gate_ns <= 0.0)
+        if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || cascode_pole_ns <= 0.0 || load_pole_ns <= 0.0
+                || gate_ns <= 0.0)
             $fatal(1, "hesper_trim_model: poles and gate length must be positive");
         if (comparator_area < 0.0 || comparator_delay_ns < 0.0 || comparator_exponent <= 0.0)
             $fatal(1, "hesper_trim_model: comparator area, exponent or delay out of range");
     endtask
+
+    // One pole driven by an input that moves linearly over the step, solved
+    // exactly, so a step much longer than the pole still settles right
+    function automatic real follow(input real state, input real from, input real to, input real dt,
+                                   input real pole_ns);
+        real lag;
+        lag = (to - from) * pole_ns / dt;
+        return to - lag + (state - from + lag) * $exp(-dt / pole_ns);
+    endfunction
 
     // Quiet load difference set by the code and the threshold current
     function automatic real static_level();
@@ -182,10 +196,34 @@ module hesper_trim_model (
         return (trig === 1'b1 && hyst_en === 1'b1) ? -hysteresis_v : 0.0;
     endfunction
 
-    // Rate of the comparator's state: the overdrive to the exponent, signed
-    function automatic real overdrive_rate(input real overdrive);
-        if (overdrive >= 0.0) return overdrive ** comparator_exponent;
-        return -((-overdrive) ** comparator_exponent);
+    // Integral over the first part (ns) of a step of the signed overdrive
+    // to the exponent, the overdrive moving linearly from first to last over
+    // the step of dt; |x|^(q+1)/(q+1) is the antiderivative on both sides of
+    // zero
+    function automatic real overdrive_integral(input real first, input real last, input real dt,
+                                               input real part);
+        real reached, q;
+        q = comparator_exponent;
+        if (last - first < 1e-12 && first - last < 1e-12)
+            return part * (first < 0.0 ? -1.0 : 1.0) * ((first < 0.0 ? -first : first) ** q);
+        reached = first + (last - first) * part / dt;
+        return ((reached < 0.0 ? -reached : reached) ** (q + 1.0) - (first < 0.0 ? -first : first) ** (q + 1.0))
+               / (q + 1.0) / ((last - first) / dt);
+    endfunction
+
+    // Time into the step at which the state reaches zero
+    function automatic real turn_part(input real first, input real last, input real dt);
+        real low, high, middle;
+        low = 0.0;
+        high = dt;
+        repeat (40) begin
+            middle = 0.5 * (low + high);
+            if ((drive + overdrive_integral(first, last, dt, middle) > 0.0) == (drive < 0.0))
+                high = middle;
+            else
+                low = middle;
+        end
+        return 0.5 * (low + high);
     endfunction
 
     // Energy table: zero at no charge, the gain beyond the last entry
@@ -223,28 +261,28 @@ module hesper_trim_model (
 
     // Advance every state from the last evaluation to now
     task automatic advance();
-        real dt, slow_mean, fast_mean, current, input_old, mirror_old, target, previous, decay;
+        real dt, current_old, current, input_old, mirror_old, cascode_old, previous;
         real turn_ns, area;
         if (!ready) return;
         dt = $realtime - last_ns;
         previous = load_difference;
         if (dt > 0.0) begin
-            // Photocurrent averaged over the step
-            slow_mean = photo_slow * 38.0 / dt * (1.0 - $exp(-dt / 38.0));
-            fast_mean = photo_fast * 7.0 / dt * (1.0 - $exp(-dt / 7.0));
-            current = slow_mean - fast_mean;
+            // Photocurrent at both ends of the step
+            current_old = photo_slow - photo_fast;
             photo_slow = photo_slow * $exp(-dt / 38.0);
             photo_fast = photo_fast * $exp(-dt / 7.0);
+            current = photo_slow - photo_fast;
 
-            // Input, mirror and load poles in cascade
+            // Input, mirror, cascode and load poles in cascade
             input_old = input_node;
-            input_node = current + (input_node - current) * $exp(-dt / input_pole_ns);
+            input_node = follow(input_node, current_old, current, dt, input_pole_ns);
             mirror_old = mirror_node;
-            mirror_node = 0.5 * (input_old + input_node)
-                          + (mirror_node - 0.5 * (input_old + input_node)) * $exp(-dt / mirror_pole_ns);
-            target = transimpedance_ohm * 0.5 * (mirror_old + mirror_node) + static_level();
-            decay = $exp(-dt / load_pole_ns);
-            load_difference = target + (load_difference - target) * decay;
+            mirror_node = follow(mirror_node, input_old, input_node, dt, mirror_pole_ns);
+            cascode_old = cascode_node;
+            cascode_node = follow(cascode_node, mirror_old, mirror_node, dt, cascode_pole_ns);
+            load_difference = follow(load_difference,
+                                     transimpedance_ohm * cascode_old + static_before,
+                                     transimpedance_ohm * cascode_node + static_level(), dt, load_pole_ns);
             if (load_difference > load_limit_v) load_difference = load_limit_v;
 
             // Integrator
@@ -260,6 +298,7 @@ module hesper_trim_model (
             end
             last_slope = (load_difference - previous) / dt;
         end
+        static_before = static_level();
 
         // Comparator: the overdrive integral turns it, placed inside the step
         if (cmp_rst === 1'b1) begin
@@ -278,13 +317,13 @@ module hesper_trim_model (
                 schedule_edge(1'b0, turn_ns);
             end
         end else if (dt > 0.0) begin
-            area = 0.5 * dt * (overdrive_rate(previous - trip()) + overdrive_rate(load_difference - trip()));
+            area = overdrive_integral(previous - trip(), load_difference - trip(), dt, dt);
             if (!decided && drive + area > 0.0) begin
                 decided = 1;
-                schedule_edge(1'b1, last_ns + dt * (-drive / area));
+                schedule_edge(1'b1, last_ns + turn_part(previous - trip(), load_difference - trip(), dt));
             end else if (decided && drive + area < 0.0) begin
                 decided = 0;
-                schedule_edge(1'b0, last_ns + dt * (-drive / area));
+                schedule_edge(1'b0, last_ns + turn_part(previous - trip(), load_difference - trip(), dt));
             end
             drive += area;
             if (drive > comparator_area) drive = comparator_area;
@@ -297,6 +336,7 @@ module hesper_trim_model (
     function automatic bit settled();
         return photo_slow < 1e-9 && input_node < 1e-9 && input_node > -1e-9
             && mirror_node < 1e-9 && mirror_node > -1e-9
+            && cascode_node < 1e-9 && cascode_node > -1e-9
             && (load_difference - static_level() < 1e-7) && (load_difference - static_level() > -1e-7)
             && int_gate !== 1'b1;
     endfunction
@@ -324,6 +364,7 @@ module hesper_trim_model (
         vint = 0.0;
         read_parameters();
         load_difference = static_level();
+        static_before = load_difference;
         vint = reset_level_v;
         last_ns = $realtime;
         ready = 1;

@@ -193,7 +193,7 @@ def least_squares(residuals, start, iterations=200):
     return point, cost
 
 
-def fit_transfer(points, poles=3, start_poles_s=(25e-9, 2.5e-9, 0.7e-9, 0.2e-9)):
+def fit_transfer(points, poles=4, start_poles_s=(25e-9, 2.5e-9, 0.7e-9, 0.2e-9)):
     """Gain and real poles of a transfer given as (Hz, magnitude, degrees) rows,
     fitted on the complex logarithm; poles come back slowest first"""
     if len(points) < 2 * (poles + 1):
@@ -309,15 +309,21 @@ def crossing(rows, column, level, rising, after=None):
     return None
 
 
-def overdrive_rate(overdrive, exponent):
-    """Rate at which the comparator's state moves: the overdrive raised to
-    the exponent, with its sign"""
-    return math.copysign(abs(overdrive) ** exponent, overdrive)
+def overdrive_integral(first, last, duration, part, exponent):
+    """Integral over the first part of a segment of the signed overdrive to
+    the exponent, the overdrive moving linearly from first to last over the
+    segment; |x|^(q+1)/(q+1) is the antiderivative on both sides of zero"""
+    if abs(last - first) < 1e-15:
+        return part * math.copysign(abs(first) ** exponent, first)
+    reached = first + (last - first) * part / duration
+    return ((abs(reached) ** (exponent + 1) - abs(first) ** (exponent + 1)) / (exponent + 1)
+            / ((last - first) / duration))
 
 
 def turn_time(rows, trip, start, area, exponent=1.0, rising=True):
     """Time at which the overdrive past the trip, raised to the exponent and
-    integrated from start, reaches the area (V^exponent s)"""
+    integrated from start with the load difference linear between rows,
+    reaches the area (V^exponent s)"""
     total = 0.0
     sign = 1.0 if rising else -1.0
     for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
@@ -326,11 +332,17 @@ def turn_time(rows, trip, start, area, exponent=1.0, rising=True):
         if t0 < start:
             v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
             t0 = start
-        rate0 = overdrive_rate(sign * (v0 - trip), exponent)
-        rate1 = overdrive_rate(sign * (v1 - trip), exponent)
-        step = (t1 - t0) * 0.5 * (rate0 + rate1)
+        first, last, duration = sign * (v0 - trip), sign * (v1 - trip), t1 - t0
+        step = overdrive_integral(first, last, duration, duration, exponent)
         if total + step >= area and step > 0:
-            return t0 + (t1 - t0) * (area - total) / step
+            low, high = 0.0, duration
+            for _ in range(40):
+                middle = 0.5 * (low + high)
+                if total + overdrive_integral(first, last, duration, middle, exponent) >= area:
+                    high = middle
+                else:
+                    low = middle
+            return t0 + 0.5 * (low + high)
         total += step
     return None
 
@@ -411,8 +423,8 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
     if transfer["gain"] <= 0:
         raise FitError("the photocurrent moves the loads away from the trip")
     poles = transfer["poles_s"]
-    if len(poles) != 3:
-        raise FitError(f"{len(poles)} poles, the model takes 3")
+    if len(poles) != 4:
+        raise FitError(f"{len(poles)} poles, the model takes 4")
 
     area, exponent, delay, hysteresis = comparator
     if not 0 <= delay < 10e-9 or area < 0 or exponent <= 0:
@@ -434,6 +446,7 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
         "input_pole_ns": poles[0] * 1e9,
         "load_pole_ns": poles[1] * 1e9,
         "mirror_pole_ns": poles[2] * 1e9,
+        "cascode_pole_ns": poles[3] * 1e9,
         "load_limit_v": load_limit,
         "offset_v": timing["quiet_code32"] - timing["trip_thr0"],
         "lsb_v": (timing["quiet_code63"] - timing["quiet_code0"]) / 63,

@@ -83,6 +83,73 @@ def run_model(root, workdir, params, charges):
     return result.stdout
 
 
+def simulate(root, workdir, supply):
+    """Block runs at this corner, one after another, parsed"""
+    # Trim, DAC, front end and comparator
+    timing = model_fit.timing_values(run_deck("timing", root, workdir, {}))
+    code = timing["code"]
+
+    # Transistor crossing times at the trimmed code
+    charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
+    text = run_deck("crossing", root, workdir, {"code": code, "charges": f"( {charges} )"})
+    crossings = model_fit.crossing_values(text, CROSSING_CHARGES_PC)
+
+    # Energy transfer in two runs
+    energy = {}
+    for part, group in enumerate(ENERGY_CHARGES_PC):
+        charges = " ".join(f"{q}p" for q in group)
+        settings = {"code": code, "supply": supply, "gate_delay": f"{GATE_DELAY_NS}n",
+                    "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
+        text = run_deck("energy", root, workdir, settings, f"energy{part + 1}")
+        energy.update(model_fit.energy_values(text, group))
+
+    # OTA at the full-scale level of vint
+    bottom = energy[max(energy)][1]
+    ota = model_fit.ota_values(run_deck("ota", root, workdir, {"bottom": f"{bottom:.4f}"}))
+    return timing, crossings, energy, ota
+
+
+def fit(workdir, corner, timing, energy, ota):
+    """Model parameters from the runs, written to model.params"""
+    ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}")) for rate in RAMP_RATES]
+    area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
+    hysteresis = model_fit.hysteresis_step(model_fit.read_waveform(os.path.join(workdir, "hysteresis")))
+    print(f"model: comparator area {area * 1e9:.4g} V^{exponent:.3f} ns, delay {delay * 1e12:.1f} ps, "
+          f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps")
+    points = model_fit.read_transfer(os.path.join(workdir, "transfer"))
+    band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
+    transfer = model_fit.fit_transfer(band)
+    print(f"model: transfer fit rms log error {transfer['rms_log_error']:.4f}")
+    values = model_fit.parameters(timing, transfer, (area, exponent, delay, hysteresis), energy, ota, GATE_NS)
+    params = os.path.join(workdir, "model.params")
+    model_fit.write_parameters(params, values, f"Model parameters at {corner}, fitted by model/model_run.py")
+    return params
+
+
+def compare(root, workdir, params, timing, crossings, ota):
+    """Run the model over the energy charges, which hold the crossing charges
+    too, and print the figures"""
+    charges = sorted(q for group in ENERGY_CHARGES_PC for q in group if q > 0)
+    text = run_model(root, workdir, params, charges)
+    found = model_fit.model_values(text, charges)
+    model_code = model_fit.single(text, "code")
+
+    inl = model_fit.inl_percent(charges, [found[q][1] for q in charges])
+    model_crossing = {q: found[float(q)][0] * 1e3 for q in CROSSING_CHARGES_PC}
+    transistor_crossing = {q: crossings[q] * 1e12 for q in CROSSING_CHARGES_PC}
+    worst_charge, worst = model_fit.worst_difference(model_crossing, transistor_crossing)
+    for q in CROSSING_CHARGES_PC:
+        print(f"crossing at {q} pC: model {model_crossing[q]:.1f} ps, transistors {transistor_crossing[q]:.1f} ps")
+    print(f"model: trimmed code {timing['code']} on transistors, {model_code:.0f} in the model")
+    print(f"model: worst crossing difference at {worst_charge} pC")
+    print(f"energy_inl_pct = {inl:.4g}")
+    print(f"crossing_error_ps = {worst:.4g}")
+    print(f"ota_gain_bottom_db = {ota['ota_gain']:.4g}")
+    print(f"ota_bottom_v = {ota['ota_out']:.4g}")
+    print(f"transistor_code = {timing['code']}")
+    print(f"model_code = {model_code:.0f}")
+
+
 def main():
     try:
         workdir = os.environ["SIGNOFF_DIR"]
@@ -93,75 +160,12 @@ def main():
         return 1
     root = os.getcwd()
     try:
-        # Trim, DAC, front end and comparator
-        timing = model_fit.timing_values(run_deck("timing", root, workdir, {}))
-        code = timing["code"]
-        ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}")) for rate in RAMP_RATES]
-        area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
-        slow = model_fit.read_waveform(os.path.join(workdir, "hysteresis"))
-        hysteresis = model_fit.hysteresis_step(slow)
-        print(f"model: comparator area {area * 1e9:.4g} V^{exponent:.3f} ns, delay {delay * 1e12:.1f} ps, "
-              f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps", flush=True)
-
-        # Transistor crossing times at the trimmed code
-        charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
-        text = run_deck("crossing", root, workdir, {"code": code, "charges": f"( {charges} )"})
-        crossings = model_fit.crossing_values(text, CROSSING_CHARGES_PC)
-
-        # Energy transfer in two runs
-        energy = {}
-        for part, group in enumerate(ENERGY_CHARGES_PC):
-            charges = " ".join(f"{q}p" for q in group)
-            settings = {"code": code, "supply": supply, "gate_delay": f"{GATE_DELAY_NS}n",
-                        "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
-            text = run_deck("energy", root, workdir, settings, f"energy{part + 1}")
-            energy.update(model_fit.energy_values(text, group))
-
-        # OTA at the full-scale level of vint
-        bottom = energy[max(energy)][1]
-        ota = model_fit.ota_values(run_deck("ota", root, workdir, {"bottom": f"{bottom:.4f}"}))
+        timing, crossings, energy, ota = simulate(root, workdir, supply)
+        params = fit(workdir, corner, timing, energy, ota)
+        compare(root, workdir, params, timing, crossings, ota)
     except (RunError, model_fit.FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-
-    # Fit, and write the parameter file
-    try:
-        points = model_fit.read_transfer(os.path.join(workdir, "transfer"))
-        band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
-        transfer = model_fit.fit_transfer(band)
-        values = model_fit.parameters(timing, transfer, (area, exponent, delay, hysteresis), energy, ota, GATE_NS)
-    except (model_fit.FitError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    params = os.path.join(workdir, "model.params")
-    model_fit.write_parameters(params, values, f"Model parameters at {corner}, fitted by model/model_run.py")
-    print(f"model: transfer fit rms log error {transfer['rms_log_error']:.4f}")
-
-    # Model over the energy charges, which hold the crossing charges too
-    charges = sorted(q for group in ENERGY_CHARGES_PC for q in group if q > 0)
-    try:
-        text = run_model(root, workdir, params, charges)
-        found = model_fit.model_values(text, charges)
-    except (RunError, model_fit.FitError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    model_code = model_fit.single(text, "code")
-
-    # Figures
-    inl = model_fit.inl_percent([q for q in charges], [found[q][1] for q in charges])
-    model_crossing = {q: found[float(q)][0] * 1e3 for q in CROSSING_CHARGES_PC}
-    transistor_crossing = {q: crossings[q] * 1e12 for q in CROSSING_CHARGES_PC}
-    worst_charge, worst = model_fit.worst_difference(model_crossing, transistor_crossing)
-    for q in CROSSING_CHARGES_PC:
-        print(f"crossing at {q} pC: model {model_crossing[q]:.1f} ps, transistors {transistor_crossing[q]:.1f} ps")
-    print(f"model: trimmed code {code} on transistors, {model_code:.0f} in the model")
-    print(f"model: worst crossing difference at {worst_charge} pC")
-    print(f"energy_inl_pct = {inl:.4g}")
-    print(f"crossing_error_ps = {worst:.4g}")
-    print(f"ota_gain_bottom_db = {ota['ota_gain']:.4g}")
-    print(f"ota_bottom_v = {ota['ota_out']:.4g}")
-    print(f"transistor_code = {code}")
-    print(f"model_code = {model_code:.0f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in ngspice, Icarus and vvp")
     return 0

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_fit  # noqa: E402
 
 
-def three_poles(gain, taus):
+def poles_response(gain, taus):
     points = []
     for k in range(61):
         frequency = 1e5 * 10 ** (k / 20)
@@ -43,20 +43,26 @@ trip_thr1 = -0.0004
 
 class TransferFit(unittest.TestCase):
     def test_recovers_gain_and_poles(self):
-        print("transfer fit: three known poles")
-        fit = model_fit.fit_transfer(three_poles(11000.0, [30e-9, 2.4e-9, 0.8e-9]))
+        print("transfer fit: four known poles")
+        known = [30e-9, 2.4e-9, 0.6e-9, 0.25e-9]
+        fit = model_fit.fit_transfer(poles_response(11000.0, known))
         self.assertAlmostEqual(fit["gain"] / 11000.0, 1.0, places=3)
-        for found, known in zip(fit["poles_s"], [30e-9, 2.4e-9, 0.8e-9]):
-            self.assertAlmostEqual(found / known, 1.0, places=3)
+        for found, pole in zip(fit["poles_s"], known):
+            self.assertAlmostEqual(found / pole, 1.0, places=2)
+
+    def test_poles_response(self):
+        fit = model_fit.fit_transfer(poles_response(11000.0, [30e-9, 2.4e-9, 0.8e-9]), poles=3)
+        for found, pole in zip(fit["poles_s"], [30e-9, 2.4e-9, 0.8e-9]):
+            self.assertAlmostEqual(found / pole, 1.0, places=3)
 
     def test_inverted_transfer_gives_negative_gain(self):
         print("transfer fit: inverted sign")
-        fit = model_fit.fit_transfer(three_poles(-5000.0, [20e-9, 3e-9, 1e-9]))
+        fit = model_fit.fit_transfer(poles_response(-5000.0, [20e-9, 3e-9, 1e-9, 0.3e-9]))
         self.assertAlmostEqual(fit["gain"] / -5000.0, 1.0, places=3)
 
     def test_too_few_points_fail(self):
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_transfer(three_poles(1.0, [1e-9])[:5])
+            model_fit.fit_transfer(poles_response(1.0, [1e-9])[:5])
 
 
 class Nonlinearity(unittest.TestCase):
@@ -175,7 +181,7 @@ class Parsing(unittest.TestCase):
 class Parameters(unittest.TestCase):
     def fitted(self):
         timing = model_fit.timing_values(TIMING_LOG)
-        transfer = {"gain": 11000.0, "poles_s": [30e-9, 2.4e-9, 0.8e-9]}
+        transfer = {"gain": 11000.0, "poles_s": [30e-9, 2.4e-9, 0.8e-9, 0.3e-9]}
         energy = {0.0: [0.78, 0.776, 0.1], 10.0: [0.78, 0.7593, 0.5], 250.0: [0.78, 0.3585, 1.1]}
         ota = {"ota_out": 0.36, "ota_gain": 80.0, "ota_lowest": 0.05}
         comparator = (2e-10, 0.3, 0.8e-9, 0.002)
@@ -198,11 +204,12 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["comparator_delay_ns"], 0.8)
         self.assertAlmostEqual(values["input_pole_ns"], 30.0)
         self.assertAlmostEqual(values["mirror_pole_ns"], 0.8)
+        self.assertAlmostEqual(values["cascode_pole_ns"], 0.3)
 
     def test_inverted_transfer_fails(self):
         timing = model_fit.timing_values(TIMING_LOG)
         with self.assertRaises(model_fit.FitError):
-            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 3}, (0, 1, 0, 0), {}, {}, 320.0)
+            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 4}, (0, 1, 0, 0), {}, {}, 320.0)
 
 
 if __name__ == "__main__":
