@@ -258,10 +258,12 @@ def best_line(xs, ys):
 
 
 def inl_percent(charges, outputs):
-    """Worst deviation from the least-squares line, in % of the line's span
-    over the charges"""
+    """Worst deviation from the least-squares line, in % of full scale: the
+    line's change from no charge to the largest charge"""
+    if min(charges) < 0:
+        raise FitError("charges must not be negative")
     slope, intercept = best_line(charges, outputs)
-    span = abs(slope) * (max(charges) - min(charges))
+    span = abs(slope) * max(charges)
     if span == 0:
         raise FitError("the output does not move with the charge")
     worst = max(abs(y - (slope * x + intercept)) for x, y in zip(charges, outputs))

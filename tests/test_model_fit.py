@@ -74,6 +74,11 @@ class Nonlinearity(unittest.TestCase):
         self.assertAlmostEqual(model_fit.inl_percent(charges, rising), 4.0)
         self.assertAlmostEqual(model_fit.inl_percent(charges, falling), 4.0)
 
+    def test_full_scale_counts_from_no_charge(self):
+        charges = [10, 20, 30, 40, 50]
+        outputs = [0.5 * x + (0.1 if x == 30 else 0.0) for x in charges]
+        self.assertAlmostEqual(model_fit.inl_percent(charges, outputs), 100 * 0.08 / 25)
+
     def test_straight_line_is_zero(self):
         self.assertAlmostEqual(model_fit.inl_percent([10, 100, 250], [0.7, 0.55, 0.3]), 0.0, places=9)
 
