@@ -40,9 +40,9 @@ module hesper_trim_model (
     real load_difference;   // comparator input, tim_c - tim_a, V
     real vint;              // integrator output, V
 
-    // Evaluation steps in ns. The fine step with an interpolated crossing keeps
-    // the trig edge within 1 ps of a ten times finer step; the coarse step is
-    // taken only while the load difference is far from the trip.
+    // Evaluation steps in ns. The fine step with the turn placed inside it
+    // keeps the trig edge within 3 ps of a much finer integration; the coarse
+    // step is taken only while the load difference is far from the trip.
     localparam real STEP_NS = 0.01;
     localparam real COARSE_NS = 0.2;
     localparam real NEAR_V = 0.001;
@@ -73,7 +73,11 @@ module hesper_trim_model (
     int epoch = 0;              // bumped by cmp_rst to drop edges in flight
     real last_edge_ns = 0.0;
     real last_slope = 0.0;
-    real static_before = 0.0;   // quiet level at the last evaluation
+
+    // Inputs as they were at the last evaluation, which hold over the step
+    // that ends with a change
+    real static_before = 0.0;
+    bit gate_before = 0, integrator_reset_before = 1, comparator_reset_before = 1;
     event wake;
 
     function automatic bit known(input string name);
@@ -280,17 +284,16 @@ module hesper_trim_model (
             mirror_node = follow(mirror_node, input_old, input_node, dt, mirror_pole_ns);
             cascode_old = cascode_node;
             cascode_node = follow(cascode_node, mirror_old, mirror_node, dt, cascode_pole_ns);
-            load_difference = follow(load_difference,
-                                     transimpedance_ohm * cascode_old + static_before,
-                                     transimpedance_ohm * cascode_node + static_level(), dt, load_pole_ns);
+            load_difference = follow(load_difference, transimpedance_ohm * cascode_old + static_before,
+                                     transimpedance_ohm * cascode_node + static_before, dt, load_pole_ns);
             if (load_difference > load_limit_v) load_difference = load_limit_v;
 
             // Integrator
-            if (int_rst === 1'b1) begin
+            if (integrator_reset_before) begin
                 gate_charge = 0.0;
                 gate_open_ns = 0.0;
                 vint = reset_level_v;
-            end else if (int_gate === 1'b1) begin
+            end else if (gate_before) begin
                 gate_charge += 0.5 * (mirror_old + mirror_node) * dt * 1e-9;
                 gate_open_ns += dt;
                 vint = reset_level_v + pedestal_v * gate_open_ns / gate_ns + energy_step(gate_charge);
@@ -298,10 +301,9 @@ module hesper_trim_model (
             end
             last_slope = (load_difference - previous) / dt;
         end
-        static_before = static_level();
 
         // Comparator: the overdrive integral turns it, placed inside the step
-        if (cmp_rst === 1'b1) begin
+        if (comparator_reset_before || cmp_rst === 1'b1) begin
             decided = 0;
             drive = -comparator_area;
         end else if (comparator_area == 0.0) begin
@@ -329,6 +331,17 @@ module hesper_trim_model (
             if (drive > comparator_area) drive = comparator_area;
             if (drive < -comparator_area) drive = -comparator_area;
         end
+
+        // Take the inputs of the next step
+        if (int_rst === 1'b1) begin
+            gate_charge = 0.0;
+            gate_open_ns = 0.0;
+            vint = reset_level_v;
+        end
+        static_before = static_level();
+        gate_before = int_gate === 1'b1;
+        integrator_reset_before = int_rst === 1'b1;
+        comparator_reset_before = cmp_rst === 1'b1;
         last_ns = $realtime;
     endtask
 
@@ -352,6 +365,21 @@ module hesper_trim_model (
             || (!decided && load_difference > trip()) || (decided && load_difference <= trip());
     endfunction
 
+    // Step to take: shortened ahead of a turn so that the turn is found before
+    // its edge is due, since the delay after it can be shorter than a step
+    function automatic real next_step();
+        real rate, remaining;
+        if (!near_trip()) return COARSE_NS;
+        if (comparator_area == 0.0 || cmp_rst === 1'b1) return STEP_NS;
+        rate = overdrive_integral(load_difference - trip(), load_difference - trip(), 1.0, 1.0);
+        if (!decided && rate > 0.0) remaining = -drive / rate;
+        else if (decided && rate < 0.0) remaining = drive / -rate;
+        else return STEP_NS;
+        remaining += 0.5 * comparator_delay_ns;
+        if (remaining < 0.001) return 0.001;
+        return remaining < STEP_NS ? remaining : STEP_NS;
+    endfunction
+
     task automatic pulse(input real charge_pc);
         advance();
         photo_slow += charge_pc * 1e-12 / 31e-9;
@@ -365,6 +393,9 @@ module hesper_trim_model (
         read_parameters();
         load_difference = static_level();
         static_before = load_difference;
+        gate_before = int_gate === 1'b1;
+        integrator_reset_before = int_rst === 1'b1;
+        comparator_reset_before = cmp_rst === 1'b1;
         vint = reset_level_v;
         last_ns = $realtime;
         ready = 1;
@@ -394,10 +425,8 @@ module hesper_trim_model (
             if (settled() && !(decided == 0 && load_difference > trip() && cmp_rst !== 1'b1)
                     && !(decided == 1 && load_difference <= trip()))
                 @(wake);
-            else if (near_trip())
-                #(STEP_NS);
             else
-                #(COARSE_NS);
+                #(next_step());
             advance();
         end
     end

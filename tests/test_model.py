@@ -7,7 +7,9 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = [os.path.join(ROOT, "model", name) for name in ("hesper_trim_model.sv", "model_bench.sv")]
+MODEL = os.path.join(ROOT, "model", "hesper_trim_model.sv")
+SOURCES = [MODEL, os.path.join(ROOT, "model", "model_bench.sv")]
+GATE_BENCH = os.path.join(ROOT, "tests", "model_gate_bench.sv")
 EXAMPLE = os.path.join(ROOT, "tests", "cases", "model_example.params")
 
 
@@ -49,6 +51,8 @@ class Model(unittest.TestCase):
         cls.folder = tempfile.mkdtemp(prefix="model_test_")
         cls.program = os.path.join(cls.folder, "bench.vvp")
         subprocess.run(["iverilog", "-g2012", "-o", cls.program] + SOURCES, check=True)
+        cls.gate_program = os.path.join(cls.folder, "gate.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.gate_program, MODEL, GATE_BENCH], check=True)
 
     def run_bench(self, *arguments):
         result = subprocess.run(["vvp", "-n", self.program, "+charges=10,250", "+gate_delay_ns=2"]
@@ -73,7 +77,7 @@ class Model(unittest.TestCase):
         found = self.results(output)
         for charge in (10.0, 250.0):
             expected = reference_crossing(p, code, charge)
-            self.assertAlmostEqual(found[charge][0], expected, delta=0.003, msg=f"{charge} pC")
+            self.assertAlmostEqual(found[charge][0], expected, delta=0.002, msg=f"{charge} pC")
 
     def test_energy_table(self):
         print("model: vint from the energy table, pedestal and reset level")
@@ -85,6 +89,23 @@ class Model(unittest.TestCase):
         # gone, so about 0.1 % of the charge is missed
         for charge, step in ((10.0, p["energy_step_1_v"]), (250.0, p["energy_step_3_v"])):
             self.assertAlmostEqual(found[charge][1], p["reset_level_v"] + p["pedestal_v"] + step, delta=1e-3)
+
+    def test_quiet_gate_and_release(self):
+        print("model: a gate after a long quiet wait, and a comparator release")
+        result = subprocess.run(["vvp", "-n", self.gate_program, f"+model_params={EXAMPLE}"],
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        values = {}
+        for line in result.stdout.split("\n"):
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                values[words[0]] = float(words[2])
+        p = read_params(EXAMPLE)
+        self.assertAlmostEqual(values["quiet_vint"], p["reset_level_v"] + p["pedestal_v"], delta=1e-6)
+        self.assertAlmostEqual(values["reset_vint"], p["reset_level_v"], delta=1e-9)
+        overdrive = p["offset_v"] + p["lsb_v"] * 31
+        expected = p["comparator_area"] / overdrive ** p["comparator_exponent"] + p["comparator_delay_ns"]
+        self.assertAlmostEqual(values["fire_delay_ns"], expected, delta=0.002)
 
     def test_plusarg_overrides_the_file(self):
         print("model: a plusarg overrides its parameter")
