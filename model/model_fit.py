@@ -67,8 +67,10 @@ def expect_charges(found, charges, name):
 
 
 def timing_values(text):
-    values = {"code": int(single(text, "code"))}
-    for name in ["quiet_thr0", "quiet_thr1", "quiet_code0", "quiet_code32", "quiet_code63",
+    values = {"code": int(single(text, "code")), "next_code": int(single(text, "next_code"))}
+    if abs(values["next_code"] - values["code"]) != 1:
+        raise FitError(f"code {values['next_code']} is no neighbour of {values['code']}")
+    for name in ["quiet_thr0", "quiet_thr1", "quiet_next", "quiet_code0", "quiet_code32", "quiet_code63",
                  "trip_thr0", "trip_thr1"]:
         values[name] = single(text, name)
     return values
@@ -443,6 +445,10 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
         raise FitError("vint does not fall with the charge")
     load_limit = max(values[2] for values in energy.values()) - timing["trip_thr1"]
 
+    # The DAC's straight line runs through the trimmed code and its
+    # neighbour, so the model's search ends where the transistors' did
+    lsb = (timing["quiet_next"] - timing["quiet_thr0"]) / (timing["next_code"] - timing["code"])
+
     found = {
         "transimpedance_ohm": transfer["gain"],
         "input_pole_ns": poles[0] * 1e9,
@@ -450,8 +456,8 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
         "mirror_pole_ns": poles[2] * 1e9,
         "cascode_pole_ns": poles[3] * 1e9,
         "load_limit_v": load_limit,
-        "offset_v": timing["quiet_code32"] - timing["trip_thr0"],
-        "lsb_v": (timing["quiet_code63"] - timing["quiet_code0"]) / 63,
+        "offset_v": timing["quiet_thr0"] - timing["trip_thr0"] - lsb * (timing["code"] - 32),
+        "lsb_v": lsb,
         "threshold_v": (timing["quiet_thr0"] - timing["trip_thr0"])
                        - (timing["quiet_thr1"] - timing["trip_thr1"]),
         "hysteresis_v": hysteresis,

@@ -31,6 +31,8 @@ def poles_response(gain, taus):
 
 TIMING_LOG = """
 code = 33
+next_code = 34
+quiet_next = 0.0031
 quiet_thr0 = -0.0014
 quiet_thr1 = -0.0111
 quiet_code0 = -0.1493
@@ -166,6 +168,10 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(model_fit.FitError):
             model_fit.timing_values(TIMING_LOG.replace("trip_thr1 = -0.0004\n", ""))
 
+    def test_neighbour_code_must_be_next(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.timing_values(TIMING_LOG.replace("next_code = 34", "next_code = 35"))
+
     def test_garbled_value_fails(self):
         with self.assertRaises(model_fit.FitError):
             model_fit.timing_values(TIMING_LOG.replace("trip_thr1 = -0.0004", "trip_thr1 = nan"))
@@ -195,8 +201,8 @@ class Parameters(unittest.TestCase):
     def test_levels_and_signs(self):
         print("parameters: offset, LSB, threshold, hysteresis and energy table from known runs")
         values = self.fitted()
-        self.assertAlmostEqual(values["offset_v"], -0.0056)
-        self.assertAlmostEqual(values["lsb_v"], 0.2822 / 63)
+        self.assertAlmostEqual(values["lsb_v"], 0.0045)
+        self.assertAlmostEqual(values["offset_v"], -0.0011 - 0.0045)
         self.assertAlmostEqual(values["threshold_v"], -0.0011 - (-0.0107))
         self.assertAlmostEqual(values["hysteresis_v"], 0.002)
         self.assertAlmostEqual(values["pedestal_v"], -0.004)

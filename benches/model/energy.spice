@@ -31,7 +31,17 @@ foreach q $charges
   * Open the gate and release the integrator as the logic does after trig
   alter @vgate[pwl] = [ 0 0 $open 0 $opened $supply $close $supply $closed 0 ]
   alter @vintrst[pwl] = [ 0 $supply $open $supply $opened 0 ]
+  option reltol=1e-4
   tran 2n $stop 0 2n
+
+  * Repeat a transient that stopped short with gear integration
+  let reached = time[length(time) - 1]
+  if reached lt $read
+    echo "energy run at $q stopped at $&reached, repeated with gear"
+    option method=gear
+    tran 2n $stop 0 2n
+    option method=trap
+  end
   let vload = v(xdut.tim_c) - v(xdut.tim_a)
   meas tran before find v(vint) at=4n
   meas tran after find v(vint) at=$read

@@ -28,6 +28,16 @@ foreach setting 0 1
   echo "quiet_thr$setting = $&vload"
 end
 alter vthr dc = 0
+
+* The code next to the trimmed one, for the DAC step where the search ended
+let next = $trimmed + 1 - 2 * ($trimmed gt 62)
+set next = "$&next"
+alter vcode dc = $next
+destroy all
+op
+let vload = v(xdut.tim_c) - v(xdut.tim_a)
+echo "next_code = $next"
+echo "quiet_next = $&vload"
 foreach trial 0 32 63
   alter vcode dc = $trial
   destroy all

@@ -98,6 +98,7 @@ After reset release the logic holds the integrator in reset, drives `thr_en` and
 | `spice/` | the channel `hesper_trim`, hand-written above the leaf cells |
 | `layout/` | the Magic script that draws the core (input stage, splitter and comparator), its extraction and the finger merge |
 | `rtl/` | `hesper_ctrl`, the calibration and event logic |
+| `model/` | the channel's real-number model, its charge-sweep bench, and the `model` bench that fits it to block runs at each corner |
 | `benches/` | ngspice benches, the bench SiPM, and the bench wrappers that run the logic in d_cosim |
 | `scripts/` | measurements that read bench output, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
