@@ -15,6 +15,7 @@
 //   lsb_v                      V     load difference per code step
 //   threshold_v                V     load difference taken away by the threshold current
 //   hysteresis_v               V     trip lowered while trig and hyst_en are high
+//   comparator_pole_ns         ns    pole of the comparator's input stage
 //   comparator_exponent        1     power of the overdrive that the comparator integrates
 //   comparator_area            V^exponent ns
 //                                    integral of that power that turns the comparator
@@ -55,7 +56,8 @@ module hesper_trim_model (
     int file_count = 0;
 
     real transimpedance_ohm, input_pole_ns, mirror_pole_ns, cascode_pole_ns, load_pole_ns, load_limit_v;
-    real offset_v, lsb_v, threshold_v, hysteresis_v, comparator_area, comparator_exponent, comparator_delay_ns;
+    real offset_v, lsb_v, threshold_v, hysteresis_v;
+    real comparator_pole_ns, comparator_area, comparator_exponent, comparator_delay_ns;
     real reset_level_v, pedestal_v, gate_ns, integrator_gain_v_per_c, swing_low_v;
     int energy_points;
     real energy_charge_c[1:MAX_CHARGES];
@@ -70,6 +72,7 @@ module hesper_trim_model (
     bit ready = 0;
     bit decided = 0;            // comparator state ahead of its delay
     real drive = 0.0;           // overdrive integral, held within the area either side
+    real sensed = 0.0;          // load difference after the comparator's input pole, V
     int epoch = 0;              // bumped by cmp_rst to drop edges in flight
     real last_edge_ns = 0.0;
     real last_slope = 0.0;
@@ -96,9 +99,9 @@ module hesper_trim_model (
     endfunction
 
     function automatic bit expected(input string name);
-        string fixed[0:18] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns", "cascode_pole_ns",
+        string fixed[0:19] = '{"transimpedance_ohm", "input_pole_ns", "mirror_pole_ns", "cascode_pole_ns",
             "load_pole_ns", "load_limit_v", "offset_v", "lsb_v", "threshold_v", "hysteresis_v",
-            "comparator_area", "comparator_exponent", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
+            "comparator_pole_ns", "comparator_area", "comparator_exponent", "comparator_delay_ns", "reset_level_v", "pedestal_v", "gate_ns",
             "integrator_gain_v_per_c", "swing_low_v", "energy_points"};
         foreach (fixed[i])
             if (fixed[i] == name) return 1;
@@ -156,6 +159,7 @@ module hesper_trim_model (
         lsb_v = parameter_value("lsb_v");
         threshold_v = parameter_value("threshold_v");
         hysteresis_v = parameter_value("hysteresis_v");
+        comparator_pole_ns = parameter_value("comparator_pole_ns");
         comparator_area = parameter_value("comparator_area");
         comparator_exponent = parameter_value("comparator_exponent");
         comparator_delay_ns = parameter_value("comparator_delay_ns");
@@ -178,7 +182,8 @@ module hesper_trim_model (
         if (input_pole_ns <= 0.0 || mirror_pole_ns <= 0.0 || cascode_pole_ns <= 0.0 || load_pole_ns <= 0.0
                 || gate_ns <= 0.0)
             $fatal(1, "hesper_trim_model: poles and gate length must be positive");
-        if (comparator_area < 0.0 || comparator_delay_ns < 0.0 || comparator_exponent <= 0.0)
+        if (comparator_area < 0.0 || comparator_delay_ns < 0.0 || comparator_exponent <= 0.0
+                || comparator_pole_ns < 0.0)
             $fatal(1, "hesper_trim_model: comparator area, exponent or delay out of range");
     endtask
 
@@ -265,11 +270,12 @@ module hesper_trim_model (
 
     // Advance every state from the last evaluation to now
     task automatic advance();
-        real dt, current_old, current, input_old, mirror_old, cascode_old, previous;
+        real dt, current_old, current, input_old, mirror_old, cascode_old, previous, load_old;
         real turn_ns, area;
         if (!ready) return;
         dt = $realtime - last_ns;
-        previous = load_difference;
+        previous = sensed;
+        load_old = load_difference;
         if (dt > 0.0) begin
             // Photocurrent at both ends of the step
             current_old = photo_slow - photo_fast;
@@ -287,6 +293,8 @@ module hesper_trim_model (
             load_difference = follow(load_difference, transimpedance_ohm * cascode_old + static_before,
                                      transimpedance_ohm * cascode_node + static_before, dt, load_pole_ns);
             if (load_difference > load_limit_v) load_difference = load_limit_v;
+            sensed = comparator_pole_ns > 0.0
+                ? follow(sensed, load_old, load_difference, dt, comparator_pole_ns) : load_difference;
 
             // Integrator
             if (integrator_reset_before) begin
@@ -299,7 +307,7 @@ module hesper_trim_model (
                 vint = reset_level_v + pedestal_v * gate_open_ns / gate_ns + energy_step(gate_charge);
                 if (vint < swing_low_v) vint = swing_low_v;
             end
-            last_slope = (load_difference - previous) / dt;
+            last_slope = (sensed - previous) / dt;
         end
 
         // Comparator: the overdrive integral turns it, placed inside the step
@@ -307,25 +315,25 @@ module hesper_trim_model (
             decided = 0;
             drive = -comparator_area;
         end else if (comparator_area == 0.0) begin
-            if (!decided && load_difference > trip()) begin
+            if (!decided && sensed > trip()) begin
                 decided = 1;
-                turn_ns = previous < trip() && load_difference != previous
-                    ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+                turn_ns = previous < trip() && sensed != previous
+                    ? last_ns + dt * (trip() - previous) / (sensed - previous) : $realtime;
                 schedule_edge(1'b1, turn_ns);
-            end else if (decided && load_difference <= trip()) begin
+            end else if (decided && sensed <= trip()) begin
                 decided = 0;
-                turn_ns = previous > trip() && load_difference != previous
-                    ? last_ns + dt * (trip() - previous) / (load_difference - previous) : $realtime;
+                turn_ns = previous > trip() && sensed != previous
+                    ? last_ns + dt * (trip() - previous) / (sensed - previous) : $realtime;
                 schedule_edge(1'b0, turn_ns);
             end
         end else if (dt > 0.0) begin
-            area = overdrive_integral(previous - trip(), load_difference - trip(), dt, dt);
+            area = overdrive_integral(previous - trip(), sensed - trip(), dt, dt);
             if (!decided && drive + area > 0.0) begin
                 decided = 1;
-                schedule_edge(1'b1, last_ns + turn_part(previous - trip(), load_difference - trip(), dt));
+                schedule_edge(1'b1, last_ns + turn_part(previous - trip(), sensed - trip(), dt));
             end else if (decided && drive + area < 0.0) begin
                 decided = 0;
-                schedule_edge(1'b0, last_ns + turn_part(previous - trip(), load_difference - trip(), dt));
+                schedule_edge(1'b0, last_ns + turn_part(previous - trip(), sensed - trip(), dt));
             end
             drive += area;
             if (drive > comparator_area) drive = comparator_area;
@@ -351,6 +359,7 @@ module hesper_trim_model (
             && mirror_node < 1e-9 && mirror_node > -1e-9
             && cascode_node < 1e-9 && cascode_node > -1e-9
             && (load_difference - static_level() < 1e-7) && (load_difference - static_level() > -1e-7)
+            && (sensed - load_difference < 1e-7) && (sensed - load_difference > -1e-7)
             && int_gate !== 1'b1;
     endfunction
 
@@ -358,11 +367,11 @@ module hesper_trim_model (
     // coarse steps, or the comparator is turning
     function automatic bit near_trip();
         real margin, reach;
-        margin = load_difference - trip();
+        margin = sensed - trip();
         if (margin < 0.0) margin = -margin;
         reach = (last_slope < 0.0 ? -last_slope : last_slope) * 4.0 * COARSE_NS;
         return photo_fast / 7.0 > photo_slow / 38.0 || margin < NEAR_V + reach
-            || (!decided && load_difference > trip()) || (decided && load_difference <= trip());
+            || (!decided && sensed > trip()) || (decided && sensed <= trip());
     endfunction
 
     // Step to take: shortened ahead of a turn so that the turn is found before
@@ -371,7 +380,7 @@ module hesper_trim_model (
         real rate, remaining;
         if (!near_trip()) return COARSE_NS;
         if (comparator_area == 0.0 || cmp_rst === 1'b1) return STEP_NS;
-        rate = overdrive_integral(load_difference - trip(), load_difference - trip(), 1.0, 1.0);
+        rate = overdrive_integral(sensed - trip(), sensed - trip(), 1.0, 1.0);
         if (!decided && rate > 0.0) remaining = -drive / rate;
         else if (decided && rate < 0.0) remaining = drive / -rate;
         else return STEP_NS;
@@ -392,6 +401,7 @@ module hesper_trim_model (
         vint = 0.0;
         read_parameters();
         load_difference = static_level();
+        sensed = load_difference;
         static_before = load_difference;
         gate_before = int_gate === 1'b1;
         integrator_reset_before = int_rst === 1'b1;
@@ -422,8 +432,8 @@ module hesper_trim_model (
     initial begin
         wait (ready);
         forever begin
-            if (settled() && !(decided == 0 && load_difference > trip() && cmp_rst !== 1'b1)
-                    && !(decided == 1 && load_difference <= trip()))
+            if (settled() && !(decided == 0 && sensed > trip() && cmp_rst !== 1'b1)
+                    && !(decided == 1 && sensed <= trip()))
                 @(wake);
             else
                 #(next_step());

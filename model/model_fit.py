@@ -1,6 +1,6 @@
 """Model parameters from the transistor runs, and the model's figures"""
 
-import cmath
+import bisect
 import math
 import re
 
@@ -372,17 +372,33 @@ def ramp_events(rows, trip):
     return start, edge
 
 
-def fit_comparator(ramps, trip):
-    """Area, exponent and delay of the integrating comparator from ramp
-    waveforms. For each exponent the area is searched and the delay is the
-    mean remainder from the turn to the edge; the exponent is searched last."""
-    events = [ramp_events(rows, trip) for rows in ramps]
-    if len(events) < 3:
-        raise FitError("the comparator fit needs three or more ramps")
+def pole_filtered(rows, pole_s):
+    """The load difference of each row through one pole, exact for a load
+    difference that moves linearly between rows; the pole starts settled"""
+    if pole_s <= 0:
+        return list(rows)
+    out = [rows[0]]
+    state = rows[0][1]
+    for (t0, v0, _), (t1, v1, output) in zip(rows, rows[1:]):
+        lag = (v1 - v0) * pole_s / (t1 - t0)
+        state = v1 - lag + (state - v0 + lag) * math.exp(-(t1 - t0) / pole_s)
+        out.append((t1, state, output))
+    return out
 
-    def spread(area, exponent):
+
+def fit_comparator(ramps, trip, poles_s=tuple(k * 0.2e-9 for k in range(9)), refine_steps=8):
+    """Input pole, area, exponent and delay of the comparator from ramp
+    waveforms. For each pole and exponent the area is searched and the delay
+    is the mean remainder from the turn to the edge; the exponent is searched
+    for each pole, and the pole on a grid refined around its best point."""
+    if len(ramps) < 4:
+        raise FitError("the comparator fit needs four or more ramps")
+    for rows in ramps:
+        ramp_events(rows, trip)
+
+    def spread(filtered, events, area, exponent):
         remainders = []
-        for rows, (start, edge) in zip(ramps, events):
+        for rows, (start, edge) in zip(filtered, events):
             turn = turn_time(rows, trip, start, area, exponent)
             if turn is None or turn > edge:
                 return math.inf, 0.0
@@ -390,18 +406,40 @@ def fit_comparator(ramps, trip):
         delay = sum(remainders) / len(remainders)
         return sum((r - delay) ** 2 for r in remainders), delay
 
-    def best_area(exponent):
-        high = 1e-18
-        while spread(high, exponent)[0] < math.inf and high < 1.0:
-            high *= 2
-        return golden(lambda area: spread(area, exponent)[0], 0.0, high, 50)
+    def best_for_pole(pole_s):
+        filtered = [pole_filtered(rows, pole_s) for rows in ramps]
+        try:
+            events = [ramp_events(rows, trip) for rows in filtered]
+        except FitError:
+            return math.inf, None
+        filtered = [rows[max(0, bisect.bisect_left([row[0] for row in rows], start) - 1):]
+                    for rows, (start, _) in zip(filtered, events)]
 
-    exponent = golden(lambda q: spread(best_area(q), q)[0], 0.05, 1.5, 30)
-    area = best_area(exponent)
-    residual, delay = spread(area, exponent)
-    if residual == math.inf or delay < 0:
-        raise FitError("no comparator area fits the ramps")
-    return area, exponent, delay, math.sqrt(residual / len(ramps))
+        def best_area(exponent):
+            high = 1e-18
+            while spread(filtered, events, high, exponent)[0] < math.inf and high < 1.0:
+                high *= 2
+            return golden(lambda area: spread(filtered, events, area, exponent)[0], 0.0, high, 40)
+
+        exponent = golden(lambda q: spread(filtered, events, best_area(q), q)[0], 0.05, 1.5, 20)
+        area = best_area(exponent)
+        residual, delay = spread(filtered, events, area, exponent)
+        return residual, (pole_s, area, exponent, delay)
+
+    results = [best_for_pole(pole_s) for pole_s in poles_s]
+    best = min(range(len(results)), key=lambda k: results[k][0])
+    step = poles_s[1] - poles_s[0] if len(poles_s) > 1 else 0.0
+    if step > 0 and refine_steps > 0:
+        low, high = max(0.0, poles_s[best] - step), poles_s[best] + step
+        pole_s = golden(lambda tau: best_for_pole(tau)[0], low, high, refine_steps)
+        refined = best_for_pole(pole_s)
+        if refined[0] < results[best][0]:
+            results[best] = refined
+    residual, found = results[best]
+    if found is None or residual == math.inf or found[3] < 0:
+        raise FitError("no comparator fits the ramps")
+    pole_s, area, exponent, delay = found
+    return pole_s, area, exponent, delay, math.sqrt(residual / len(ramps))
 
 
 def hysteresis_step(rows, before=(20e-9, 2e-9), after=10e-9):
@@ -430,8 +468,8 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
     if len(poles) != 4:
         raise FitError(f"{len(poles)} poles, the model takes 4")
 
-    area, exponent, delay, hysteresis = comparator
-    if not 0 <= delay < 10e-9 or area < 0 or exponent <= 0:
+    pole, area, exponent, delay, hysteresis = comparator
+    if not 0 <= delay < 10e-9 or area < 0 or exponent <= 0 or pole < 0:
         raise FitError(f"comparator delay {delay} s, area {area} or exponent {exponent} is out of reach")
 
     charges = sorted(energy)
@@ -461,6 +499,7 @@ def parameters(timing, transfer, comparator, energy, ota, gate_ns):
         "threshold_v": (timing["quiet_thr0"] - timing["trip_thr0"])
                        - (timing["quiet_thr1"] - timing["trip_thr1"]),
         "hysteresis_v": hysteresis,
+        "comparator_pole_ns": pole * 1e9,
         "comparator_area": area * 1e9,
         "comparator_exponent": exponent,
         "comparator_delay_ns": delay * 1e9,

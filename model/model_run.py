@@ -112,15 +112,16 @@ def simulate(root, workdir, supply):
 def fit(workdir, corner, timing, energy, ota):
     """Model parameters from the runs, written to model.params"""
     ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}")) for rate in RAMP_RATES]
-    area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
+    pole, area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
     hysteresis = model_fit.hysteresis_step(model_fit.read_waveform(os.path.join(workdir, "hysteresis")))
-    print(f"model: comparator area {area * 1e9:.4g} V^{exponent:.3f} ns, delay {delay * 1e12:.1f} ps, "
+    print(f"model: comparator pole {pole * 1e12:.0f} ps, area {area * 1e9:.4g} V^{exponent:.3f} ns, "
+          f"delay {delay * 1e12:.1f} ps, "
           f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps")
     points = model_fit.read_transfer(os.path.join(workdir, "transfer"))
     band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
     transfer = model_fit.fit_transfer(band)
     print(f"model: transfer fit rms log error {transfer['rms_log_error']:.4f}")
-    values = model_fit.parameters(timing, transfer, (area, exponent, delay, hysteresis), energy, ota, GATE_NS)
+    values = model_fit.parameters(timing, transfer, (pole, area, exponent, delay, hysteresis), energy, ota, GATE_NS)
     params = os.path.join(workdir, "model.params")
     model_fit.write_parameters(params, values, f"Model parameters at {corner}, fitted by model/model_run.py")
     return params

@@ -28,16 +28,17 @@ def reference_crossing(p, code, charge_pc, step=0.5e-12):
     static = p["offset_v"] + p["lsb_v"] * (code - 32) - p["threshold_v"]
     area = p["comparator_area"] * 1e-9
     exponent = p["comparator_exponent"]
-    taus = [p[name] * 1e-9 for name in ("input_pole_ns", "mirror_pole_ns", "cascode_pole_ns", "load_pole_ns")]
-    nodes = [0.0, 0.0, 0.0, static]
+    taus = [p[name] * 1e-9 for name in ("input_pole_ns", "mirror_pole_ns", "cascode_pole_ns", "load_pole_ns",
+                                         "comparator_pole_ns")]
+    nodes = [0.0, 0.0, 0.0, static, static]
     drive = -area
     time = 0.0
     while time < 20e-9:
         current = charge_pc * 1e-12 / 31e-9 * (math.exp(-time / 38e-9) - math.exp(-time / 7e-9))
-        inputs = [current, nodes[0], nodes[1], p["transimpedance_ohm"] * nodes[2] + static]
-        for k in range(4):
+        inputs = [current, nodes[0], nodes[1], p["transimpedance_ohm"] * nodes[2] + static, nodes[3]]
+        for k in range(5):
             nodes[k] += step * (inputs[k] - nodes[k]) / taus[k]
-        rate = math.copysign(abs(nodes[3]) ** exponent, nodes[3])
+        rate = math.copysign(abs(nodes[4]) ** exponent, nodes[4])
         drive = min(area, max(-area, drive + step * rate))
         time += step
         if drive >= 0:

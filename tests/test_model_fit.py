@@ -102,42 +102,54 @@ class WorstDifference(unittest.TestCase):
             model_fit.worst_difference({10: 1.0}, {40: 1.0})
 
 
-def ramp_rows(slope, area, delay, trip=0.0, start=-0.005, exponent=0.3):
-    """Load ramp from start at slope (V/s) and the edge of an integrating
-    comparator of the given area, exponent and delay, sampled every 5 ps"""
-    crossing = (trip - start) / slope
-    edge = crossing + ((exponent + 1) * area / slope ** exponent) ** (1 / (exponent + 1)) + delay
-    rows = []
-    for k in range(int((edge + 2e-9) / 5e-12)):
-        time = k * 5e-12
-        rows.append((time, start + slope * time, 0.5 if time >= edge else -0.5))
-    return rows
+def comparator_rows(slope, pole, area, exponent, delay, trip=0.0, start=-0.005):
+    """Load ramp from 1 ns and the edge of a comparator with an input pole,
+    from the fit's own pole and integral, sampled every 20 ps"""
+    rows = [(k * 2e-11, start + slope * max(k * 2e-11 - 1e-9, 0.0), -0.5)
+            for k in range(int((1e-9 + 2 * (trip - start) / slope + 3e-9) / 2e-11))]
+    filtered = model_fit.pole_filtered(rows, pole)
+    crossing = model_fit.crossing(filtered, 0, trip, True)
+    edge = model_fit.turn_time(filtered, trip, crossing, area, exponent) + delay
+    return [(t, v, max(-0.5, min(0.5, (t - edge) / 1e-10))) for t, v, _ in rows]
+
+
+def edge_of(rows):
+    return model_fit.crossing(rows, 1, 0.0, True)
+
+
+GRID = (0.0, 0.45e-9)
+SLOPES = (2e6, 5e6, 1e7, 2e7)
 
 
 class Comparator(unittest.TestCase):
-    def test_recovers_area_and_delay(self):
-        print("comparator fit: ramps of a known area and delay")
-        ramps = [ramp_rows(slope, 2e-10, 0.3e-9) for slope in (2e6, 6e6, 2e7, 6e7)]
-        area, exponent, delay, residual = model_fit.fit_comparator(ramps, 0.0)
-        self.assertAlmostEqual(exponent, 0.3, delta=0.01)
-        self.assertAlmostEqual(delay / 0.3e-9, 1.0, delta=0.03)
-        self.assertLess(residual, 2e-12)
+    def check_prediction(self, truth, trip=0.0):
+        ramps = [comparator_rows(slope, *truth, trip=trip) for slope in SLOPES]
+        pole, area, exponent, delay, residual = model_fit.fit_comparator(ramps, trip, GRID, refine_steps=0)
+        self.assertLess(residual, 3e-12)
+        # a ramp the fit has not seen
+        unseen = comparator_rows(3.5e6, *truth, trip=trip)
+        predicted = comparator_rows(3.5e6, pole, area, exponent, delay, trip=trip)
+        self.assertAlmostEqual(edge_of(predicted), edge_of(unseen), delta=5e-12)
+        return pole, delay
 
-    def test_recovers_a_linear_comparator(self):
-        ramps = [ramp_rows(slope, 4e-13, 0.8e-9, exponent=1.0) for slope in (2e6, 6e6, 2e7)]
-        area, exponent, delay, _ = model_fit.fit_comparator(ramps, 0.0)
-        self.assertAlmostEqual(exponent, 1.0, delta=0.02)
-        self.assertAlmostEqual(delay / 0.8e-9, 1.0, delta=0.02)
+    def test_integrating_comparator(self):
+        print("comparator fit: ramps of a known area, exponent and delay")
+        pole, delay = self.check_prediction((0.0, 2e-10, 0.3, 0.3e-9))
+        self.assertLess(pole, 0.15e-9)
+
+    def test_comparator_behind_a_pole(self):
+        print("comparator fit: ramps through a known input pole")
+        self.check_prediction((0.45e-9, 2e-11, 0.55, 0.05e-9))
 
     def test_trip_moves_the_crossing(self):
-        ramps = [ramp_rows(slope, 2e-10, 0.3e-9, trip=0.002) for slope in (2e6, 6e6, 2e7)]
-        area, exponent, delay, _ = model_fit.fit_comparator(ramps, 0.002)
-        self.assertAlmostEqual(delay / 0.3e-9, 1.0, delta=0.06)
+        self.check_prediction((0.0, 2e-10, 0.3, 0.3e-9), trip=0.002)
+        ramps = [comparator_rows(slope, 0.0, 2e-10, 0.3, 0.3e-9, trip=0.002) for slope in SLOPES]
+        self.assertGreater(model_fit.fit_comparator(ramps, 0.0, GRID, refine_steps=0)[4], 10e-12)
 
     def test_no_edge_fails(self):
         rows = [(k * 1e-11, k * 1e-4, -0.5) for k in range(100)]
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_comparator([rows, rows, rows], 0.0)
+            model_fit.fit_comparator([rows] * 4, 0.0, GRID, refine_steps=0)
 
     def test_hysteresis_step(self):
         print("comparator fit: hysteresis step on a ramp")
@@ -195,7 +207,7 @@ class Parameters(unittest.TestCase):
         transfer = {"gain": 11000.0, "poles_s": [30e-9, 2.4e-9, 0.8e-9, 0.3e-9]}
         energy = {0.0: [0.78, 0.776, 0.1], 10.0: [0.78, 0.7593, 0.5], 250.0: [0.78, 0.3585, 1.1]}
         ota = {"ota_out": 0.36, "ota_gain": 80.0, "ota_lowest": 0.05}
-        comparator = (2e-10, 0.3, 0.8e-9, 0.002)
+        comparator = (0.5e-9, 2e-10, 0.3, 0.8e-9, 0.002)
         return model_fit.parameters(timing, transfer, comparator, energy, ota, 320.0)
 
     def test_levels_and_signs(self):
@@ -210,6 +222,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["energy_step_2_v"], -0.4175)
         self.assertAlmostEqual(values["integrator_gain_v_per_c"] * 240e-12 / 0.4008, 1.0)
         self.assertAlmostEqual(values["load_limit_v"], 1.1004)
+        self.assertAlmostEqual(values["comparator_pole_ns"], 0.5)
         self.assertAlmostEqual(values["comparator_area"], 0.2)
         self.assertAlmostEqual(values["comparator_exponent"], 0.3)
         self.assertAlmostEqual(values["comparator_delay_ns"], 0.8)
@@ -220,7 +233,7 @@ class Parameters(unittest.TestCase):
     def test_inverted_transfer_fails(self):
         timing = model_fit.timing_values(TIMING_LOG)
         with self.assertRaises(model_fit.FitError):
-            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 4}, (0, 1, 0, 0), {}, {}, 320.0)
+            model_fit.parameters(timing, {"gain": -1.0, "poles_s": [1e-9] * 4}, (0, 0, 1, 0, 0), {}, {}, 320.0)
 
 
 if __name__ == "__main__":
