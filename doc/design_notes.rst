@@ -544,6 +544,90 @@ Comparator placed compactly
 Run time on the extracted core
    Magic extracts every finger as a device of its own, 1505 in all against 84 in the schematic, and the channel's ``walk`` at tt took 17 minutes on that netlist against 2 on the schematic. With all 120 runs of ``threshold`` on it, a CI run did not finish in two hours. ``layout/extract.tcl`` now extracts the flattened core with wiring capacitance, and ``layout/merge_fingers.py`` joins the fingers of one size between the same nets into one device whose width, finger count and junction areas and perimeters add up, drops shorted dummies (114) and sums parallel wiring capacitors. The result has 62 MOS, 44 resistors and 520 capacitors with 5.61 pF of wiring. signoff matches it against the schematic and simulates it through the core's ``extracted`` key. On it, ``walk`` at tt took 2 min 53 s and ``threshold`` at tt (30 samples) 18.6 CPU minutes, 37 s a sample.
 
+Model
+-----
+
+``model/hesper_trim_model.sv`` is a real-number model of the channel for the logic's bench and for records too long for the transistors. It is evaluated on a fixed 10 ps step wherever an edge can come, on a 0.2 ns step while the load difference is far from the trip, and not at all while the channel is quiet. Each pole is solved exactly for an input that moves linearly over the step, and the comparator's turn is placed inside the step, so a trig edge lands within 2 ps of a reference integration on a 0.5 ps step (``tests/test_model.py``).
+
+Equations
+   The SiPM pulse started by ``pulse(Q)`` is i(t) = Q (e^(-t/38 ns) - e^(-t/7 ns)) / 31 ns. It passes four real poles in cascade: the input pole (320 pF times the loop the photocurrent sees), the mirror pole, the pole between the timing copy and the loads, and the load pole. The load difference is
+
+   v = R i_k + V_off + V_lsb (code - 32) - V_thr thr_en,
+
+   filtered by the load pole and held below V_limit, where i_k is the current after the cascode pole and R the transimpedance. The comparator sees v through its own input pole as v_c and integrates s' = sgn(v_c - V_trip) abs(v_c - V_trip)^n, held within +-A, and ``trig`` follows the sign of s after t_d. V_trip is 0, or -V_hys while ``trig`` and ``hyst_en`` are high. ``cmp_rst`` holds s at -A and ``trig`` low. With n = 1 this is a preamplifier with one pole and a second stage that integrates its current. A static overdrive of 1 mV turns it within 7 ns at every corner, so the calibration's wait of 40 ns after ``cmp_rst`` sees every code that fires. The integrator collects q, the current after the mirror pole, while ``int_gate`` is high and ``int_rst`` low, and gives
+
+   vint = V_reset + V_ped t_open / t_gate + T(q),
+
+   held at or above V_low, where T is the measured table of the vint step against charge, interpolated linearly, proportional to q below its first entry and continued with the best line's slope beyond its last. ``int_rst`` holds vint at V_reset.
+
+Where the parameters come from
+   ``model/model_run.py`` is the ``model`` bench of ``signoff/hesper_trim.toml``. At each corner it runs the decks of ``benches/model/`` on the channel (extracted core, the other blocks from their schematics) with ngspice, one after another, fits the parameters, writes ``model.params`` into the run's folder, and runs the model's charge sweep (``model/model_bench.sv``) in Icarus. ``make model-params`` writes the fit at tt to ``tests/cases/model_tt.params`` for the logic's bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Parameters
+        - Run
+        - Fit
+      * - ``offset_v``, ``lsb_v``, ``threshold_v``
+        - ``timing``: trim search, operating points at the trimmed code with the threshold off and on and at the next code, DC sweeps of a test current at the pins across the trip
+        - load difference less the comparator's trip in the same threshold state; the DAC's line runs through the trimmed code and the next, and ``offset_v`` is that line at code 32
+      * - ``transimpedance_ohm`` and the four poles
+        - ``timing``: AC from a source beside the SiPM's photocurrent to the loads, trimmed code, threshold on, comparator held in reset
+        - gain and four real poles on the complex logarithm, 100 kHz to 300 MHz, Levenberg-Marquardt
+      * - ``comparator_pole_ns``, ``comparator_area``, ``comparator_exponent``, ``comparator_delay_ns``
+        - ``timing``: four current ramps into the loads (2 to 22 mV/ns at the crossing), threshold and hysteresis on
+        - pole on a 0.2 ns grid refined around its best point, exponent and area searched for each pole, delay the mean remainder from the turn to the edge
+      * - ``hysteresis_v``
+        - ``timing``: slow ramp into the loads (0.2 mV/ns)
+        - step of the load difference 10 ns after ``trig`` rises, less the ramp's own line
+      * - ``reset_level_v``, ``pedestal_v``, energy table, ``integrator_gain_v_per_c``, ``load_limit_v``
+        - ``energy1``, ``energy2``: the channel at 0 and eleven charges from 10 to 250 pC, gate opened 2 ns after onset for 320 ns, vint read 5 ns after it closes
+        - vint step less the quiet gate's, best-line slope, highest load difference
+      * - ``swing_low_v``
+        - ``ota``: the OTA with its inverting input 0.1 V above the reference
+        - output level
+      * - figure ``ota_gain_bottom_db``
+        - ``ota``: open-loop gain at 10 Hz with the output held at vint of 250 pC
+        -
+
+   The crossing times of the transistors come from ``crossing``: the channel at the trimmed code with threshold and hysteresis on, as in the walk bench, one transient for each of 10, 40, 100, 160, 200 and 250 pC, each stopped once ``trig`` is high. A crossing time is the ``trig`` edge after the pulse onset. ``energy_inl_pct`` is the worst deviation of the model's vint from its least-squares line over the eleven charges, in percent of full scale, which is the line's change from no charge to 250 pC. ``crossing_error_ps`` is the worst absolute difference of the six crossing times.
+
+Figures
+   From ``signoff sim signoff/hesper_trim.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit c0b7cdf: the model with its parameters fitted at each corner, against the channel with the extracted core and the other blocks from their schematics. The limits are the specification's (1 % of full scale, 50 ps). CPU time is that of ngspice, Icarus and the fit, about 10 minutes of wall time for the four corners on two cores.
+
+   ======== ============== ================= =================== ======================== ====== ========
+   Corner   energy_inl_pct crossing_error_ps Worst crossing at   ota_gain_bottom_db       Code   CPU, min
+   ======== ============== ================= =================== ======================== ====== ========
+   tt       0.966          29.0              250 pC              78.07 at vint = 0.425 V  33     4.8
+   ss_hot   1.426          13.8              10 pC               74.84 at 0.388 V         28     4.4
+   ss_cold  0.931          7.9               250 pC              78.34 at 0.382 V         26     5.1
+   ff_cold  0.813          39.3              250 pC              79.87 at 0.463 V         36     4.1
+   ======== ============== ================= =================== ======================== ====== ========
+
+   The model's search ends on the transistors' code at every corner. The energy INL follows the transistors' own table (1.429 % at ss_hot when computed from the table directly), so the miss at ss_hot is the energy path's. Its gain falls from 1.372 mV/pC at 10 pC to 1.262 mV/pC at 250 pC there (1.522 to 1.428 at tt), which is the energy copy's compression (see Energy copy compressed). With full scale taken as the line's span over 10 to 250 pC instead of from no charge, tt reads 1.005 %.
+
+Comparator delay as a plain integral
+   A comparator that integrates its overdrive (n = 1) and then waits a fixed delay left 31 ps rms over the four ramps at tt (area 0.81 mV ns, delay 604 ps), because the measured delay falls from 1485 to 833 ps between 2.0 and 21.3 mV/ns, about as slope^-0.24 rather than slope^-0.5. With the exponent fitted as well (0.293 at tt) the ramps agreed within 6.4 ps rms.
+
+Comparator delay at ff_cold
+   At ff_cold the same ramps gave 1059, 979, 847 and 705 ps at 1.9, 4.9, 10.4 and 21.7 mV/ns, which flattens towards slow ramps where tt keeps rising. The integral alone fitted them with 31 ps rms, and the model then crossed 6 to 65 ps late over the charge sweep (``crossing_error_ps`` 64.7). Ramps injected at the pins instead of the loads gave the same delay at the slowest and the fastest ramp within 8 ps, so the way the ramp enters was not the cause. An input pole ahead of the integral (0.93 ns at ff_cold) fits the ramps within 3.8 ps rms and gives 39.3 ps on the sweep. At tt it moves the worst crossing difference from 9.2 to 29.0 ps, because the pole and the exponent trade against each other over four ramps, so the fit is not unique.
+
+DAC line from the end codes
+   With ``lsb_v`` taken from codes 0 and 63 (4.66 mV at ss_cold) the model's search ended on code 25 at ss_cold against the transistors' 26, because the step between codes 26 and 32 is 4.79 mV there and code 26 sat only 0.69 mV below the trip. The model then crossed up to 300 ps late. The line now runs through the trimmed code and the next, and the codes agree at every corner. ``offset_v`` is then the line's value at code 32, which at ss_cold is 0.24 mV below the quiet load difference measured there.
+
+Three front-end poles
+   With the input, mirror and load poles alone the model crossed 56 to 68 ps early at 10 to 100 pC at tt. Above 300 MHz the measured transfer carried 90 ps of phase delay that three poles cannot give (-319 degrees at 1.1 GHz). A fourth pole, the cascode pole between the timing copy and the loads, brought the difference to 6 to 13 ps. The fit ends at 300 MHz, because up to 1 GHz it favours the range above the crossing's content and left the model 28 to 44 ps early.
+
+Hysteresis read as a trip
+   The hysteresis source steers into the loads once ``trig`` is high, so on a slow ramp the comparator falls at the same load difference at which it rose, and a trip-shift reading gave 0.4 mV. It is read as the 7.6 mV step of the load difference instead, which the model applies as a lower trip.
+
+Edge after a short delay
+   The comparator's fixed delay (6 ps at tt) is shorter than the 10 ps step, so an edge found at the end of its step was already due and came up to 4 ps late. The step is now shortened ahead of a predicted turn.
+
+Crossing runs
+   The first crossing deck ran 15 ns at a 5 ps step after an onset at 5 ns and took 276 s at tt. Each transient now stops once ``trig`` is high, with the onset at 2 ns and a 10 ps step, which takes 66 s and gives the same crossing times within 0.1 ps.
+
 Crossed corners
 ---------------
 

@@ -167,8 +167,10 @@ def main():
     except (RunError, model_fit.FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in ngspice, Icarus and vvp")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model: {(children.ru_utime + children.ru_stime) / 60:.1f} CPU minutes in ngspice, Icarus and vvp, "
+          f"{(own.ru_utime + own.ru_stime) / 60:.1f} in the fit")
     return 0
 
 

@@ -238,3 +238,18 @@ class Parameters(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Decks(unittest.TestCase):
+    def test_compose_includes_and_settings(self):
+        print("decks: includes made absolute, settings at the top of .control")
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import model_run
+        template = "Title\n.include benches/sipm.spice\n.control\n.include benches/common/trip.ctl\n.endc\n"
+        text = model_run.compose(template, "/root", "/h.spice", "/n.spice", {"code": 33})
+        lines = text.split("\n")
+        self.assertEqual(lines[:4], ["Title", ".include /h.spice", ".include /n.spice",
+                                     ".include /root/benches/sipm.spice"])
+        self.assertEqual(lines[4:8], [".control", "set num_threads=1", "set code = 33",
+                                      ".include /root/benches/common/trip.ctl"])
+        self.assertTrue(text.endswith(".end\n"))
