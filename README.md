@@ -99,6 +99,7 @@ After reset release the logic holds the integrator in reset, drives `thr_en` and
 | `layout/` | the Magic script that draws the core (input stage, splitter and comparator), its extraction and the finger merge |
 | `rtl/` | `hesper_ctrl`, the calibration and event logic |
 | `flow/` | the stock OpenROAD flow of `hesper_ctrl`: its configuration, constraints, timing script and the measurement of its reports |
+| `model/` | the channel's real-number model, its charge-sweep bench, and the `model` bench that fits it to block runs at each corner |
 | `benches/` | ngspice benches, the bench SiPM, and the bench wrappers that run the logic in d_cosim |
 | `scripts/` | measurements that read bench output, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
