@@ -620,7 +620,7 @@ Three front-end poles
    With the input, mirror and load poles alone the model crossed 56 to 68 ps early at 10 to 100 pC at tt. Above 300 MHz the measured transfer carried 90 ps of phase delay that three poles cannot give (-319 degrees at 1.1 GHz). A fourth pole, the cascode pole between the timing copy and the loads, brought the difference to 6 to 13 ps. The fit ends at 300 MHz, because up to 1 GHz it favours the range above the crossing's content and left the model 28 to 44 ps early.
 
 Hysteresis read as a trip
-   The hysteresis source steers into the loads once ``trig`` is high, so on a slow ramp the comparator falls at the same load difference at which it rose, and a trip-shift reading gave 0.4 mV. It is read as the 7.6 mV step of the load difference instead, which the model applies as a lower trip.
+   The hysteresis source steers into the loads once ``trig`` is high, so on a slow ramp up and down at tt the load difference at the falling edge lay only 0.7 mV below that at the rising edge, most of it the comparator's own lag. It is read as the 7.6 mV step of the load difference instead, which the model applies as a lower trip.
 
 Edge after a short delay
    The comparator's fixed delay (6 ps at tt) is shorter than the 10 ps step, so an edge found at the end of its step was already due and came up to 4 ps late. The step is now shortened ahead of a predicted turn.

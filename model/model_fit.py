@@ -4,8 +4,6 @@ import bisect
 import math
 import re
 
-NUMBER = r"([-+0-9.eE]+|\S+)"
-
 
 class FitError(Exception):
     pass
@@ -87,57 +85,6 @@ def energy_values(text, charges):
 
 def ota_values(text):
     return {name: single(text, name) for name in ["ota_out", "ota_gain", "ota_lowest"]}
-
-
-def nelder_mead(cost, start, scale, iterations=4000, tolerance=1e-12):
-    """Minimise cost from start with a simplex of the given scale"""
-    size = len(start)
-    simplex = [list(start)]
-    for k in range(size):
-        point = list(start)
-        point[k] += scale[k]
-        simplex.append(point)
-    values = [cost(point) for point in simplex]
-    for _ in range(iterations):
-        order = sorted(range(size + 1), key=lambda i: values[i])
-        simplex = [simplex[i] for i in order]
-        values = [values[i] for i in order]
-        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + tolerance):
-            break
-        centre = [sum(point[k] for point in simplex[:-1]) / size for k in range(size)]
-
-        def toward(factor):
-            return [centre[k] + factor * (simplex[-1][k] - centre[k]) for k in range(size)]
-
-        reflected = toward(-1.0)
-        reflected_value = cost(reflected)
-        if reflected_value < values[0]:
-            expanded = toward(-2.0)
-            expanded_value = cost(expanded)
-            if expanded_value < reflected_value:
-                simplex[-1], values[-1] = expanded, expanded_value
-            else:
-                simplex[-1], values[-1] = reflected, reflected_value
-        elif reflected_value < values[-2]:
-            simplex[-1], values[-1] = reflected, reflected_value
-        else:
-            contracted = toward(0.5)
-            contracted_value = cost(contracted)
-            if contracted_value < values[-1]:
-                simplex[-1], values[-1] = contracted, contracted_value
-            else:
-                for i in range(1, size + 1):
-                    simplex[i] = [simplex[0][k] + 0.5 * (simplex[i][k] - simplex[0][k]) for k in range(size)]
-                    values[i] = cost(simplex[i])
-    best = min(range(size + 1), key=lambda i: values[i])
-    return simplex[best], values[best]
-
-
-def pole_transfer(frequency, gain, poles_s):
-    response = complex(gain)
-    for tau in poles_s:
-        response /= 1 + 2j * math.pi * frequency * tau
-    return response
 
 
 def solve(matrix, vector):

@@ -10,11 +10,18 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_fit  # noqa: E402
 
 
+def pole_transfer(frequency, gain, poles_s):
+    response = complex(gain)
+    for tau in poles_s:
+        response /= 1 + 2j * math.pi * frequency * tau
+    return response
+
+
 def poles_response(gain, taus):
     points = []
     for k in range(61):
         frequency = 1e5 * 10 ** (k / 20)
-        response = model_fit.pole_transfer(frequency, gain, taus)
+        response = pole_transfer(frequency, gain, taus)
         points.append((frequency, abs(response), math.degrees(math.atan2(response.imag, response.real))))
     # unwrap the phase as ngspice's cph does
     unwrapped, previous = [], None
