@@ -47,7 +47,7 @@ module hesper_trim_model (
     localparam real STEP_NS = 0.01;
     localparam real COARSE_NS = 0.2;
     localparam real NEAR_V = 0.001;
-    localparam int MAX_ENTRIES = 64;
+    localparam int MAX_ENTRIES = 96;
     localparam int MAX_CHARGES = 32;
 
     // Parameter file
