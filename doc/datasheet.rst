@@ -131,6 +131,10 @@ The input impedance of each pin from 1 to 100 MHz (``zin`` bench, threshold curr
 
 .. image:: zin_frequency.png
 
+The integrator output after the gate against charge from 10 to 250 pC, and each point's deviation from the best straight line in percent of full scale (``model`` bench, the real-number model with its parameters from block runs at each corner). The energy INL row is the largest of these deviations. The output falls with charge from V_ref, so a larger charge gives a lower ``vint``:
+
+.. image:: vint_charge.png
+
 The load difference for one photoelectron and for a 200 pC pulse in the whole channel at tt (``channel`` bench, trimmed code, threshold and hysteresis on). Note that a firing comparator kicks its own loads by about 0.7 V_pe after the edge:
 
 .. image:: load_waveforms.png

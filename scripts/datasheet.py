@@ -9,7 +9,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import channel_figures  # noqa: E402
+import model_fit  # noqa: E402
 import walk_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -129,6 +131,27 @@ def walk_delays(spec, corner):
     except walk_figures.BenchError as error:
         raise DatasheetError(f"{path}: {error}")
     return found["trig_delay"]
+
+
+def model_sweep(spec, corner):
+    """The model's vint against charge at a corner, and each point's deviation
+    from the least-squares line in % of full scale, as energy_inl takes it."""
+    path = os.path.join(spec, "model", corner, "model.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+        charges = sorted(float(m) for m in re.findall(r"^charge_pc = (\S+) ", text, re.M))
+        found = model_fit.model_values(text, charges)
+        vint = [found[round(q, 6)][1] for q in charges]
+        slope, intercept = model_fit.best_line(charges, vint)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    except model_fit.FitError as error:
+        raise DatasheetError(f"{path}: {error}")
+    if not charges:
+        raise DatasheetError(f"{path}: no charges")
+    span = abs(slope) * max(charges)
+    return charges, vint, [100.0 * (v - (slope * q + intercept)) / span for q, v in zip(charges, vint)]
 
 
 def table(path):
@@ -337,6 +360,21 @@ def plots(spec, folder):
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3, which="both")
     save(figure, folder, "zin_frequency.png")
+
+    # Integrator output against charge, from the model at each corner
+    figure, axes = pyplot.subplots(1, 2, figsize=(7, 3))
+    for corner in CORNERS:
+        charges, vint, inl = model_sweep(spec, corner)
+        axes[0].plot(charges, vint, "o-", markersize=3, label=corner)
+        axes[1].plot(charges, inl, "o-", markersize=3, label=corner)
+    axes[0].set_xlabel("charge (pC)")
+    axes[0].set_ylabel("vint after the gate (V)")
+    axes[1].set_xlabel("charge (pC)")
+    axes[1].set_ylabel("deviation from the best line (% of full scale)")
+    for axis in axes:
+        axis.legend(fontsize=7)
+        axis.grid(alpha=0.3)
+    save(figure, folder, "vint_charge.png")
 
     # Load difference for one photoelectron and for 200 pC
     channel = table(os.path.join(spec, "channel", "tt", "channel.txt"))

@@ -100,6 +100,36 @@ class Printed(unittest.TestCase):
                 datasheet.one_printed(path, "vpe_mv")
 
 
+class ModelSweep(unittest.TestCase):
+    def write(self, folder, lines):
+        path = os.path.join(folder, "model", "tt")
+        os.makedirs(path)
+        with open(os.path.join(path, "model.log"), "w") as handle:
+            handle.write("code = 33\n" + "".join(lines))
+
+    def test_straight_line_and_one_bump(self):
+        with tempfile.TemporaryDirectory() as folder:
+            # vint falls 2 mV/pC from 0.8 V; 100 pC sits 2 mV high
+            values = {0: 0.8, 50: 0.7, 100: 0.602, 150: 0.5, 200: 0.4}
+            self.write(folder, [f"charge_pc = {q} crossing_ns = 2.0 vint_v = {v}\n" for q, v in values.items()])
+            charges, vint, inl = datasheet.model_sweep(folder, "tt")
+            self.assertEqual(charges, [0, 50, 100, 150, 200])
+            self.assertAlmostEqual(vint[2], 0.602)
+            # Line through the points: slope -1.9996 mV/pC; the bump is the largest deviation
+            worst = max(range(5), key=lambda k: abs(inl[k]))
+            self.assertEqual(worst, 2)
+            self.assertGreater(inl[2], 0.3)
+            self.assertLess(inl[2], 0.5)
+
+    def test_missing_and_garbled_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.model_sweep(folder, "tt")
+            self.write(folder, ["charge_pc = 10 crossing_ns = 2.0 vint_v = fast\n"])
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.model_sweep(folder, "tt")
+
+
 class Tables(unittest.TestCase):
     def test_sources_and_sigma(self):
         text = datasheet.performance_table(
