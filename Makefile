@@ -92,7 +92,7 @@ sim: netlists layout $(VVP)
 
 test:
 	@passed=0; failed=0; \
-	for stage in netlists layout rtl unit signoff; do \
+	for stage in netlists layout rtl unit signoff datasheet; do \
 	    echo "== $$stage"; \
 	    if $(MAKE) --no-print-directory $$stage; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "stage $$stage failed"; fi; \
 	done; \
