@@ -35,8 +35,12 @@ ctrig trig 0 10f
 cvint vint 0 1p
 
 * Search and sweep logic in Icarus, behind bridges with real edges and a driver impedance
+* One switching level at half the supply: a comparator that sits at its trip
+* can leave trig between two levels, which a bridge with a band reads as
+* unknown, and the unknown then stays in the vote's counters, while a real
+* synchroniser settles to one level or the other
 aadc [rst_n trig] [drst dtrig] adc
-.model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 acal [drst dtrig] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone
 + de5 de4 de3 de2 de1 de0 df5 df4 df3 df2 df1 df0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_bench.vvp"]
@@ -57,7 +61,7 @@ rdrst bcmp_rst cmp_rst 500
 rdgate bgate int_gate 500
 rdint bint_rst int_rst 500
 
-.tran 1n {trel+8.8u}
+.tran 1n {trel+12u}
 
 * Run the tran card, since an op before it would start the co-simulator twice,
 * and stop once the sweep is done. Stop above the highest half-supply level

@@ -387,6 +387,14 @@ CPU budget of a CI run
    ota_loop     4     1            0.2           3
    ============ ===== ============ ============= ==============
 
+Calibration samples stalled by an unknown trig
+   After the energy copies changed, the core's device list changed too, so every mismatch sample of the CI run is a different draw. The first CI run on it gave no figure for ``calibration`` at ff_cold sample 2 and ss_cold sample 2. At ff_cold sample 2 the search reached code 46, where the comparator sits at its trip with hysteresis off and ``trig`` chatters at levels between 0.36 and 1.0 V. The bridge into the logic read that band (0.3 to 0.7 VDD) as unknown, the unknown entered the vote's counters through the synchroniser, and the vote never ended, so the code stayed at 46 for microseconds and ``sweep_done`` never rose (a run 12 us long stalled the same way, and took 10 minutes). A real synchroniser settles to one level, so the bridge now switches at half the supply with no band.
+
+   At ss_cold sample 2 the co-simulated transient never starts. Its operating point fails in gmin and source stepping and is found only by ngspice's transient fallback, and the fallback repeats until the run is aborted. The ``threshold`` and ``headroom`` benches solve the same sample without a fallback. More iterations with 100 gmin and source steps, Gear integration, no initial condition on the coupling and the single-level bridge each left it failing, and the cause was not found.
+
+Model bench run time
+   A planted fault is run with two workers, so the ``model`` bench under ``feedback_cap_one_unit`` ran its four corners two at a time, 9.2 minutes at the end of a CI run that took 33 min 11 s. The bench now runs its start-up search on operating points first and then the timing, crossing and two energy runs side by side, which takes a corner from about 4.6 to about 3 minutes of wall time with the same figures (tt and ff_cold checked). The benches are also listed longest first in ``signoff/hesper_trim.toml``.
+
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
 

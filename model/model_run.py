@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs on transistors, the model's parameters, and its figures"""
 
+import concurrent.futures
 import os
 import resource
 import subprocess
@@ -85,22 +86,29 @@ def run_model(root, workdir, params, charges):
 
 def simulate(root, workdir, supply):
     """Block runs at this corner, one after another, parsed"""
-    # Trim, DAC, front end and comparator
-    timing = model_fit.timing_values(run_deck("timing", root, workdir, {}))
-    code = timing["code"]
+    # Start-up search on operating points
+    code = int(model_fit.single(run_deck("trim", root, workdir, {}), "code"))
 
-    # Transistor crossing times at the trimmed code
+    # DAC, front end, comparator, crossing times and the energy transfer at the
+    # trimmed code. The four runs depend only on the code, so they run side by
+    # side: the bench ends sooner where it is the last of a sign-off, as under
+    # a planted fault.
     charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
-    text = run_deck("crossing", root, workdir, {"code": code, "charges": f"( {charges} )"})
-    crossings = model_fit.crossing_values(text, CROSSING_CHARGES_PC)
-
-    # Energy transfer in two runs
-    energy = {}
+    jobs = [("timing", {"code": code}, "timing"),
+            ("crossing", {"code": code, "charges": f"( {charges} )"}, "crossing")]
     for part, group in enumerate(ENERGY_CHARGES_PC):
         charges = " ".join(f"{q}p" for q in group)
         settings = {"code": code, "supply": supply, "gate_delay": f"{GATE_DELAY_NS}n",
                     "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
-        text = run_deck("energy", root, workdir, settings, f"energy{part + 1}")
+        jobs.append(("energy", settings, f"energy{part + 1}"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        texts = list(pool.map(lambda job: run_deck(job[0], root, workdir, job[1], job[2]), jobs))
+    timing = model_fit.timing_values(texts[0])
+    if timing["code"] != code:
+        raise RunError(f"the timing run took code {timing['code']}, the search gave {code}")
+    crossings = model_fit.crossing_values(texts[1], CROSSING_CHARGES_PC)
+    energy = {}
+    for group, text in zip(ENERGY_CHARGES_PC, texts[2:]):
         energy.update(model_fit.energy_values(text, group))
 
     # OTA at the full-scale level of vint

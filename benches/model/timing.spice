@@ -15,7 +15,9 @@ iramp_c 0 xdut.tim_c pwl(0 0 1n 0 {1n+span} {rate*span} {1n+2*span} 0)
 iramp_a xdut.tim_a 0 pwl(0 0 1n 0 {1n+span} {rate*span} {1n+2*span} 0)
 
 .control
-.include benches/common/trim_search.ctl
+* Trimmed code from the model bench's own search run
+alter vcode dc = $code
+echo "code = $code"
 set trimmed = $code
 
 * Quiet load difference at the trimmed code, threshold off and on, and at

@@ -13,7 +13,7 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner on the schematics: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. Two binding rows are still open and stand on the pending list with their figures. Walk is 159 to 185 ps against 150 ps, set by the front end's timing mirror. The trimmed threshold spread is not measured, because most ss_cold samples of the threshold bench fail their operating point, and at the other corners a few samples lie beyond the trim range, because the DAC's LSB still follows the planned untrimmed sigma of 1.3 photoelectrons rather than the measured 1.8 (see the design notes). The model, the logic's own benches, the drawn core and the planted faults are not built yet. Every figure below is from the schematics.
+RESULTS_PARAGRAPH
 
 <!-- results begin: written by scripts/readme_results.py -->
 From `make test` run by `.ci/run` in a fresh clone of commit f6914ac on 2026-12-20: `signoff run signoff/hesper_trim.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS, and the whole CI run took 19 minutes on 8 cores. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic". No figure comes from the model.
@@ -66,7 +66,6 @@ Values by corner:
 | branch_current | uA | 100.2 | 96.72 | 99.39 | 104.9 | schematic |
 <!-- results end -->
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance, and the start-up search lands within 1 LSB of an exhaustive sweep. The trimmed threshold spread, the product's main figure, is below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. Walk is 159 to 195 ps against 150 ps, set mostly by the front end's timing mirror, and the front end's headroom rows miss at every corner. Both stand on the pending list with their figures and attempts. The drawn core passes DRC and LVS, covers 260.6 by 674.6 um, and its own input impedance row (`core_zin`, from `signoff run signoff/core.toml`) reads 17.3 to 38.6 ohm. The model, the logic's own benches, two of the four planted faults, the stability of the booster loops and the front end's start-up are not built yet. The logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5 % derate.
 
 In `signoff/hesper_trim.toml` the core is simulated from its extracted netlist with wiring capacitance and its parallel fingers merged (`build/layout/core_merged.spice`), and the bias, trim DAC, OTA and integrator from their schematics. signoff labels every row of that configuration "on the schematic", because the configuration is of kind models.
 
@@ -101,14 +100,14 @@ After reset release the logic holds the integrator in reset, drives `thr_en` and
 | `flow/` | the stock OpenROAD flow of `hesper_ctrl`: its configuration, constraints, timing script and the measurement of its reports |
 | `model/` | the channel's real-number model, its charge-sweep bench, and the `model` bench that fits it to block runs at each corner |
 | `benches/` | ngspice benches, the bench SiPM, and the bench wrappers that run the logic in d_cosim |
-| `scripts/` | measurements that read bench output, with their tests in `tests/` |
+| `scripts/` | measurements that read bench output, the loop-gain bench and the datasheet's tables and plots, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `tests/` | short tests, the logic's own test and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `tests/` | short tests, the logic's self-checking bench around the model and its reset test (`tests/logic/`), test inputs (`tests/cases/`) and the planted faults |
+| `doc/` | the datasheet with its plots, the design review table and the design notes |
 
 ## Tools
 
-You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, xschem, Magic, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3, GNU make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the four corners, draws the mismatch samples with fixed seeds and holds each figure to the specification's limit. For the drawn core it also runs DRC and LVS and simulates the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
+You need the tools of this machine's image: ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, xschem, Magic, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with matplotlib (Debian's `python3-matplotlib`, which `.ci/run` installs), GNU make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the four corners, draws the mismatch samples with fixed seeds and holds each figure to the specification's limit. For the drawn core it also runs DRC and LVS and simulates the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
 
 ## Use
 
