@@ -13,7 +13,7 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-RESULTS_PARAGRAPH
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. Walk (159 to 195 ps against 150 ps) and the front end's headroom rows miss, and the calibration row has no figure for one ss_cold sample whose co-simulated run does not start. They stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics.
 
 <!-- results begin: written by scripts/readme_results.py -->
 From `make test` run by `.ci/run` in a fresh clone of commit f6914ac on 2026-12-20: `signoff run signoff/hesper_trim.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS, and the whole CI run took 19 minutes on 8 cores. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic". No figure comes from the model.
