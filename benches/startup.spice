@@ -6,6 +6,10 @@ Hesper-Trim front end at power-up
 * below takes their final values, the transient starts from zero
 vsup vsupply 0 dc {vdd} pwl(0 0 100u {vdd})
 rsup vsupply vdd 0.2
+
+* Supply decoupling on the chip beside the channel, which the other benches
+* leave out because their supply does not move
+cdec vdd 0 1n
 iref 0 iref_pin dc 10u pwl(0 0 100u 10u)
 rref iref_pin 0 100meg
 cref iref_pin 0 1p

@@ -12,6 +12,6 @@ let vload = v(xdut.tim_c) - v(xdut.tim_a)
 let zdc = (vload[42] - vload[38]) / 2u
 set zdc = "$&zdc"
 destroy all
-dc itest $fine_low $fine_high 10n
+dc itest $fine_low $fine_high 20n
 meas dc trip when v(trig)=v(half) rise=1
 set trip = "$&trip"
