@@ -74,14 +74,19 @@ unit: $(VVP)
 logic:
 	bash tests/logic/run_logic.sh
 
-# Sign-off of every configuration: SIGNOFF OPEN passes while every miss is on
-# the pending list
+# Sign-off of every configuration, side by side because the core's own run is
+# short; SIGNOFF OPEN passes while every miss is on the pending list
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists layout $(VVP)
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config, log in build/signoff_$$name.log"; \
+	    signoff run $$config > build/signoff_$$name.log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+	    cat build/signoff_$$name.log; \
 	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; status=1; }; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \

@@ -102,15 +102,10 @@ def simulate(root, workdir, supply):
                     "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
         jobs.append(("energy", settings, f"energy{part + 1}"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(run_deck, job[0], root, workdir, job[1], job[2]) for job in jobs]
-
-        # Fit the comparator while the other runs go on, since its ramps come
-        # from the timing run alone
-        timing = model_fit.timing_values(futures[0].result())
-        if timing["code"] != code:
-            raise RunError(f"the timing run took code {timing['code']}, the search gave {code}")
-        comparator = fit_comparator(workdir, timing)
-        texts = [future.result() for future in futures]
+        texts = list(pool.map(lambda job: run_deck(job[0], root, workdir, job[1], job[2]), jobs))
+    timing = model_fit.timing_values(texts[0])
+    if timing["code"] != code:
+        raise RunError(f"the timing run took code {timing['code']}, the search gave {code}")
     crossings = model_fit.crossing_values(texts[1], CROSSING_CHARGES_PC)
     energy = {}
     for group, text in zip(ENERGY_CHARGES_PC, texts[2:]):
@@ -119,27 +114,22 @@ def simulate(root, workdir, supply):
     # OTA at the full-scale level of vint
     bottom = energy[max(energy)][1]
     ota = model_fit.ota_values(run_deck("ota", root, workdir, {"bottom": f"{bottom:.4f}"}))
-    return timing, crossings, energy, ota, comparator
+    return timing, crossings, energy, ota
 
 
-def fit_comparator(workdir, timing):
-    """Comparator parameters from the timing run's ramps and hysteresis step"""
+def fit(workdir, corner, timing, energy, ota):
+    """Model parameters from the runs, written to model.params"""
     ramps = [model_fit.read_waveform(os.path.join(workdir, f"ramp{rate}")) for rate in RAMP_RATES]
     pole, area, exponent, delay, residual = model_fit.fit_comparator(ramps, timing["trip_thr1"])
     hysteresis = model_fit.hysteresis_step(model_fit.read_waveform(os.path.join(workdir, "hysteresis")))
     print(f"model: comparator pole {pole * 1e12:.0f} ps, area {area * 1e9:.4g} V^{exponent:.3f} ns, "
           f"delay {delay * 1e12:.1f} ps, "
-          f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps", flush=True)
-    return pole, area, exponent, delay, hysteresis
-
-
-def fit(workdir, corner, timing, energy, ota, comparator):
-    """Model parameters from the runs, written to model.params"""
+          f"rms {residual * 1e12:.1f} ps over {len(ramps)} ramps")
     points = model_fit.read_transfer(os.path.join(workdir, "transfer"))
     band = [p for p in points if TRANSFER_BAND_HZ[0] <= p[0] <= TRANSFER_BAND_HZ[1]]
     transfer = model_fit.fit_transfer(band)
     print(f"model: transfer fit rms log error {transfer['rms_log_error']:.4f}")
-    values = model_fit.parameters(timing, transfer, comparator, energy, ota, GATE_NS)
+    values = model_fit.parameters(timing, transfer, (pole, area, exponent, delay, hysteresis), energy, ota, GATE_NS)
     params = os.path.join(workdir, "model.params")
     model_fit.write_parameters(params, values, f"Model parameters at {corner}, fitted by model/model_run.py")
     return params
@@ -179,8 +169,8 @@ def main():
         return 1
     root = os.getcwd()
     try:
-        timing, crossings, energy, ota, comparator = simulate(root, workdir, supply)
-        params = fit(workdir, corner, timing, energy, ota, comparator)
+        timing, crossings, energy, ota = simulate(root, workdir, supply)
+        params = fit(workdir, corner, timing, energy, ota)
         compare(root, workdir, params, timing, crossings, ota)
     except (RunError, model_fit.FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
