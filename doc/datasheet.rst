@@ -99,6 +99,201 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
+From `make test` run by `.ci/run` in a fresh clone of commit 3574105 on 2026-12-21 (circuits of this commit; its threshold trips were taken on 40 nA steps, and its channel run ended SIGNOFF FAIL on the power-up bench at ss_cold, see the design notes, CI runs at the end of this round).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - function_typical
+     - events
+     - 2
+     - 
+     - 
+     - 
+     - extracted core
+   * - function
+     - events
+     - 2
+     - 2
+     - 2
+     - 2
+     - extracted core
+   * - power
+     - mW
+     - 7.721
+     - 
+     - 
+     - 
+     - extracted core
+   * - snr
+     - dB
+     - 20.78
+     - 20.8
+     - 21.39
+     - 20.46
+     - extracted core
+   * - snr_stretch
+     - dB
+     - 20.78
+     - 20.8
+     - 21.39
+     - 20.46
+     - extracted core
+   * - zin_anode
+     - ohm
+     - 23.29
+     - 32.37
+     - 29.04
+     - 17.3
+     - extracted core
+   * - zin_cathode
+     - ohm
+     - 25.02
+     - 38.61
+     - 28.57
+     - 16.29
+     - extracted core
+   * - walk
+     - ps
+     - 169.1
+     - 195.4
+     - 170.3
+     - 159.6
+     - extracted core
+   * - walk_stretch
+     - ps
+     - 169.1
+     - 195.4
+     - 170.3
+     - 159.6
+     - extracted core
+   * - threshold_spread
+     - photoelectron
+     - 0.06741 (sigma, 30 samples)
+     - 0.07599 (sigma, 30 samples)
+     - 0.07265 (sigma, 30 samples)
+     - 0.07441 (sigma, 30 samples)
+     - extracted core
+   * - threshold_spread_untrimmed
+     - photoelectron
+     - 1.456 (sigma, 30 samples)
+     - 1.544 (sigma, 30 samples)
+     - 1.501 (sigma, 30 samples)
+     - 1.484 (sigma, 30 samples)
+     - extracted core
+   * - ota_phase_margin
+     - degree
+     - 88.73
+     - 90.07
+     - 94.11
+     - 84.75
+     - schematic
+   * - energy_inl
+     - % of full scale
+     - 0.6341
+     - 0.9397
+     - 0.682
+     - 0.4988
+     - model
+   * - model_agreement
+     - ps
+     - 29.83
+     - 13.92
+     - 7.88
+     - 39.82
+     - model
+   * - logic_bench
+     - failures
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - logic_reset
+     - outputs
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - flow_violations
+     - violations
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - slack_slow
+     - ns
+     - 0.2944
+     - 
+     - 
+     - 
+     - logic
+   * - slack_fast
+     - ns
+     - 0.1244
+     - 
+     - 
+     - 
+     - logic
+   * - headroom_quiet
+     - mV
+     - -52.74 to -3.472 (30 samples)
+     - -107.8 to -97.94 (30 samples)
+     - -127.2 to -118.4 (30 samples)
+     - -22.54 to -12.55 (30 samples)
+     - extracted core
+   * - headroom_pulse
+     - mV
+     - -20.54
+     - -115.2
+     - -133.6
+     - -27.15
+     - extracted core
+   * - branch_current
+     - uA
+     - 100.2
+     - 96.72
+     - 99.39
+     - 104.9
+     - extracted core
+   * - power_corners
+     - mW
+     - 7.709
+     - 6.488
+     - 6.553
+     - 9.08
+     - extracted core
+   * - booster_loops
+     - degree
+     - 85.39
+     - 86.69
+     - 86.57
+     - 84.66
+     - extracted core
+   * - dump_servo
+     - degree
+     - 83.02
+     - 84.89
+     - 84.13
+     - 80.98
+     - extracted core
+   * - core_zin
+     - ohm
+     - 25.02
+     - 38.61
+     - 29.04
+     - 17.3
+     - extracted
+
 .. performance end
 
 Characteristics
@@ -113,6 +308,143 @@ The baseline shift is an estimate. Every event's charge returns through the coup
 The recovery is the time after the onset of a 200 pC pulse until the load difference returns for good to within 0.1 V_pe of its value before the pulse. The loads clip during the pulse and undershoot after it.
 
 .. figures begin: written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+   * - V_pe, one photoelectron at the comparator input
+     - mV
+     - 19.89
+     - 19.02
+     - 20.83
+     - 19.46
+     - snr
+   * - Jitter of one photoelectron, estimate from .noise over the slope at half its peak
+     - ps
+     - 2462
+     - 2649
+     - 2361
+     - 2391
+     - snr
+   * - Noise at the comparator input below 1 MHz
+     - uV
+     - 756
+     - 761
+     - 790
+     - 721
+     - snr
+   * - Decision noise after the 15-sample vote
+     - photoelectron
+     - 0.047
+     - 0.048
+     - 0.045
+     - 0.047
+     - snr
+   * - Trimmed spread with the decision noise, for silicon
+     - photoelectron
+     - 0.082
+     - 0.090
+     - 0.086
+     - 0.088
+     - threshold and snr
+   * - I_pe, median of the threshold samples
+     - uA
+     - 1.845
+     - 1.648
+     - 1.752
+     - 2.000
+     - threshold
+   * - Baseline shift at 1000 events/s of 200 pC
+     - photoelectron
+     - 0.108
+     - 0.121
+     - 0.114
+     - 0.100
+     - threshold, estimate
+   * - Baseline shift at 10000 events/s of 200 pC
+     - photoelectron
+     - 1.084
+     - 1.213
+     - 1.142
+     - 1.000
+     - threshold, estimate
+   * - Baseline shift at 100000 events/s of 200 pC
+     - photoelectron
+     - 10.841
+     - 12.133
+     - 11.418
+     - 10.001
+     - threshold, estimate
+   * - Recovery after 200 pC to within 0.1 V_pe
+     - ns
+     - 752
+     - 
+     - 
+     - 
+     - channel
+   * - Calibration time from reset release
+     - us
+     - 2.96
+     - 
+     - 
+     - 
+     - channel
+   * - Quiet power, core
+     - mW
+     - 5.090
+     - 4.296
+     - 4.346
+     - 5.991
+     - power_blocks
+   * - Quiet power, bias
+     - mW
+     - 2.247
+     - 1.894
+     - 1.915
+     - 2.627
+     - power_blocks
+   * - Quiet power, dac
+     - mW
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - power_blocks
+   * - Quiet power, ota
+     - mW
+     - 0.333
+     - 0.267
+     - 0.261
+     - 0.413
+     - power_blocks
+   * - Quiet power, integrator
+     - mW
+     - 0.039
+     - 0.031
+     - 0.030
+     - 0.049
+     - power_blocks
+   * - Quiet power, total
+     - mW
+     - 7.709
+     - 6.488
+     - 6.553
+     - 9.080
+     - power_blocks
+   * - Core size (input stage, splitter, comparator)
+     - um
+     - 260.6 x 674.6
+     - 
+     - 
+     - 
+     - make layout
 
 .. figures end
 

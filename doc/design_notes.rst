@@ -395,6 +395,9 @@ Calibration samples stalled by an unknown trig
 Model bench run time
    A planted fault is run with two workers, so the ``model`` bench under ``feedback_cap_one_unit`` ran its four corners two at a time, 9.2 minutes at the end of a CI run that took 33 min 11 s. The bench now runs its start-up search on operating points first and then the timing, crossing and two energy runs side by side, which takes a corner from about 4.6 to about 3 minutes of wall time with the same figures (tt and ff_cold checked). The benches are also listed longest first in ``signoff/hesper_trim.toml``, the two configurations are signed off side by side, and the threshold bench's fine sweep across the trip takes 20 nA steps instead of 10 nA (4 tt samples moved by 0.003 photoelectron or less). The second CI run on these circuits took 30 min 16 s, in which the power-up bench stopped at ss_cold with "timestep too small" at the cathode side's snap near 0.55 V, on the redrawn core. A 1 nF supply decoupling capacitor on the chip beside the channel, which the power-up bench now has because only there does the supply move, took it through at all four corners (0.15 to 0.62 mV).
 
+CI runs at the end of this round
+   The CI run of the circuits as they stand (commit c5c2418, fresh clone, empty HOME) passed in 32 min 24 s, over the 30-minute aim: ``signoff/core.toml`` SIGNOFF PASS and ``signoff/hesper_trim.toml`` SIGNOFF OPEN. A following commit that started the model's comparator fit beside its other runs, put the threshold trips on 1 uA and 40 nA steps and signed off the configurations one after the other again took as long, and its channel run ended SIGNOFF FAIL because the power-up bench stopped at ss_cold with "timestep too small" near 50 us, which the same deck had passed in the runs before it. That commit was reverted, so the circuits and benches are those of c5c2418. Why the power-up run at ss_cold differs between runs of the same deck was not found, and the CI time is still to be cut: the threshold (64 CPU minutes), calibration (42) and model benches, and the model bench again under its planted fault at two workers, are most of it.
+
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
 
