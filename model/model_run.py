@@ -85,7 +85,7 @@ def run_model(root, workdir, params, charges):
 
 
 def simulate(root, workdir, supply):
-    """Block runs at this corner, one after another, parsed"""
+    """Block runs at this corner, the search first and then four side by side, parsed"""
     # Start-up search on operating points
     code = int(model_fit.single(run_deck("trim", root, workdir, {}), "code"))
 
