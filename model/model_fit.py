@@ -271,31 +271,54 @@ def overdrive_integral(first, last, duration, part, exponent):
             / ((last - first) / duration))
 
 
+class TurnTable:
+    """The overdrive integral of one waveform from start, segment by segment,
+    kept so that the turn for many areas at one exponent is found by
+    bisection instead of a walk over every row"""
+
+    def __init__(self, rows, trip, start, exponent=1.0, rising=True):
+        sign = 1.0 if rising else -1.0
+        self.exponent = exponent
+        self.segments = []
+        self.reach = []
+        total, reach = 0.0, -math.inf
+        for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
+            if t1 <= start:
+                continue
+            if t0 < start:
+                v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+                t0 = start
+            first, last, duration = sign * (v0 - trip), sign * (v1 - trip), t1 - t0
+            step = overdrive_integral(first, last, duration, duration, exponent)
+            self.segments.append((t0, first, last, duration, total))
+            # The walk stops in the first segment of positive step whose end
+            # reaches the area; the running best of those ends is ordered
+            if step > 0:
+                reach = max(reach, total + step)
+            self.reach.append(reach)
+            total += step
+
+    def time(self, area):
+        """Time at which the integral reaches the area, None if never"""
+        k = bisect.bisect_left(self.reach, area)
+        if k == len(self.reach):
+            return None
+        t0, first, last, duration, total = self.segments[k]
+        low, high = 0.0, duration
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if total + overdrive_integral(first, last, duration, middle, self.exponent) >= area:
+                high = middle
+            else:
+                low = middle
+        return t0 + 0.5 * (low + high)
+
+
 def turn_time(rows, trip, start, area, exponent=1.0, rising=True):
     """Time at which the overdrive past the trip, raised to the exponent and
     integrated from start with the load difference linear between rows,
     reaches the area (V^exponent s)"""
-    total = 0.0
-    sign = 1.0 if rising else -1.0
-    for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
-        if t1 <= start:
-            continue
-        if t0 < start:
-            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
-            t0 = start
-        first, last, duration = sign * (v0 - trip), sign * (v1 - trip), t1 - t0
-        step = overdrive_integral(first, last, duration, duration, exponent)
-        if total + step >= area and step > 0:
-            low, high = 0.0, duration
-            for _ in range(40):
-                middle = 0.5 * (low + high)
-                if total + overdrive_integral(first, last, duration, middle, exponent) >= area:
-                    high = middle
-                else:
-                    low = middle
-            return t0 + 0.5 * (low + high)
-        total += step
-    return None
+    return TurnTable(rows, trip, start, exponent, rising).time(area)
 
 
 def golden(cost, low, high, iterations):
@@ -343,10 +366,10 @@ def fit_comparator(ramps, trip, poles_s=tuple(k * 0.2e-9 for k in range(9)), ref
     for rows in ramps:
         ramp_events(rows, trip)
 
-    def spread(filtered, events, area, exponent):
+    def spread(tables, events, area):
         remainders = []
-        for rows, (start, edge) in zip(filtered, events):
-            turn = turn_time(rows, trip, start, area, exponent)
+        for table, (start, edge) in zip(tables, events):
+            turn = table.time(area)
             if turn is None or turn > edge:
                 return math.inf, 0.0
             remainders.append(edge - turn)
@@ -362,15 +385,20 @@ def fit_comparator(ramps, trip, poles_s=tuple(k * 0.2e-9 for k in range(9)), ref
         filtered = [rows[max(0, bisect.bisect_left([row[0] for row in rows], start) - 1):]
                     for rows, (start, _) in zip(filtered, events)]
 
-        def best_area(exponent):
-            high = 1e-18
-            while spread(filtered, events, high, exponent)[0] < math.inf and high < 1.0:
-                high *= 2
-            return golden(lambda area: spread(filtered, events, area, exponent)[0], 0.0, high, 40)
+        def tables(exponent):
+            return [TurnTable(rows, trip, start, exponent) for rows, (start, _) in zip(filtered, events)]
 
-        exponent = golden(lambda q: spread(filtered, events, best_area(q), q)[0], 0.05, 1.5, 20)
-        area = best_area(exponent)
-        residual, delay = spread(filtered, events, area, exponent)
+        def best_area(exponent):
+            """The best area at this exponent, with its spread and delay"""
+            turns = tables(exponent)
+            high = 1e-18
+            while spread(turns, events, high)[0] < math.inf and high < 1.0:
+                high *= 2
+            area = golden(lambda area: spread(turns, events, area)[0], 0.0, high, 40)
+            return (area,) + spread(turns, events, area)
+
+        exponent = golden(lambda q: best_area(q)[1], 0.05, 1.5, 20)
+        area, residual, delay = best_area(exponent)
         return residual, (pole_s, area, exponent, delay)
 
     results = [best_for_pole(pole_s) for pole_s in poles_s]

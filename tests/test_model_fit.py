@@ -153,6 +153,19 @@ class Comparator(unittest.TestCase):
         ramps = [comparator_rows(slope, 0.0, 2e-10, 0.3, 0.3e-9, trip=0.002) for slope in SLOPES]
         self.assertGreater(model_fit.fit_comparator(ramps, 0.0, GRID, refine_steps=0)[4], 10e-12)
 
+    def test_turn_after_a_dip(self):
+        print("comparator fit: turn of an overdrive that dips below the trip")
+        # 1 mV for 1 ns (area 1e-12 V s), then -1 mV for 1 ns (back to zero),
+        # then 2 mV: exponent 1, the area 1.5e-12 is reached 0.75 ns into the
+        # third part, and the first part alone never reaches it
+        rows = [(0.0, 0.001, 0), (1e-9, 0.001, 0), (1e-9 + 1e-15, -0.001, 0), (2e-9, -0.001, 0),
+                (2e-9 + 1e-15, 0.002, 0), (4e-9, 0.002, 0)]
+        self.assertAlmostEqual(model_fit.turn_time(rows, 0.0, 0.0, 1.5e-12), 2.75e-9, delta=1e-13)
+        self.assertAlmostEqual(model_fit.turn_time(rows, 0.0, 0.0, 0.5e-12), 0.5e-9, delta=1e-13)
+        self.assertIsNone(model_fit.turn_time(rows, 0.0, 0.0, 5e-12))
+        table = model_fit.TurnTable(rows, 0.0, 0.0)
+        self.assertEqual(table.time(1.5e-12), model_fit.turn_time(rows, 0.0, 0.0, 1.5e-12))
+
     def test_no_edge_fails(self):
         rows = [(k * 1e-11, k * 1e-4, -0.5) for k in range(100)]
         with self.assertRaises(model_fit.FitError):
