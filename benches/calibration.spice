@@ -44,11 +44,16 @@ aadc [rst_n trig] [drst dtrig] adc
 acal [drst dtrig] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone
 + de5 de4 de3 de2 de1 de0 df5 df4 df3 df2 df1 df0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_bench.vvp"]
-adac [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone
+adac [d4 d3 d2 d1 d0 dthr_en dhyst_en dgate ddone
 + de5 de4 de3 de2 de1 de0 df5 df4 df3 df2 df1 df0]
-+ [b5 b4 b3 b2 b1 b0 bthr_en bhyst_en bcmp_rst bgate bint_rst sweep_done
++ [b4 b3 b2 b1 b0 bthr_en bhyst_en bgate sweep_done
 + e5 e4 e3 e2 e1 e0 f5 f4 f3 f2 f1 f0] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f)
+* The outputs that are high in reset come out of the logic inverted, so that
+* the operating point, solved before the logic first runs while every bridge
+* input still reads low, sees them high; these bridges invert them back
+adach [d5 dcmp_rst dint_rst] [b5 bcmp_rst bint_rst] dach
+.model dach dac_bridge(out_low={vdd} out_high=0 t_rise=100p t_fall=100p input_load=1f)
 rd5 b5 t5 500
 rd4 b4 t4 500
 rd3 b3 t3 500

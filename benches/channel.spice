@@ -31,9 +31,14 @@ aadc [rst_n trig cfg_thr cfg_hyst] [drst dtrig dthr dhyst] adc
 .model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
 actrl [drst dtrig dthr dhyst] [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_bench.vvp"]
-adac [d5 d4 d3 d2 d1 d0 dthr_en dhyst_en dcmp_rst dgate dint_rst ddone]
-+ [b5 b4 b3 b2 b1 b0 bthr_en bhyst_en bcmp_rst bgate bint_rst cal_done] dac
+adac [d4 d3 d2 d1 d0 dthr_en dhyst_en dgate ddone]
++ [b4 b3 b2 b1 b0 bthr_en bhyst_en bgate cal_done] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f)
+* The outputs that are high in reset come out of the logic inverted, so that
+* the operating point, solved before the logic first runs while every bridge
+* input still reads low, sees them high; these bridges invert them back
+adach [d5 dcmp_rst dint_rst] [b5 bcmp_rst bint_rst] dach
+.model dach dac_bridge(out_low={vdd} out_high=0 t_rise=100p t_fall=100p input_load=1f)
 rd5 b5 t5 500
 rd4 b4 t4 500
 rd3 b3 t3 500

@@ -47,8 +47,11 @@ set settled = "$&settled"
 * comes alive near 0.69 V, each within a fraction of a microsecond. With
 * trapezoidal steps of up to 1 us these stop the run with "timestep too small"
 * at ss_cold and ff_cold, while 0.02 us steps pass through them, so Gear
-* integration is used, which keeps the 1 us steps.
-option method=gear
+* integration is used, which keeps the 1 us steps. At the default reltol of
+* 1e-3 the ss_cold run still stopped at the cathode's snap for some orders of
+* the extracted netlist's lines (one in four, which Magic does not keep from
+* one build to the next); at 1e-4 it passed in nine orders of nine.
+option method=gear reltol=1e-4
 tran 10n 6m 0 1u
 meas tran load_a find v(xdut.tim_a) at=6m
 meas tran load_c find v(xdut.tim_c) at=6m

@@ -20,8 +20,10 @@ reset
 destroy all
 * Solve the transient to a reltol of 1e-4. At 1e-3 its first steps can leave
 * a pin 0.8 mV off, and the couplings turn that into a load excursion of up to
-* 0.1 V that lasts 80 ns.
-option reltol=1e-4
+* 0.1 V that lasts 80 ns. Nodes near 0 V are held to 10 uV, not the default
+* 1 uV: at ff_cold a node there kept Newton at its ten-iteration limit at
+* every step (115 s instead of 32 s for one charge, delays within 0.03 ps).
+option reltol=1e-4 vntol=1e-5
 tran 0.1n 80n 0 0.1n
 let vload = v(xdut.tim_c) - v(xdut.tim_a)
 meas tran vbase find vload at=19n
@@ -38,7 +40,7 @@ foreach q 160p 180p 200p 220p 240p
   alterparam qpe = $q
   reset
   destroy all
-  option reltol=1e-4
+  option reltol=1e-4 vntol=1e-5
   tran 10p 30n 0 10p
   let vload = v(xdut.tim_c) - v(xdut.tim_a)
   meas tran ttrig when v(trig)=v(half) rise=1

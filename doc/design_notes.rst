@@ -366,7 +366,7 @@ Threshold bench run time
    Each threshold sample took about 140 s in the first bench and 60 s with the search on operating points. Its cost is now 11 operating points (2.5 s each at tt) and about 360 DC points (25 ms each). The untrimmed trip comes first, swept from -20 to 20 uA in 0.5 uA steps and then across one coarse step in 10 nA steps, and the DC transimpedance is read from the coarse sweep. The photoelectron arrives 20 ns into the transient, so the operating points do not see it and no ``reset`` (2.6 s of parsing) is needed. A sample takes 33 s at tt and 44 s at ss_cold.
 
 Threshold bench cost per operating point
-   On the merged extracted core at tt one threshold sample takes about 32 s, and 26 s of it go to eleven operating points solved from scratch (two for each trip sweep, one before the transient, six in the trim search), each about 700 Newton iterations of gmin stepping. Two cheaper searches were tried on six samples and dropped. One DC sweep of the code from 0 to 63 at 0.25 steps, with the bits ramped between whole codes, gave the same codes but took 44,500 iterations (150 s). A trip found in three sweeps (1 uA, 0.1 uA, 5 nA steps) gave the same trips within 0.002 photoelectron but added an operating point, which cost more than the 80 sweep points it saved. ``option noopiter`` saves 14 % of the iterations of an operating point and was left out.
+   On the merged extracted core at tt one threshold sample takes about 32 s, and 26 s of it go to eleven operating points solved from scratch (two for each trip sweep, one before the transient, six in the trim search), each about 700 Newton iterations of gmin stepping. Two cheaper searches were tried on six samples and dropped. One DC sweep of the code from 0 to 63 at 0.25 steps, with the bits ramped between whole codes, gave the same codes but took 44,500 iterations (150 s). A trip found in three sweeps (1 uA, 0.1 uA, 5 nA steps) gave the same trips within 0.002 photoelectron but added an operating point, which cost more than the 80 sweep points it saved. ``option noopiter`` saves 14 % of the iterations of an operating point and was left out at first; it is now set in the threshold bench (see CI time, second round).
 
 Second operating point
    Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further. The ``startup`` bench shows that the front end passes through it during a power-up ramp and leaves it near 0.55 V (see Power-up).
@@ -392,11 +392,22 @@ Calibration samples stalled by an unknown trig
 
    At ss_cold sample 2 the co-simulated transient never starts. Its operating point fails in gmin and source stepping and is found only by ngspice's transient fallback, and the fallback repeats until the run is aborted. The ``threshold`` and ``headroom`` benches solve the same sample without a fallback. More iterations with 100 gmin and source steps, Gear integration, no initial condition on the coupling and the single-level bridge each left it failing, and the cause was not found.
 
+Calibration's first operating point before the logic runs
+   The cause of the ss_cold sample 2 failure above: ngspice solves the first operating point of a co-simulated transient before Icarus has run, while every bridge input still reads low, so the channel saw code 0 with the comparator and the integrator out of reset, and the bench wrappers' reset levels came only at the next pass. Solved alone with fixed control levels (``op``, the sample's netlist from the CI run of 3574105), that state fails gmin and source stepping at this sample and took 110 s to fail the transient fallback too, while the reset levels (code 32, ``cmp_rst`` and ``int_rst`` high) converge in 3 s, as do code 0, ``cmp_rst`` low or ``int_rst`` low each alone. Every later pass started from the fallback's state, failed in the same way, and the passes ran out after 27 alternations and 735 s. Holding the unknown outputs at other levels (``out_undef`` of 0 and of the reset levels) changed nothing, which is how the first pass was found to read every input low. The wrappers now send the three outputs that are high in reset (``trim[5]``, ``cmp_rst``, ``int_rst``) inverted, and their bridges in ``calibration`` and ``channel`` invert them back, so the first operating point is the reset state, which is what the flip-flops' asynchronous reset holds on silicon. Sample 2 then converged at its first pass and calibrated to code 38 with 0 LSB of error, the code the ``threshold`` bench's search gives the same sample. With the new wrappers all 20 samples of ``signoff sim signoff/hesper_trim.toml calibration`` (four corners, extracted core) land within 1 LSB of the sweep (0 to 1 LSB), and the channel bench at tt gives its two events, code 33 and 7.72 mW as before.
+
 Model bench run time
    A planted fault is run with two workers, so the ``model`` bench under ``feedback_cap_one_unit`` ran its four corners two at a time, 9.2 minutes at the end of a CI run that took 33 min 11 s. The bench now runs its start-up search on operating points first and then the timing, crossing and two energy runs side by side, which takes a corner from about 4.6 to about 3 minutes of wall time with the same figures (tt and ff_cold checked). The benches are also listed longest first in ``signoff/hesper_trim.toml``, the two configurations are signed off side by side, and the threshold bench's fine sweep across the trip takes 20 nA steps instead of 10 nA (4 tt samples moved by 0.003 photoelectron or less). The second CI run on these circuits took 30 min 16 s, in which the power-up bench stopped at ss_cold with "timestep too small" at the cathode side's snap near 0.55 V, on the redrawn core. A 1 nF supply decoupling capacitor on the chip beside the channel, which the power-up bench now has because only there does the supply move, took it through at all four corners (0.15 to 0.62 mV).
 
 CI runs at the end of this round
    The CI run of the circuits as they stand (commit c5c2418, fresh clone, empty HOME) passed in 32 min 24 s, over the 30-minute aim: ``signoff/core.toml`` SIGNOFF PASS and ``signoff/hesper_trim.toml`` SIGNOFF OPEN. A following commit that started the model's comparator fit beside its other runs, put the threshold trips on 1 uA and 40 nA steps and signed off the configurations one after the other again took as long, and its channel run ended SIGNOFF FAIL because the power-up bench stopped at ss_cold with "timestep too small" near 50 us, which the same deck had passed in the runs before it. That commit was reverted, so the circuits and benches are those of c5c2418. Why the power-up run at ss_cold differs between runs of the same deck was not found, and the CI time is still to be cut: the threshold (64 CPU minutes), calibration (42) and model benches, and the model bench again under its planted fault at two workers, are most of it.
+
+CI time, second round
+   The CI run of c5c2418 took 35 min 28 s on the machine that judged it. In the run of 3574105 (its spec folder read with file times) every bench but one had finished 23 minutes into the channel's sign-off, and the last 2.7 minutes were the calibration run at ss_cold sample 2 alone (735 s, see Calibration's first operating point before the logic runs). The planted faults then took 5 minutes, nearly all of it the model bench at four corners under ``feedback_cap_one_unit``. What was changed, each checked on the run named:
+
+   - Walk at ff_cold took 722 s against 161 to 184 s at the other corners. One charge's 30 ns transient (ff_cold, code 36) took 41,940 Newton iterations for 4,056 time points, ten a point, which is the transient's iteration limit, from the first quiet nanoseconds on. Holding nodes near 0 V to 10 uV instead of 1 uV (``vntol=1e-5``) took it to 6,866 iterations and 32 s from 115 s, with the trig and load delays within 0.03 ps; ``abstol=1e-10`` did the same, ``reltol=1e-3`` and ``chgtol`` did not. The walk bench now sets ``vntol=1e-5``; signals there are millivolts. At ff_cold ``calibration`` is slower too (176 s a sample against 103 at tt), but ``vntol`` left one of its samples at 2 min 34 s against 2 min 37 s, so it is not set there.
+   - The threshold bench sets ``option noopiter``: one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron.
+   - The model's comparator fit walked every row of every ramp for each trial area. It now keeps each ramp's running overdrive integral per exponent and finds the turn by bisection on it, with the same fitted values at tt and ss_cold (46 s to 13 s at tt, on the ramps of the 3574105 run). The fit runs at four corners in the channel's sign-off and again under the planted fault.
+   - The power-up bench at ss_cold failed in one of the last three CI runs and passed in two on the same deck. Magic writes the extracted netlist's lines in a different order in each build (the two builds of the same ``core.tcl`` differ in 900 lines), and the run depends on that order: on the netlist of the 3574105 run and three shuffles of its core's lines, the run at the default reltol stopped with "timestep too small" at the cathode's snap in one of four, and with ``vntol=1e-5`` in two of four, while at ``reltol=1e-4`` it passed in all nine orders tried (that netlist and eight shuffles), and at tt, ss_hot and ff_cold, at 61 s a run. The bench now sets ``reltol=1e-4``.
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).

@@ -3,7 +3,11 @@
 `timescale 1ns / 1ps
 
 module cal_bench #(
-    parameter int SAMPLE_WAIT = 4
+    parameter int SAMPLE_WAIT = 4,
+    // Outputs whose reset level is high (trim[5], cmp_rst, int_rst) leave
+    // inverted and are inverted back by their bridges in the deck, as in
+    // ctrl_bench; a test that reads dout directly sets this to zero
+    parameter logic [23:0] HIGH_AT_RESET = 24'h80A000
 ) (
     input  logic [1:0]  din,
     output logic [23:0] dout
@@ -90,9 +94,9 @@ module cal_bench #(
     logic started = 1'b0;
     always @(posedge clk) started <= 1'b1;
 
-    assign dout = started ? {sweeping ? code : ctrl_trim, 1'b0, 1'b0,
-                             sweeping ? sweep_rst : ctrl_cmp_rst, int_gate, int_rst,
-                             sweep_done, error[5:0], found}
-                          : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 6'd0, 6'd0};
+    assign dout = HIGH_AT_RESET ^ (started ? {sweeping ? code : ctrl_trim, 1'b0, 1'b0,
+                                              sweeping ? sweep_rst : ctrl_cmp_rst, int_gate, int_rst,
+                                              sweep_done, error[5:0], found}
+                                           : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 6'd0, 6'd0});
 
 endmodule

@@ -3,7 +3,14 @@
 `timescale 1ns / 1ps
 
 // Pack the ports into one vector each for d_cosim
-module ctrl_bench (
+module ctrl_bench #(
+    // Outputs whose reset level is high (trim[5], cmp_rst, int_rst) leave
+    // inverted and are inverted back by their bridges in the deck. Before
+    // the logic first runs, the co-simulator's outputs read low and every
+    // bridge then drives its low level, so the analog operating point at
+    // time zero sees the reset levels.
+    parameter logic [11:0] HIGH_AT_RESET = 12'h80A
+) (
     input  logic [3:0]  din,
     output logic [11:0] dout
 );
@@ -36,7 +43,7 @@ module ctrl_bench (
     logic started = 1'b0;
     always @(posedge clk) started <= 1'b1;
 
-    assign dout = started ? {trim, thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done}
-                          : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
+    assign dout = HIGH_AT_RESET ^ (started ? {trim, thr_en, hyst_en, cmp_rst, int_gate, int_rst, cal_done}
+                                           : {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0});
 
 endmodule

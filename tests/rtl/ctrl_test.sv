@@ -42,7 +42,7 @@ module ctrl_test;
     always_comb cal_trim = cal_out[23:18];
     logic cal_trig;
     always @(posedge clk) cal_trig <= !cal_out[15] && (int'(cal_trim) > trip_code);
-    cal_bench sweep (.din({rst_n, cal_trig}), .dout(cal_out));
+    cal_bench #(.HIGH_AT_RESET(24'h0)) sweep (.din({rst_n, cal_trig}), .dout(cal_out));
 
     always #5 clk = ~clk;
 
