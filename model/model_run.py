@@ -85,16 +85,17 @@ def run_model(root, workdir, params, charges):
 
 
 def simulate(root, workdir, supply):
-    """Block runs at this corner, the search first and then four side by side, parsed"""
+    """Block runs at this corner, the search first and then five side by side, parsed"""
     # Start-up search on operating points
     code = int(model_fit.single(run_deck("trim", root, workdir, {}), "code"))
 
     # DAC, front end, comparator, crossing times and the energy transfer at the
-    # trimmed code. The four runs depend only on the code, so they run side by
+    # trimmed code. The five runs depend only on the code, so they run side by
     # side: the bench ends sooner where it is the last of a sign-off, as under
     # a planted fault.
     charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
     jobs = [("timing", {"code": code}, "timing"),
+            ("ramps", {"code": code}, "ramps"),
             ("crossing", {"code": code, "charges": f"( {charges} )"}, "crossing")]
     for part, group in enumerate(ENERGY_CHARGES_PC):
         charges = " ".join(f"{q}p" for q in group)
@@ -106,9 +107,9 @@ def simulate(root, workdir, supply):
     timing = model_fit.timing_values(texts[0])
     if timing["code"] != code:
         raise RunError(f"the timing run took code {timing['code']}, the search gave {code}")
-    crossings = model_fit.crossing_values(texts[1], CROSSING_CHARGES_PC)
+    crossings = model_fit.crossing_values(texts[2], CROSSING_CHARGES_PC)
     energy = {}
-    for group, text in zip(ENERGY_CHARGES_PC, texts[2:]):
+    for group, text in zip(ENERGY_CHARGES_PC, texts[3:]):
         energy.update(model_fit.energy_values(text, group))
 
     # OTA at the full-scale level of vint
