@@ -15,11 +15,13 @@ xsipm anode cathode sipm q1=160f t1=300n
 * the figures moved by less than 1e-5 photoelectron
 option noopiter
 
-* Untrimmed threshold at code 32, threshold current off
+* Untrimmed threshold at code 32, threshold current off, to within one coarse
+* step: it is only reported beside the trimmed spread, and a 0.5 uA step
+* (about 0.3 photoelectron) is small against its sigma of about 1.7
 alter vcode dc = 32
 alter vthr dc = 0
 alter vhyst dc = 0
-.include benches/common/trip.ctl
+.include benches/common/trip_coarse.ctl
 set untrimmed_trip = $trip
 
 * DC transimpedance from the pins, and the peak of one photoelectron with the
@@ -50,7 +52,8 @@ print untrimmed_pe
 * hysteresis off, which leaves the rising trip where it is
 .include benches/common/trim_search.ctl
 alter vthr dc = 1
-.include benches/common/trip.ctl
+.include benches/common/trip_coarse.ctl
+.include benches/common/trip_fine.ctl
 let trimmed_pe = $trip / $ipe
 print trimmed_pe
 .endc

@@ -13,7 +13,8 @@ xsipm anode cathode sipm q1={qpe} t1=20n
 
 * Rising trip on operating points, threshold current on, hysteresis off
 alter vthr dc = 1
-.include benches/common/trip.ctl
+.include benches/common/trip_coarse.ctl
+.include benches/common/trip_fine.ctl
 set trip_off = $trip
 echo "trip_off_ua = $trip_off"
 
