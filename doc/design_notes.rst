@@ -405,7 +405,8 @@ CI time, second round
    The CI run of c5c2418 took 35 min 28 s on the machine that judged it. In the run of 3574105 (its spec folder read with file times) every bench but one had finished 23 minutes into the channel's sign-off, and the last 2.7 minutes were the calibration run at ss_cold sample 2 alone (735 s, see Calibration's first operating point before the logic runs). The planted faults then took 5 minutes, nearly all of it the model bench at four corners under ``feedback_cap_one_unit``. What was changed, each checked on the run named:
 
    - Walk at ff_cold took 722 s against 161 to 184 s at the other corners. One charge's 30 ns transient (ff_cold, code 36) took 41,940 Newton iterations for 4,056 time points, ten a point, which is the transient's iteration limit, from the first quiet nanoseconds on. Holding nodes near 0 V to 10 uV instead of 1 uV (``vntol=1e-5``) took it to 6,866 iterations and 32 s from 115 s, with the trig and load delays within 0.03 ps; ``abstol=1e-10`` did the same, ``reltol=1e-3`` and ``chgtol`` did not. The walk bench now sets ``vntol=1e-5``; signals there are millivolts. At ff_cold ``calibration`` is slower too (176 s a sample against 103 at tt), but ``vntol`` left one of its samples at 2 min 34 s against 2 min 37 s, so it is not set there.
-   - The threshold bench sets ``option noopiter``: one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron.
+   - The threshold bench sets ``option noopiter``: one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron. The untrimmed trip, which is only reported, now comes from the 0.5 uA sweep alone (within one step, about 0.3 photoelectron, against its sigma of about 1.5), which saves an operating point and 51 sweep points. ``signoff sim signoff/hesper_trim.toml threshold --corner tt -j 8`` then took 23 s a sample with eight runs at once, and gave a trimmed sigma of 0.0675 and an untrimmed sigma of 1.43 photoelectron.
+   - The model bench ran its comparator ramps and hysteresis run after the DAC, trip and transfer run, 141 s at tt in the CI run; they are now two runs beside the crossing and energy runs, and ``signoff sim signoff/hesper_trim.toml model --corner tt`` took 107 s (energy_inl 0.634 %, crossing_error 28.8 ps against 29.8 in the CI run of 3574105, on another build of the extracted netlist).
    - The model's comparator fit walked every row of every ramp for each trial area. It now keeps each ramp's running overdrive integral per exponent and finds the turn by bisection on it, with the same fitted values at tt and ss_cold (46 s to 13 s at tt, on the ramps of the 3574105 run). The fit runs at four corners in the channel's sign-off and again under the planted fault.
    - The power-up bench at ss_cold failed in one of the last three CI runs and passed in two on the same deck. Magic writes the extracted netlist's lines in a different order in each build (the two builds of the same ``core.tcl`` differ in 900 lines), and the run depends on that order: on the netlist of the 3574105 run and three shuffles of its core's lines, the run at the default reltol stopped with "timestep too small" at the cathode's snap in one of four, and with ``vntol=1e-5`` in two of four, while at ``reltol=1e-4`` it passed in all nine orders tried (that netlist and eight shuffles), and at tt, ss_hot and ff_cold, at 61 s a run. The bench now sets ``reltol=1e-4``.
 
@@ -793,6 +794,8 @@ fs_cold        1, 2 events                  21.14                   167.2       
 ============== ============================ ======================= ============= ===================
 
 The chatter is gone and SNR at ss_hot_bcs now meets 20 dB. Both ff_hot corners still fail as below, and now neither gives an edge for the photoelectron. Walk at ff_cold_wcs rose from 160.9 to 213.5 ps with these changes, and its cause was not looked into.
+
+On the core with its energy path changed, and with the walk bench's ``vntol=1e-5`` (see CI time, second round), ``signoff sim benches/blocks/crossed.toml walk --corner ff_cold_wcs,ff_cold`` gives 176.4 ps at ff_cold_wcs against 159.6 ps at ff_cold. The ff_cold_wcs run still took 11 minutes against about 3 at ff_cold, so Newton still works hard at that corner. Higher-value load resistors and capacitors slowing the load node would explain the 17 ps, but that was not separated.
 
 Front end at fast, hot and 1.08 V
    At ff_hot_low and ff_hot_wcs the quiet loads sit at 0.36 V (``tim_a``) and 0.27 V (``tim_c``) against 0.55 to 0.58 V at ff_cold_wcs, 98 mV apart, or 10.6 photoelectrons against a DAC range of 10.0 upward on nominal devices. The NMOS nodes that a gate-source voltage sets fall with the threshold (``cathode`` 0.260 V, ``drain_a`` 0.256 V), while the L = 4 um sources need more V_dsat when hot, so ``xinput.xmic`` (-66 mV), ``xinput.xmsa`` (-61 mV) and the reference devices ``xbias.xmnra`` and ``xbias.xmnrc`` leave saturation. The cathode branch's standing current, the difference between the NMOS bias sources and the PMOS subtraction sources and only 4 to 6 % of either, falls from 105 to 71 uA, while its cancel source still sinks 94 uA. The 23 uA left over pulls ``tim_c`` and, through the shared ``lref`` (0.464 V against 0.618 V unloaded), ``tim_a`` down. The cancel cascode ``xsplit.xmxkc`` (-128 mV) and its source ``xsplit.xmxc`` (-98 mV) then load ``tim_c`` in triode, and a photoelectron gives 9.3 mV instead of 16 to 23 mV. Both the walk search and the channel's calibration end at code 63, the channel misses the single photoelectron at ff_hot_low, ``snr`` reads 18.6 and 19.0 dB, and the LSB of 0.32 to 0.34 photoelectron gives a quantisation term of 0.093 to 0.097 against the trimmed-spread limit of 0.1. The fix lies in the input stage, splitter and bias (room for the NMOS sources when hot, or a cancel source that follows the standing current itself) and is not made here.
