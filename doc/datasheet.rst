@@ -99,7 +99,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From `make test` run by `.ci/run` in a fresh clone of commit 3574105 on 2026-12-21 (circuits of this commit; its threshold trips were taken on 40 nA steps, and its channel run ended SIGNOFF FAIL on the power-up bench at ss_cold, see the design notes, CI runs at the end of this round).
+From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-21 (25 min 14 s on 8 cores; core SIGNOFF PASS, channel SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -176,17 +176,24 @@ From `make test` run by `.ci/run` in a fresh clone of commit 3574105 on 2026-12-
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06741 (sigma, 30 samples)
-     - 0.07599 (sigma, 30 samples)
-     - 0.07265 (sigma, 30 samples)
-     - 0.07441 (sigma, 30 samples)
+     - 0.06748 (sigma, 30 samples)
+     - 0.06445 (sigma, 30 samples)
+     - 0.07253 (sigma, 30 samples)
+     - 0.07276 (sigma, 30 samples)
      - extracted core
    * - threshold_spread_untrimmed
      - photoelectron
-     - 1.456 (sigma, 30 samples)
-     - 1.544 (sigma, 30 samples)
-     - 1.501 (sigma, 30 samples)
-     - 1.484 (sigma, 30 samples)
+     - 1.426 (sigma, 30 samples)
+     - 1.563 (sigma, 30 samples)
+     - 1.511 (sigma, 30 samples)
+     - 1.486 (sigma, 30 samples)
+     - extracted core
+   * - calibration
+     - LSB
+     - 0 to 0 (5 samples)
+     - 0 to 0 (5 samples)
+     - 0 to 0 (5 samples)
+     - 0 to 1 (5 samples)
      - extracted core
    * - ota_phase_margin
      - degree
@@ -204,10 +211,10 @@ From `make test` run by `.ci/run` in a fresh clone of commit 3574105 on 2026-12-
      - model
    * - model_agreement
      - ps
-     - 29.83
+     - 27.83
      - 13.92
-     - 7.88
-     - 39.82
+     - 7.91
+     - 39.83
      - model
    * - logic_bench
      - failures
@@ -264,6 +271,13 @@ From `make test` run by `.ci/run` in a fresh clone of commit 3574105 on 2026-12-
      - 96.72
      - 99.39
      - 104.9
+     - extracted core
+   * - startup
+     - mV
+     - 0.4256
+     - 0.1942
+     - 0.1518
+     - 0.6181
      - extracted core
    * - power_corners
      - mW
@@ -350,9 +364,9 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
    * - Trimmed spread with the decision noise, for silicon
      - photoelectron
      - 0.082
-     - 0.090
+     - 0.080
+     - 0.085
      - 0.086
-     - 0.088
      - threshold and snr
    * - I_pe, median of the threshold samples
      - uA

@@ -372,19 +372,25 @@ Second operating point
    Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further. The ``startup`` bench shows that the front end passes through it during a power-up ramp and leaves it near 0.55 V (see Power-up).
 
 CPU budget of a CI run
-   CI must finish in 30 minutes on 8 cores, and ``signoff run`` keeps every core busy with one ngspice run each. The table gives each bench's budget and what it took in ``signoff run signoff/hesper_trim.toml -j 8`` on the extracted core (commit 14f03af, before the threshold bench's 300 ns wait, which adds less than a second a sample). That run took 17.4 minutes of wall time and 134 CPU minutes. The core's own configuration takes about 1.5 minutes more, and the netlists, layout and short tests about 3.
+   CI must finish in 30 minutes on 8 cores, and ``signoff run`` keeps every core busy with one ngspice run each (the model bench runs five at once). The table gives each bench's budget and what it took in the CI run of ddb8765 (fresh clone, empty HOME, 25 min 14 s in all), read from the file times of its spec folder: a run's wall time with eight runs side by side, which is about what it costs in CPU. The channel's spec check took 20.1 minutes, the planted faults 3.8 minutes after it, and the netlists, layout, short tests and the core's own sign-off, which runs beside the channel's, about a minute before it.
 
    ============ ===== ============ ============= ==============
    Bench        Runs  Budget, min  CPU used, min Longest run, s
    ============ ===== ============ ============= ==============
-   threshold    120   75           66.2          85
-   calibration  20    40           32.8          122
-   walk         4     18           14.8          258
-   headroom     124   12           9.3           18
-   channel      4     10           8.4           131
-   snr          4     3            2.3           35
-   zin          4     1            0.4           8
-   ota_loop     4     1            0.2           3
+   threshold    120   60           53.0          59
+   calibration  20    50           45.5          257
+   model        4     16           13.3          244
+   walk         4     14           12.1          193
+   headroom     124   12           10.8          20
+   channel      4     10           8.3           128
+   startup      4     5            3.8           60
+   flow         1     5            3.6           215
+   snr          4     4            2.8           43
+   loops        4     2            1.3           22
+   logic        1     2            0.8           51
+   zin          4     1            0.7           13
+   power_blocks 4     1            0.3           5
+   ota_loop     4     1            0.1           3
    ============ ===== ============ ============= ==============
 
 Calibration samples stalled by an unknown trig
@@ -406,9 +412,11 @@ CI time, second round
 
    - Walk at ff_cold took 722 s against 161 to 184 s at the other corners. One charge's 30 ns transient (ff_cold, code 36) took 41,940 Newton iterations for 4,056 time points, ten a point, which is the transient's iteration limit, from the first quiet nanoseconds on. Holding nodes near 0 V to 10 uV instead of 1 uV (``vntol=1e-5``) took it to 6,866 iterations and 32 s from 115 s, with the trig and load delays within 0.03 ps; ``abstol=1e-10`` did the same, ``reltol=1e-3`` and ``chgtol`` did not. The walk bench now sets ``vntol=1e-5``; signals there are millivolts. At ff_cold ``calibration`` is slower too (176 s a sample against 103 at tt), but ``vntol`` left one of its samples at 2 min 34 s against 2 min 37 s, so it is not set there.
    - The threshold bench sets ``option noopiter``: one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron. The untrimmed trip, which is only reported, now comes from the 0.5 uA sweep alone (within one step, about 0.3 photoelectron, against its sigma of about 1.5), which saves an operating point and 51 sweep points. ``signoff sim signoff/hesper_trim.toml threshold --corner tt -j 8`` then took 23 s a sample with eight runs at once, and gave a trimmed sigma of 0.0675 and an untrimmed sigma of 1.43 photoelectron.
-   - The model bench ran its comparator ramps and hysteresis run after the DAC, trip and transfer run, 141 s at tt in the CI run; they are now two runs beside the crossing and energy runs, and ``signoff sim signoff/hesper_trim.toml model --corner tt`` took 107 s (energy_inl 0.634 %, crossing_error 28.8 ps against 29.8 in the CI run of 3574105, on another build of the extracted netlist).
+   - The model bench ran its comparator ramps and hysteresis run after the DAC, trip and transfer run, 141 s at tt in the CI run; the ramps and hysteresis are now a run of their own beside the DAC, trip and transfer run and the crossing and energy runs, and ``signoff sim signoff/hesper_trim.toml model --corner tt`` took 107 s (energy_inl 0.634 %, crossing_error 28.8 ps against 29.8 in the CI run of 3574105, on another build of the extracted netlist).
    - The model's comparator fit walked every row of every ramp for each trial area. It now keeps each ramp's running overdrive integral per exponent and finds the turn by bisection on it, with the same fitted values at tt and ss_cold (46 s to 13 s at tt, on the ramps of the 3574105 run). The fit runs at four corners in the channel's sign-off and again under the planted fault.
-   - The power-up bench at ss_cold failed in one of the last three CI runs and passed in two on the same deck. Magic writes the extracted netlist's lines in a different order in each build (the two builds of the same ``core.tcl`` differ in 900 lines), and the run depends on that order: on the netlist of the 3574105 run and three shuffles of its core's lines, the run at the default reltol stopped with "timestep too small" at the cathode's snap in one of four, and with ``vntol=1e-5`` in two of four, while at ``reltol=1e-4`` it passed in all nine orders tried (that netlist and eight shuffles), and at tt, ss_hot and ff_cold, at 61 s a run. The bench now sets ``reltol=1e-4``.
+   - The power-up bench at ss_cold failed in one of the last three CI runs and passed in two on the same deck. Magic writes the extracted netlist's lines in a different order in each build (in two builds of the same ``core.tcl`` the first 370 lines, the wiring capacitors, come in another order and numbering), and the run depends on that order: on the netlist of the 3574105 run and three shuffles of its core's lines, the run at the default reltol stopped with "timestep too small" at the cathode's snap in one of four, and with ``vntol=1e-5`` in two of four, while at ``reltol=1e-4`` it passed in all nine orders tried (that netlist and eight shuffles), and at tt, ss_hot and ff_cold, at 61 s a run. The bench now sets ``reltol=1e-4``.
+
+   The CI run of ddb8765 with these changes (fresh clone, empty HOME) took 25 min 14 s and ended SIGNOFF PASS on the core and SIGNOFF OPEN on the channel, with walk, headroom_quiet and headroom_pulse the only misses. In its threshold bench one trim-search operating point (ss_cold sample 13, trial code 21) still converged only through ngspice's transient fallback; the sample trims to 0.46 photoelectron, inside the spread of the others.
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).

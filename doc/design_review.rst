@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At ff_cold the cap corner makes C_f 9 pF, so 250 pC leaves vint at 0.19 V where the output stage leaves saturation.
      - degrades energy INL
      - C_f is 12 pF and V_ref keeps vint at 0.3 V or more at full scale at every corner.
-     - ``model`` block run of the OTA gain at the bottom of the swing at ff_cold (not built yet, on the pending list); ``energy_inl``
+     - ``model`` block run of the OTA gain at the bottom of the swing at every corner, printed as ``ota_gain_bottom_db`` (79.7 dB at ff_cold with vint at 0.44 V, 74.7 to 79.7 dB over the four corners in the CI run of ddb8765); ``energy_inl``
    * - 9
      - Mirrored 72:1 from a 10 uA reference with one L = 1 um instance, each mA source is within 0.28 %, so the untrimmed sigma is 2.8 V_pe.
      - blocks threshold spread
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - One noisy sample per bit adds about 0.6 LSB of decision noise, so the real trimmed spread exceeds 0.1 V_pe at ss_hot although every simulated row passes, because devices are silent in transient.
      - degrades threshold spread on silicon
      - Each bit is decided by a majority of 15 samples, each after its own comparator reset. The noise left after voting is to be added to the trimmed-spread budget from ``.noise``.
-     - ``tests/rtl/ctrl_test.sv`` for the voting; the budget entry is on the pending list
+     - ``tests/rtl/ctrl_test.sv`` for the voting; the datasheet adds the decision noise after the vote, from ``.noise`` and the comparator's slope, to the trimmed spread for silicon (0.080 to 0.086 photoelectron in the CI run of ddb8765)
    * - 14
      - After the pedestal gate the integrator is left floating and is not reset, and between events it waits with its reset open, so leakage moves vint by one photoelectron in 3 ms.
      - blocks function
