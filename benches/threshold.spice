@@ -17,7 +17,7 @@ option noopiter
 
 * Untrimmed threshold at code 32, threshold current off, to within one coarse
 * step: it is only reported beside the trimmed spread, and a 0.5 uA step
-* (about 0.3 photoelectron) is small against its sigma of about 1.7
+* (about 0.3 photoelectron) is small against its sigma of about 1.5
 alter vcode dc = 32
 alter vthr dc = 0
 alter vhyst dc = 0

@@ -93,24 +93,27 @@ def simulate(root, workdir, supply):
     # trimmed code. The five runs depend only on the code, so they run side by
     # side: the bench ends sooner where it is the last of a sign-off, as under
     # a planted fault.
+    # The ramps run writes its waveforms for the fit and prints nothing it needs
     charges = " ".join(f"{q}p" for q in CROSSING_CHARGES_PC)
-    jobs = [("timing", {"code": code}, "timing"),
-            ("ramps", {"code": code}, "ramps"),
-            ("crossing", {"code": code, "charges": f"( {charges} )"}, "crossing")]
+    jobs = {"timing": ("timing", {"code": code}),
+            "ramps": ("ramps", {"code": code}),
+            "crossing": ("crossing", {"code": code, "charges": f"( {charges} )"})}
     for part, group in enumerate(ENERGY_CHARGES_PC):
         charges = " ".join(f"{q}p" for q in group)
         settings = {"code": code, "supply": supply, "gate_delay": f"{GATE_DELAY_NS}n",
                     "gate_length": f"{GATE_NS}n", "charges": f"( {charges} )"}
-        jobs.append(("energy", settings, f"energy{part + 1}"))
+        jobs[f"energy{part + 1}"] = ("energy", settings)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        texts = list(pool.map(lambda job: run_deck(job[0], root, workdir, job[1], job[2]), jobs))
-    timing = model_fit.timing_values(texts[0])
+        running = {name: pool.submit(run_deck, template, root, workdir, settings, name)
+                   for name, (template, settings) in jobs.items()}
+        texts = {name: future.result() for name, future in running.items()}
+    timing = model_fit.timing_values(texts["timing"])
     if timing["code"] != code:
         raise RunError(f"the timing run took code {timing['code']}, the search gave {code}")
-    crossings = model_fit.crossing_values(texts[2], CROSSING_CHARGES_PC)
+    crossings = model_fit.crossing_values(texts["crossing"], CROSSING_CHARGES_PC)
     energy = {}
-    for group, text in zip(ENERGY_CHARGES_PC, texts[3:]):
-        energy.update(model_fit.energy_values(text, group))
+    for part, group in enumerate(ENERGY_CHARGES_PC):
+        energy.update(model_fit.energy_values(texts[f"energy{part + 1}"], group))
 
     # OTA at the full-scale level of vint
     bottom = energy[max(energy)][1]
