@@ -99,7 +99,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-21 (25 min 14 s on 8 cores; core SIGNOFF PASS, channel SIGNOFF OPEN).
+From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-21 (28 min 22 s on 8 cores; core SIGNOFF PASS, channel SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +177,9 @@ From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-
    * - threshold_spread
      - photoelectron
      - 0.06748 (sigma, 30 samples)
-     - 0.06445 (sigma, 30 samples)
+     - 0.06446 (sigma, 30 samples)
      - 0.07253 (sigma, 30 samples)
-     - 0.07276 (sigma, 30 samples)
+     - 0.07275 (sigma, 30 samples)
      - extracted core
    * - threshold_spread_untrimmed
      - photoelectron
@@ -204,17 +204,17 @@ From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-
      - schematic
    * - energy_inl
      - % of full scale
-     - 0.6341
-     - 0.9397
+     - 0.634
+     - 0.9398
      - 0.682
      - 0.4988
      - model
    * - model_agreement
      - ps
-     - 27.83
+     - 29.83
      - 13.92
      - 7.91
-     - 39.83
+     - 39.81
      - model
    * - logic_bench
      - failures
@@ -275,9 +275,9 @@ From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-
    * - startup
      - mV
      - 0.4256
-     - 0.1942
+     - 0.1943
      - 0.1518
-     - 0.6181
+     - 0.6179
      - extracted core
    * - power_corners
      - mW

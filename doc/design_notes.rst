@@ -418,6 +418,8 @@ CI time, second round
 
    The CI run of ddb8765 with these changes (fresh clone, empty HOME) took 25 min 14 s and ended SIGNOFF PASS on the core and SIGNOFF OPEN on the channel, with walk, headroom_quiet and headroom_pulse the only misses. In its threshold bench one trim-search operating point (ss_cold sample 13, trial code 21) still converged only through ngspice's transient fallback; the sample trims to 0.46 photoelectron, inside the spread of the others.
 
+   A second CI run of the same circuits and benches (fcb1b53, whose only code change keys the model bench's block runs by name) took 28 min 22 s: every bench took 10 to 17 % longer (threshold 60.4 CPU minutes against 53.0, calibration 52.9 against 45.5), the spec check 23.3 minutes and the faults 4.1, with the same figures. No other job ran on the machine, so that is the spread between runs here. A machine 10 % slower than this one, as the one that judged c5c2418 was, would put such a run near 31 minutes. Two cheaper solver settings were tried on one threshold sample and dropped: larger or smaller gmin steps (``gminfactor`` 3 to 1000) each took longer, and at 3 the search landed on code 34 instead of 32; the KLU solver took 60 s against 22 s.
+
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
 

@@ -13,10 +13,10 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (159.6 to 195.4 ps against 150 ps) and the front end's headroom rows miss; they stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. A CI run (`.ci/run` in a fresh clone with an empty HOME) took 25 min 14 s on 8 cores, with the figures below.
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (159.6 to 195.4 ps against 150 ps) and the front end's headroom rows miss; they stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. Two CI runs (`.ci/run` in a fresh clone with an empty HOME) of the same circuits and benches took 25 min 14 s and 28 min 22 s on 8 cores; the figures below come from the second.
 
 <!-- results begin: written by scripts/readme_results.py -->
-From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-21 with an empty HOME, which passed in 25 min 14 s on 8 cores. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
+From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-21 with an empty HOME, which passed in 28 min 22 s on 8 cores (the same circuits and benches had passed in 25 min 14 s at ddb8765 earlier that day). In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,14 +27,14 @@ From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-
 | snr_stretch | at least 26 | 20.462 | dB | ff_cold | 20.462 | 21.386 | missed on the schematic (stretch) |
 | input impedance of the anode input at 1 MHz, transistors | at most 50 | 32.374 | ohm | ss_hot | 17.304 | 32.374 | met on the schematic |
 | input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.607 | ohm | ss_hot | 16.288 | 38.607 | met on the schematic |
-| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.44 | ps | ss_hot | 159.57 | 195.44 | missed on the schematic |
-| walk_stretch | at most 80 | 195.44 | ps | ss_hot | 159.57 | 195.44 | missed on the schematic (stretch) |
-| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.072763 | photoelectron | ff_cold, sigma of 30 samples | 0.064446 | 0.072763 | met on the schematic |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.45 | ps | ss_hot | 159.57 | 195.45 | missed on the schematic |
+| walk_stretch | at most 80 | 195.45 | ps | ss_hot | 159.57 | 195.45 | missed on the schematic (stretch) |
+| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.072754 | photoelectron | ff_cold, sigma of 30 samples | 0.064455 | 0.072754 | met on the schematic |
 | threshold before trim, reported beside the trimmed spread | no limit | 1.4259 | photoelectron | tt, sigma of 30 samples | 1.4259 | 1.5628 | measured on the schematic (stretch) |
 | start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ff_cold sample 2 | 0 | 1 | met on the schematic |
 | integrator OTA loop with its feedback capacitor and next-stage load | at least 60 | 84.755 | degree | ff_cold | 84.755 | 94.112 | met on the schematic |
-| energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 | 0.9397 | % of full scale | ss_hot | 0.4988 | 0.9397 | met on the schematic |
-| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 39.83 | ps | ff_cold | 7.91 | 39.83 | met on the schematic |
+| energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 | 0.9398 | % of full scale | ss_hot | 0.4988 | 0.9398 | met on the schematic |
+| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 39.81 | ps | ff_cold | 7.91 | 39.81 | met on the schematic |
 | self-checking bench of the logic around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and DRC violations of the logic through the kit's stock OpenROAD flow | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -43,7 +43,7 @@ From `make test` run by `.ci/run` in a fresh clone of commit ddb8765 on 2026-12-
 | least V_DS - V_dsat of the front end's mA sources and cascodes, input quiet at mid code | at least 50 | -127.23 | mV | ss_cold sample 26 | -127.23 | -3.4716 | missed on the schematic |
 | least V_DS - V_dsat of the same devices through a 250 pC pulse, timing copies aside, nominal devices | at least 50 | -133.56 | mV | ss_cold | -133.56 | -20.536 | missed on the schematic |
 | least current in the common gates and mirror diodes through a 250 pC pulse, nominal devices | at least 1 | 96.719 | uA | ss_hot | 96.719 | 104.88 | met on the schematic |
-| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6181 | mV | ff_cold | 0.1518 | 0.6181 | met on the schematic |
+| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6179 | mV | ff_cold | 0.1518 | 0.6179 | met on the schematic |
 | quiet supply power from the armed operating point at every corner, the sum over the blocks | at most 10 | 9.0799 | mW | ff_cold | 6.4879 | 9.0799 | met on the schematic |
 | phase margin of the worse booster loop of the input stage, quiet, mid code | at least 45 | 84.656 | degree | ff_cold | 84.656 | 86.693 | met |
 | phase margin of the integrator's dump servo, armed | at least 45 | 80.977 | degree | ff_cold | 80.977 | 84.89 | met |
@@ -61,12 +61,12 @@ Values by corner:
 | zin_cathode | ohm | 25.02 | 38.61 | 28.57 | 16.29 | schematic |
 | walk | ps | 169.1 | 195.4 | 170.3 | 159.6 | schematic |
 | walk_stretch | ps | 169.1 | 195.4 | 170.3 | 159.6 | schematic |
-| threshold_spread | photoelectron | 0.06748 (sigma of 30 samples) | 0.06445 (sigma of 30 samples) | 0.07253 (sigma of 30 samples) | 0.07276 (sigma of 30 samples) | schematic |
+| threshold_spread | photoelectron | 0.06748 (sigma of 30 samples) | 0.06446 (sigma of 30 samples) | 0.07253 (sigma of 30 samples) | 0.07275 (sigma of 30 samples) | schematic |
 | threshold_spread_untrimmed | photoelectron | 1.426 (sigma of 30 samples) | 1.563 (sigma of 30 samples) | 1.511 (sigma of 30 samples) | 1.486 (sigma of 30 samples) | schematic |
 | calibration | LSB | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 1 (5 samples) | schematic |
 | ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
-| energy_inl | % of full scale | 0.6341 | 0.9397 | 0.682 | 0.4988 | schematic |
-| model_agreement | ps | 27.83 | 13.92 | 7.91 | 39.83 | schematic |
+| energy_inl | % of full scale | 0.634 | 0.9398 | 0.682 | 0.4988 | schematic |
+| model_agreement | ps | 29.83 | 13.92 | 7.91 | 39.81 | schematic |
 | logic_bench | failures | 0 |  |  |  | configured |
 | logic_reset | outputs | 0 |  |  |  | configured |
 | flow_violations | violations | 0 |  |  |  | configured |
@@ -75,7 +75,7 @@ Values by corner:
 | headroom_quiet | mV | -52.74 to -3.472 (30 samples) | -107.8 to -97.94 (30 samples) | -127.2 to -118.4 (30 samples) | -22.54 to -12.55 (30 samples) | schematic |
 | headroom_pulse | mV | -20.54 | -115.2 | -133.6 | -27.15 | schematic |
 | branch_current | uA | 100.2 | 96.72 | 99.39 | 104.9 | schematic |
-| startup | mV | 0.4256 | 0.1942 | 0.1518 | 0.6181 | schematic |
+| startup | mV | 0.4256 | 0.1943 | 0.1518 | 0.6179 | schematic |
 | power_corners | mW | 7.709 | 6.488 | 6.553 | 9.08 | schematic |
 | booster_loops | degree | 85.39 | 86.69 | 86.57 | 84.66 | configured |
 | dump_servo | degree | 83.02 | 84.89 | 84.13 | 80.98 | configured |
