@@ -28,11 +28,11 @@ xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng} mm_ok=0
 
 * Input stage, one replica for each group of devices on the same nodes
 xinput_xmia anode xdut.gate_pa vdd vdd replica_p w=400u l=2u ng=40
-xinput_xmsa xdut.xcore.drain_a xdut.gate_na 0 0 replica_n w=100u l=4u ng=10
+xinput_xmsa xdut.xcore.drain_a xdut.gate_na 0 0 replica_n w=300u l=4u ng=10
 xinput_xmca xdut.xcore.drain_a xdut.xcore.xinput_cg_a anode anode replica_p w=2400u l=0.2u ng=240
 xinput_xmba xdut.xcore.xinput_cg_a anode vdd vdd replica_p w=60u l=0.5u ng=12
-xinput_xmla xdut.xcore.xinput_cg_a xdut.gate_na 0 0 replica_n w=14.1u l=4u ng=6
-xinput_xmic cathode xdut.gate_nc 0 0 replica_n w=100u l=4u ng=10
+xinput_xmla xdut.xcore.xinput_cg_a xdut.gate_na 0 0 replica_n w=42.3u l=4u ng=6
+xinput_xmic cathode xdut.gate_nc 0 0 replica_n w=200u l=4u ng=10
 xinput_xmsc xdut.xcore.drain_c xdut.gate_pc vdd vdd replica_p w=400u l=2u ng=40
 xinput_xmcc xdut.xcore.drain_c xdut.xcore.xinput_cg_c cathode 0 replica_n w=1200u l=0.2u ng=120
 xinput_xmbc xdut.xcore.xinput_cg_c cathode 0 0 replica_n w=24u l=0.5u ng=6
@@ -47,27 +47,27 @@ xsplit_xmkea xdut.xcore.xsplit_fa xdut.vk_na xdut.xcore.xsplit_ea 0 replica_n w=
 xsplit_xmga xdut.ener xdut.xcore.xsplit_fa vdd vdd replica_p w=40u l=1u ng=8
 xsplit_xmxa xdut.xcore.xsplit_xta xdut.gate_pa vdd vdd replica_p w=88.89u l=2u ng=9
 xsplit_xmxka xdut.tim_a xdut.vk_pa xdut.xcore.xsplit_xta vdd replica_p w=100u l=0.25u ng=10
-xsplit_xmya xdut.ener xdut.gate_na 0 0 replica_n w=1u l=14.96u ng=1
+xsplit_xmya xdut.ener xdut.gate_na 0 0 replica_n w=3u l=12.17u ng=1
 xsplit_xmdc xdut.xcore.drain_c xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
 xsplit_xmtc xdut.xcore.xsplit_tc xdut.xcore.drain_c vdd vdd replica_p w=250u l=0.25u ng=100
 xsplit_xmktc xdut.tim_c xdut.vk_pc xdut.xcore.xsplit_tc vdd replica_p w=100u l=0.25u ng=10
 xsplit_xmec xdut.ener xdut.xcore.drain_c vdd vdd replica_p w=2.5u l=0.25u ng=1
-xsplit_xmxc xdut.xcore.xsplit_xtc xdut.gate_nc 0 0 replica_n w=22.22u l=4u ng=2
+xsplit_xmxc xdut.xcore.xsplit_xtc xdut.gate_nc 0 0 replica_n w=44.44u l=4u ng=2
 xsplit_xmxkc xdut.tim_c xdut.vk_nc xdut.xcore.xsplit_xtc 0 replica_n w=40u l=0.25u ng=8
-xsplit_xmyc xdut.ener xdut.gate_nc 0 0 replica_n w=1u l=16.58u ng=1
+xsplit_xmyc xdut.ener xdut.gate_nc 0 0 replica_n w=2u l=12.9u ng=1
 
 * Reference branches of the mA sources
 xbias_xmnsa xdut.xbias.bias_pa iref_pin 0 0 replica_n w=138u l=2u ng=14
 xbias_xmpka xdut.xbias.bias_pa xdut.vk_pa xdut.xbias.ypa vdd replica_p w=450u l=0.25u ng=45
 xbias_xmpra xdut.xbias.ypa xdut.xbias.bias_pa vdd vdd replica_p w=100u l=2u ng=10
-xbias_xmpca xdut.xbias.yca xdut.xbias.bias_pa vdd vdd replica_p w=94.04u l=2u ng=10
+xbias_xmpca xdut.xbias.yca xdut.xbias.bias_pa vdd vdd replica_p w=92.88u l=2u ng=10
 xbias_xmpkca xdut.xbias.bias_na xdut.vk_pa xdut.xbias.yca vdd replica_p w=425u l=0.25u ng=45
 xbias_xmnka xdut.xbias.bias_na xdut.vk_na xdut.xbias.xna 0 replica_n w=170u l=0.25u ng=34
-xbias_xmnra xdut.xbias.xna xdut.xbias.bias_na 0 0 replica_n w=20u l=4u ng=2
+xbias_xmnra xdut.xbias.xna xdut.xbias.bias_na 0 0 replica_n w=60u l=4u ng=2
 xbias_xmpsc xdut.xbias.bias_nc xdut.xbias.bias_p10 vdd vdd replica_p w=104.25u l=2u ng=11
 xbias_xmnkc xdut.xbias.bias_nc xdut.vk_nc xdut.xbias.xnc 0 replica_n w=180u l=0.25u ng=36
-xbias_xmnrc xdut.xbias.xnc xdut.xbias.bias_nc 0 0 replica_n w=20u l=4u ng=2
-xbias_xmncc xdut.xbias.xcc xdut.xbias.bias_nc 0 0 replica_n w=18.945u l=4u ng=2
+xbias_xmnrc xdut.xbias.xnc xdut.xbias.bias_nc 0 0 replica_n w=40u l=4u ng=2
+xbias_xmncc xdut.xbias.xcc xdut.xbias.bias_nc 0 0 replica_n w=38.0u l=4u ng=2
 xbias_xmnkcc xdut.xbias.bias_pc xdut.vk_nc xdut.xbias.xcc 0 replica_n w=170u l=0.25u ng=34
 xbias_xmpkc xdut.xbias.bias_pc xdut.vk_pc xdut.xbias.ypc vdd replica_p w=425u l=0.25u ng=45
 xbias_xmprc xdut.xbias.ypc xdut.xbias.bias_pc vdd vdd replica_p w=100u l=2u ng=10

@@ -7,12 +7,12 @@ set sizes {
     msc      pmos  2      10      8 20
     mxa      pmos  2      9.875   9  1
     mlc      pmos  2      9.41    6  1
-    msa      nmos  4      10      5  8
-    mic      nmos  4      10      5  8
-    mla      nmos  4      2.35    6  1
-    mxc      nmos  4      11.11   2  1
-    mya      nmos  14.96  1       1  1
-    myc      nmos  16.58  1       1  1
+    msa      nmos  4      30      5  8
+    mic      nmos  4      20      5  8
+    mla      nmos  4      7.05    6  1
+    mxc      nmos  4      22.22   2  1
+    mya      nmos  12.17  3       1  1
+    myc      nmos  12.9   2       1  1
     mca      pmos  0.2    10     10 24
     mcc      nmos  0.2    10     10 12
     mba      pmos  0.5    5       4  3

@@ -166,7 +166,7 @@ C {lab_pin.sym} 1980 900 0 0 {name=l94 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 2020 870 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 900 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {subtraction copy, one of four, near 17/18 of the reference, set at tt for zero residue} -40 1245 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPCA1 l=2u w=94.04u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPCA1 l=2u w=92.88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l97 sig_type=std_logic lab=yca}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 20 1170 0 1 {name=l99 sig_type=std_logic lab=vdd}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 780 1200 0 0 {name=l106 sig_type=std_logic lab=vk_na}
 C {lab_pin.sym} 820 1230 0 1 {name=l107 sig_type=std_logic lab=xna}
 C {lab_pin.sym} 820 1200 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {anode subtraction reference, one of five, fingers and L as the MSA} 1160 1245 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNRA1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNRA1 l=4u w=60u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l109 sig_type=std_logic lab=xna}
 C {lab_pin.sym} 1180 1200 0 0 {name=l110 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 1220 1230 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -202,13 +202,13 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l118 sig_type=std_logic lab=vk_nc}
 C {lab_pin.sym} 2020 1230 0 1 {name=l119 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} 2020 1200 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {cathode bias reference, one of five, fingers and L as the MIC} -40 1545 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNRC1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNRC1 l=4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l121 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} -20 1500 0 0 {name=l122 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 20 1530 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {subtraction copy, one of five, L as the MNRC, near 17/18 of the reference, set at tt for zero residue} 360 1545 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNCC1 l=4u w=18.945u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNCC1 l=4u w=38.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l125 sig_type=std_logic lab=xcc}
 C {lab_pin.sym} 380 1500 0 0 {name=l126 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 420 1530 0 1 {name=l127 sig_type=std_logic lab=vss}
@@ -366,43 +366,43 @@ C {lab_pin.sym} 780 3400 0 0 {name=l310 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 820 3370 0 1 {name=l311 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 3400 0 1 {name=l312 sig_type=std_logic lab=vdd}
 T {subtraction copy, one of four, near 17/18 of the reference, set at tt for zero residue} 1160 3445 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPCA2 l=2u w=94.04u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPCA2 l=2u w=92.88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3430 0 1 {name=l313 sig_type=std_logic lab=yca}
 C {lab_pin.sym} 1180 3400 0 0 {name=l314 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 1220 3370 0 1 {name=l315 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 3400 0 1 {name=l316 sig_type=std_logic lab=vdd}
 T {subtraction copy, one of four, near 17/18 of the reference, set at tt for zero residue} 1560 3445 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3400 0 0 {name=MPCA3 l=2u w=94.04u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3400 0 0 {name=MPCA3 l=2u w=92.88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3430 0 1 {name=l317 sig_type=std_logic lab=yca}
 C {lab_pin.sym} 1580 3400 0 0 {name=l318 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 1620 3370 0 1 {name=l319 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 3400 0 1 {name=l320 sig_type=std_logic lab=vdd}
 T {subtraction copy, one of four, near 17/18 of the reference, set at tt for zero residue} 1960 3445 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3400 0 0 {name=MPCA4 l=2u w=94.04u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3400 0 0 {name=MPCA4 l=2u w=92.88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3430 0 1 {name=l321 sig_type=std_logic lab=yca}
 C {lab_pin.sym} 1980 3400 0 0 {name=l322 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 2020 3370 0 1 {name=l323 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 3400 0 1 {name=l324 sig_type=std_logic lab=vdd}
 T {anode subtraction reference, one of five, fingers and L as the MSA} -40 3745 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNRA2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNRA2 l=4u w=60u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l325 sig_type=std_logic lab=xna}
 C {lab_pin.sym} -20 3700 0 0 {name=l326 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 20 3730 0 1 {name=l327 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3700 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {anode subtraction reference, one of five, fingers and L as the MSA} 360 3745 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3700 0 0 {name=MNRA3 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3700 0 0 {name=MNRA3 l=4u w=60u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3670 0 1 {name=l329 sig_type=std_logic lab=xna}
 C {lab_pin.sym} 380 3700 0 0 {name=l330 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 420 3730 0 1 {name=l331 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 3700 0 1 {name=l332 sig_type=std_logic lab=vss}
 T {anode subtraction reference, one of five, fingers and L as the MSA} 760 3745 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3700 0 0 {name=MNRA4 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3700 0 0 {name=MNRA4 l=4u w=60u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3670 0 1 {name=l333 sig_type=std_logic lab=xna}
 C {lab_pin.sym} 780 3700 0 0 {name=l334 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 820 3730 0 1 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 3700 0 1 {name=l336 sig_type=std_logic lab=vss}
 T {anode subtraction reference, one of five, fingers and L as the MSA} 1160 3745 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3700 0 0 {name=MNRA5 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3700 0 0 {name=MNRA5 l=4u w=60u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3670 0 1 {name=l337 sig_type=std_logic lab=xna}
 C {lab_pin.sym} 1180 3700 0 0 {name=l338 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 1220 3730 0 1 {name=l339 sig_type=std_logic lab=vss}
@@ -426,49 +426,49 @@ C {lab_pin.sym} -20 4000 0 0 {name=l350 sig_type=std_logic lab=bias_p10}
 C {lab_pin.sym} 20 3970 0 1 {name=l351 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4000 0 1 {name=l352 sig_type=std_logic lab=vdd}
 T {cathode bias reference, one of five, fingers and L as the MIC} 360 4045 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4000 0 0 {name=MNRC2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4000 0 0 {name=MNRC2 l=4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3970 0 1 {name=l353 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} 380 4000 0 0 {name=l354 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 420 4030 0 1 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 4000 0 1 {name=l356 sig_type=std_logic lab=vss}
 T {cathode bias reference, one of five, fingers and L as the MIC} 760 4045 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4000 0 0 {name=MNRC3 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4000 0 0 {name=MNRC3 l=4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3970 0 1 {name=l357 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} 780 4000 0 0 {name=l358 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 820 4030 0 1 {name=l359 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 4000 0 1 {name=l360 sig_type=std_logic lab=vss}
 T {cathode bias reference, one of five, fingers and L as the MIC} 1160 4045 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 {name=MNRC4 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 {name=MNRC4 l=4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3970 0 1 {name=l361 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} 1180 4000 0 0 {name=l362 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 1220 4030 0 1 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 4000 0 1 {name=l364 sig_type=std_logic lab=vss}
 T {cathode bias reference, one of five, fingers and L as the MIC} 1560 4045 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4000 0 0 {name=MNRC5 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4000 0 0 {name=MNRC5 l=4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3970 0 1 {name=l365 sig_type=std_logic lab=xnc}
 C {lab_pin.sym} 1580 4000 0 0 {name=l366 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 1620 4030 0 1 {name=l367 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 4000 0 1 {name=l368 sig_type=std_logic lab=vss}
 T {subtraction copy, one of five, L as the MNRC, near 17/18 of the reference, set at tt for zero residue} 1960 4045 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4000 0 0 {name=MNCC2 l=4u w=18.945u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4000 0 0 {name=MNCC2 l=4u w=38.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 3970 0 1 {name=l369 sig_type=std_logic lab=xcc}
 C {lab_pin.sym} 1980 4000 0 0 {name=l370 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 2020 4030 0 1 {name=l371 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 4000 0 1 {name=l372 sig_type=std_logic lab=vss}
 T {subtraction copy, one of five, L as the MNRC, near 17/18 of the reference, set at tt for zero residue} -40 4345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MNCC3 l=4u w=18.945u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MNCC3 l=4u w=38.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4270 0 1 {name=l373 sig_type=std_logic lab=xcc}
 C {lab_pin.sym} -20 4300 0 0 {name=l374 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 20 4330 0 1 {name=l375 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 4300 0 1 {name=l376 sig_type=std_logic lab=vss}
 T {subtraction copy, one of five, L as the MNRC, near 17/18 of the reference, set at tt for zero residue} 360 4345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4300 0 0 {name=MNCC4 l=4u w=18.945u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4300 0 0 {name=MNCC4 l=4u w=38.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 4270 0 1 {name=l377 sig_type=std_logic lab=xcc}
 C {lab_pin.sym} 380 4300 0 0 {name=l378 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 420 4330 0 1 {name=l379 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 4300 0 1 {name=l380 sig_type=std_logic lab=vss}
 T {subtraction copy, one of five, L as the MNRC, near 17/18 of the reference, set at tt for zero residue} 760 4345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4300 0 0 {name=MNCC5 l=4u w=18.945u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4300 0 0 {name=MNCC5 l=4u w=38.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 4270 0 1 {name=l381 sig_type=std_logic lab=xcc}
 C {lab_pin.sym} 780 4300 0 0 {name=l382 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 820 4330 0 1 {name=l383 sig_type=std_logic lab=vss}

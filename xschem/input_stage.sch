@@ -39,26 +39,26 @@ C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=anode}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gate_pa}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {anode subtraction unit, 1 of 4, L=4u against VT mismatch} 1560 45 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA1 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {anode subtraction unit, 1 of 4, L=4u against VT mismatch, 30u fingers for VDSAT 0.21V at ff 70C} 1560 45 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA1 l=4u w=300u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {anode subtraction unit, 1 of 4, L=4u against VT mismatch} 1960 45 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSA2 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {anode subtraction unit, 1 of 4, L=4u against VT mismatch, 30u fingers for VDSAT 0.21V at ff 70C} 1960 45 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSA2 l=4u w=300u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {anode subtraction unit, 1 of 4, L=4u against VT mismatch} -40 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSA3 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {anode subtraction unit, 1 of 4, L=4u against VT mismatch, 30u fingers for VDSAT 0.21V at ff 70C} -40 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSA3 l=4u w=300u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 20 330 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {anode subtraction unit, 1 of 4, L=4u against VT mismatch} 360 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSA4 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {anode subtraction unit, 1 of 4, L=4u against VT mismatch, 30u fingers for VDSAT 0.21V at ff 70C} 360 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSA4 l=4u w=300u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l29 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 1220 330 0 1 {name=l37 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=anode}
 C {lab_pin.sym} 1220 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {booster load, 60uA from the filtered gate, L as the MSA} 1560 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MLA l=4u w=14.1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster load, 60uA from the filtered gate, L and density as the MSA} 1560 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MLA l=4u w=42.3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l41 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -85,26 +85,26 @@ T {dominant pole of the boost loop, 96p so booster noise scaled by 320p/96p stay
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCA model=cap_cmim w=127u l=127u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l45 sig_type=std_logic lab=cg_a}
 C {lab_pin.sym} 2000 330 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {cathode bias unit, 1 of 4, L=4u against VT mismatch} -40 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIC1 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cathode bias unit, 1 of 4, L=4u against VT mismatch, 20u fingers for VDSAT 0.25V at ff 70C} -40 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIC1 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l47 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {cathode bias unit, 1 of 4, L=4u against VT mismatch} 360 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MIC2 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cathode bias unit, 1 of 4, L=4u against VT mismatch, 20u fingers for VDSAT 0.25V at ff 70C} 360 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MIC2 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 380 600 0 0 {name=l52 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 420 630 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {cathode bias unit, 1 of 4, L=4u against VT mismatch} 760 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MIC3 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cathode bias unit, 1 of 4, L=4u against VT mismatch, 20u fingers for VDSAT 0.25V at ff 70C} 760 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MIC3 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l55 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 780 600 0 0 {name=l56 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 820 630 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {cathode bias unit, 1 of 4, L=4u against VT mismatch} 1160 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MIC4 l=4u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cathode bias unit, 1 of 4, L=4u against VT mismatch, 20u fingers for VDSAT 0.25V at ff 70C} 1160 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MIC4 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l59 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 1180 600 0 0 {name=l60 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 1220 630 0 1 {name=l61 sig_type=std_logic lab=vss}

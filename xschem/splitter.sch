@@ -74,8 +74,8 @@ C {lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=tim_a}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=vk_pa}
 C {lab_pin.sym} 820 270 0 1 {name=l35 sig_type=std_logic lab=xta}
 C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {energy cancel, 1u wide to stay clear of the narrow-width shift, length trimmed for zero quiet ener at tt} 1160 345 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MYA l=14.96u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cancel, 3u as the MSA density, length trimmed for zero quiet ener at tt} 1160 345 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MYA l=12.17u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l54 sig_type=std_logic lab=drain_c}
 C {lab_pin.sym} 420 570 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {timing cancel, 100/450 of a bias unit} 1160 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MXC l=4u w=22.22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MXC l=4u w=44.44u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l61 sig_type=std_logic lab=xtc}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 1220 630 0 1 {name=l63 sig_type=std_logic lab=vss}
@@ -116,8 +116,8 @@ C {lab_pin.sym} 1620 570 0 1 {name=l65 sig_type=std_logic lab=tim_c}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=vk_nc}
 C {lab_pin.sym} 1620 630 0 1 {name=l67 sig_type=std_logic lab=xtc}
 C {lab_pin.sym} 1620 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {energy cancel, 1u wide to stay clear of the narrow-width shift, length trimmed for zero quiet ener at tt} 1960 645 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MYC l=16.58u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {energy cancel, 2u as the MIC density, length trimmed for zero quiet ener at tt} 1960 645 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MYC l=12.9u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l69 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 sig_type=std_logic lab=vss}
