@@ -231,36 +231,36 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l137 sig_type=std_logic lab=ypc}
 C {lab_pin.sym} 1580 1500 0 0 {name=l138 sig_type=std_logic lab=bias_pc}
 C {lab_pin.sym} 1620 1470 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1500 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {2k gate filter, 400ns, the 196p keeps drain kicks through Cgd small} 1960 1545 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=RFPA w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4k gate filter, 1.6us, narrows the reference noise band} 1960 1545 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=RFPA w=1u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1470 0 0 {name=l141 sig_type=std_logic lab=bias_pa}
 C {lab_pin.sym} 2000 1530 0 0 {name=l142 sig_type=std_logic lab=gate_pa}
-T {196p gate filter, its kT/C sets the mA source noise} -40 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CFPA model=cap_cmim w=90u l=90u m=16 spiceprefix=X}
+T {392p gate filter, its kT/C sets the mA source noise, keeps drain kicks through Cgd small} -40 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CFPA model=cap_cmim w=90u l=90u m=32 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l143 sig_type=std_logic lab=gate_pa}
 C {lab_pin.sym} 0 1830 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {2k gate filter, 400ns, the 196p keeps drain kicks through Cgd small} 360 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RFNA w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4k gate filter, 1.6us, narrows the reference noise band} 360 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RFNA w=1u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l145 sig_type=std_logic lab=bias_na}
 C {lab_pin.sym} 400 1830 0 0 {name=l146 sig_type=std_logic lab=gate_na}
-T {196p gate filter, its kT/C sets the mA source noise} 760 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CFNA model=cap_cmim w=90u l=90u m=16 spiceprefix=X}
+T {392p gate filter, its kT/C sets the mA source noise, keeps drain kicks through Cgd small} 760 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CFNA model=cap_cmim w=90u l=90u m=32 spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 0 {name=l147 sig_type=std_logic lab=gate_na}
 C {lab_pin.sym} 800 1830 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {2k gate filter, 400ns, the 196p keeps drain kicks through Cgd small} 1160 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RFNC w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4k gate filter, 1.6us, narrows the reference noise band} 1160 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RFNC w=1u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l149 sig_type=std_logic lab=bias_nc}
 C {lab_pin.sym} 1200 1830 0 0 {name=l150 sig_type=std_logic lab=gate_nc}
-T {196p gate filter, its kT/C sets the mA source noise} 1560 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CFNC model=cap_cmim w=90u l=90u m=16 spiceprefix=X}
+T {392p gate filter, its kT/C sets the mA source noise, keeps drain kicks through Cgd small} 1560 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CFNC model=cap_cmim w=90u l=90u m=32 spiceprefix=X}
 C {lab_pin.sym} 1600 1770 0 0 {name=l151 sig_type=std_logic lab=gate_nc}
 C {lab_pin.sym} 1600 1830 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {2k gate filter, 400ns, the 196p keeps drain kicks through Cgd small} 1960 1845 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=RFPC w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4k gate filter, 1.6us, narrows the reference noise band} 1960 1845 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=RFPC w=1u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1770 0 0 {name=l153 sig_type=std_logic lab=bias_pc}
 C {lab_pin.sym} 2000 1830 0 0 {name=l154 sig_type=std_logic lab=gate_pc}
-T {196p gate filter, its kT/C sets the mA source noise} -40 2145 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CFPC model=cap_cmim w=90u l=90u m=16 spiceprefix=X}
+T {392p gate filter, its kT/C sets the mA source noise, keeps drain kicks through Cgd small} -40 2145 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CFPC model=cap_cmim w=90u l=90u m=32 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l155 sig_type=std_logic lab=gate_pc}
 C {lab_pin.sym} 0 2130 0 0 {name=l156 sig_type=std_logic lab=vdd}
 T {12p on vref} 360 2145 0 0 0 0.15 0.15 {}
