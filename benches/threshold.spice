@@ -9,12 +9,6 @@ itest cathode anode dc 0
 xsipm anode cathode sipm q1=160f t1=300n
 
 .control
-* Every operating point from scratch goes straight to gmin stepping: the
-* direct Newton solve that comes first failed at every code tried here and
-* cost up to a fifth of the run; in the two samples tried (tt and ss_cold)
-* the figures moved by less than 1e-5 photoelectron
-option noopiter
-
 * Untrimmed threshold at code 32, threshold current off, to within one coarse
 * step: it is only reported beside the trimmed spread, and a 0.5 uA step
 * (about 0.3 photoelectron) is small against its sigma of about 1.5

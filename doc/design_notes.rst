@@ -24,6 +24,23 @@ Noise and input impedance at ss_hot
 Booster replica fingers
    A booster device moved to 6 um fingers while its bias replica kept 4 um fingers, which moved the cathode's level off the reference drain level and the cathode residue from 0.3 to -3.5 uA. Both now have the same finger width.
 
+Front end at fast silicon and 70 C
+   On ff devices at 70 C the calibration ended at code 63 at both 1.08 and 1.32 V, and a single photoelectron gave no ``trig`` edge. The L = 4 um NMOS sources on ``gate_na`` and ``gate_nc`` (the anode subtraction units, the cathode bias units, the timing cancel ``xmxc`` and the bias references ``xmnra``, ``xmnrc`` and ``xmncc``) need a V_dsat of 0.32 to 0.33 V there, while their drains sit at 0.24 to 0.28 V, because ``cathode``, ``drain_a`` and the reference drains all follow gate-source voltages that fall when hot. In triode the cathode units carried 1.9 % less than their reference, whose drain sat 16 mV higher, so the cathode branch's standing current, the difference of two 1.7 mA sources, fell from 105 to 71 uA while its cancel still sank 96 uA. The 24 uA left over pulled ``tim_c`` and, through ``lref``, ``tim_a`` down, the cancel cascode went into triode and a photoelectron gave half its signal.
+
+   The sources on ``gate_na`` are now three times wider and those on ``gate_nc`` twice as wide, at the same length and current, so they need 0.21 and 0.25 V at ff and 70 C. The current spread of a unit should stay as it was, since the wider device's smaller VT spread and its smaller overdrive cancel. The subtraction ratios were set again at tt (``MPCA`` 92.88 um, ``MNCC`` 38.0 um) and the energy cancels' lengths too (``MYA`` 3 um by 12.17 um, ``MYC`` 2 um by 12.9 um). The wider sources turned more of the gate filters' kT/C and reference noise into current, so the filters went from 2 kohm and 196 pF to 4 kohm and 392 pF.
+
+   Figures from ``signoff sim signoff/hesper_trim.toml`` at commit 2f7e2fb (the wider sources) on the extracted core, with ff at 70 C written ff_hot below. Quiet, nominal devices on the schematics, the least margins at ff_hot are ``xmsa`` 40 mV, ``xmic`` 10 mV, ``xmxc`` 18 mV and the references 11 to 43 mV, where they were -61, -66, -88 and -58 to -44 mV. The loads sit 17 mV apart at 1.08 V and 38 mV at 1.32 V, against 108 and 178 mV. ``channel`` at ff_hot calibrates to codes 35 and 39 and gives one edge for each event (``events_ok`` 2 at both supplies). ``threshold`` over 30 samples gives a trimmed sigma of 0.0725 and 0.0757 photoelectron (untrimmed 1.87 and 1.90). ``snr`` on that commit read 19.65 and 19.52 dB at ff_hot and 20.46, 20.53, 21.16 and 20.14 dB at tt, ss_hot, ss_cold and ff_cold, 0.23 to 0.33 dB below the narrow sources. With the new gate filters the same bench gives 20.03 and 19.87 dB at ff_hot and 20.74 and 20.52 dB at ff and 0 C. ``walk`` at commit 2f7e2fb reads 179.1, 185.4, 183.5 and 166.0 ps at the four corners, against 169.1, 195.4, 170.3 and 159.6 ps before, because the wider drains load ``drain_a`` and the cathode.
+
+   Attempts on the schematics, with the SNR at ff_hot at 1.08 and 1.32 V:
+
+   - Every NMOS source twice as wide: margins at ff_hot 6 to 43 mV, loads 9 and 30 mV apart, 19.32 and 19.19 dB, and 19.98 dB at ff_cold against 20.21 for the narrow sources on the schematics.
+   - Every NMOS source three times as wide: margins 17 to 62 mV, 19.32 and 19.16 dB, and 19.83 dB at ff_cold.
+   - Cathode sources three and anode sources twice as wide: at ff_cold the loads moved by 5 mV in the first 10 ns of the transient and rang, so ``snr`` read 18.4 dB from a photoelectron that gives 18.8 mV after a 300 ns wait. Not taken.
+   - The cathode booster ``xmbc`` at half its width, which lifts ``cathode`` by 55 mV: the cathode standing current rose by 24 uA at every corner, because the references' drains do not follow the cathode. Not taken.
+   - Anode sources three and cathode sources twice as wide, taken, then the gate filters at 392 pF (19.96 and 19.80 dB on the extracted core), at 588 pF (20.08 and 19.92 dB) and at 4 kohm and 392 pF (20.03 and 19.87 dB, taken).
+
+   SNR at ff_hot and 1.32 V stays 0.13 dB short. There the photoelectron is 16.8 mV against 19.3 mV at ff and 0 C, because the low-value loads of that passive corner and the lower gain of the anode timing copy (1.32 uA of 2 uA, against 1.43 uA at 0 C, since the subtraction units take 20 % of the signal through their output conductance) meet the noise of 70 C. With high-value passives at ff_hot (crossed corner ff_hot_wcs) the widened core gives 20.38 and 20.24 dB with the old gate filters. The low-voltage cascodes of the wider references, ``xbias.xmnka`` and ``xbias.xmnkc``, leave saturation at ff_hot (-98 and -52 mV on the schematics), since an L = 4 um reference leaves only about its threshold, 0.12 V there, between its gate and its drain. Closing both needs the level budget of a front end whose input levels do not come from gate-source voltages.
+
 Timing path
 -----------
 
@@ -808,10 +825,10 @@ The chatter is gone and SNR at ss_hot_bcs now meets 20 dB. Both ff_hot corners s
 On the core with its energy path changed, and with the walk bench's ``vntol=1e-5`` (see CI time, second round), ``signoff sim benches/blocks/crossed.toml walk --corner ff_cold_wcs,ff_cold`` gives 176.4 ps at ff_cold_wcs against 159.6 ps at ff_cold. The ff_cold_wcs run still took 11 minutes against about 3 at ff_cold, so Newton still works hard at that corner. Higher-value load resistors and capacitors slowing the load node would explain the 17 ps, but that was not separated.
 
 Front end at fast, hot and 1.08 V
-   At ff_hot_low and ff_hot_wcs the quiet loads sit at 0.36 V (``tim_a``) and 0.27 V (``tim_c``) against 0.55 to 0.58 V at ff_cold_wcs, 98 mV apart, or 10.6 photoelectrons against a DAC range of 10.0 upward on nominal devices. The NMOS nodes that a gate-source voltage sets fall with the threshold (``cathode`` 0.260 V, ``drain_a`` 0.256 V), while the L = 4 um sources need more V_dsat when hot, so ``xinput.xmic`` (-66 mV), ``xinput.xmsa`` (-61 mV) and the reference devices ``xbias.xmnra`` and ``xbias.xmnrc`` leave saturation. The cathode branch's standing current, the difference between the NMOS bias sources and the PMOS subtraction sources and only 4 to 6 % of either, falls from 105 to 71 uA, while its cancel source still sinks 94 uA. The 23 uA left over pulls ``tim_c`` and, through the shared ``lref`` (0.464 V against 0.618 V unloaded), ``tim_a`` down. The cancel cascode ``xsplit.xmxkc`` (-128 mV) and its source ``xsplit.xmxc`` (-98 mV) then load ``tim_c`` in triode, and a photoelectron gives 9.3 mV instead of 16 to 23 mV. Both the walk search and the channel's calibration end at code 63, the channel misses the single photoelectron at ff_hot_low, ``snr`` reads 18.6 and 19.0 dB, and the LSB of 0.32 to 0.34 photoelectron gives a quantisation term of 0.093 to 0.097 against the trimmed-spread limit of 0.1. The fix lies in the input stage, splitter and bias (room for the NMOS sources when hot, or a cancel source that follows the standing current itself) and is not made here.
+   The figures above at ff_hot_low and ff_hot_wcs come from the core before its NMOS sources were widened (see Front end at fast silicon and 70 C). On the widened core (commit 2f7e2fb, ``signoff sim benches/blocks/crossed.toml channel snr walk --corner ff_hot_wcs``) ff_hot_wcs calibrates to code 35, gives one edge for each event (``events_ok`` 2), 20.38 dB of SNR and 199.6 ps of walk. The single photoelectron's net ``vint`` step there is -0.189 mV against -0.267 mV expected, inside the channel bench's window, and the 200 pC step -269 mV against -334 mV. The other crossed corners were not run again.
 
 Noise split at ff_hot
-   At both ff_hot corners ``scripts/noise_split.py`` stops because the device contributions add up to 1.54 and 1.59 mV against the total of 1.08 and 1.04 mV that ngspice integrates, against 1 to 4 % at the other corners. The two largest contributions are the cancel cascodes in triode (``xm24`` and ``xm28`` of the extracted core, 0.47 mV each). The row therefore has no figure there. The SNR in the table uses the deck's own total, and the sum of the parts would give 15.5 dB. Why the parts exceed the total was not found.
+   Before the NMOS sources were widened, at both ff_hot corners ``scripts/noise_split.py`` stops because the device contributions add up to 1.54 and 1.59 mV against the total of 1.08 and 1.04 mV that ngspice integrates, against 1 to 4 % at the other corners. The two largest contributions are the cancel cascodes in triode (``xm24`` and ``xm28`` of the extracted core, 0.47 mV each). The row therefore has no figure there. The SNR in the table uses the deck's own total, and the sum of the parts would give 15.5 dB. Why the parts exceed the total was not found.
 
 Comparator chatter at one photoelectron
    At ss_cold_high the dump of the loads shows the mechanism. As ``trig`` rises, ``tim_a`` jumps by 4.4 mV within 0.5 ns, which takes the load difference from +2.0 to -2.4 mV before the hysteresis current has settled through the load pole. The comparator falls back, the falling edge kicks the difference up by 8 mV, and it fires again. The extracted core couples ``tim_a`` to ``xcmp_hys`` (3.5 fF) and to the hysteresis switch gate ``xcmp_hys_on`` (0.8 fF), and ``tim_c`` to ``xcmp_hys`` (3.0 fF). The switch that the gate drives sits on ``tim_a`` alone, so its overlap charge also lands on one load. Which of these paths carries most of the kick was not separated. A single photoelectron stays near its threshold for tens of nanoseconds, so it gives 2 to 9 edges (3 at ss_cold_high, 9 at ff_cold_wcs, 6 at ff_hot_wcs, 2 at fs_cold). The locked ff_cold corner gives 9 edges too, so the function row already fails there on the extracted core. The 200 pC event crosses fast enough to give one edge. The fix belongs to the comparator and its layout (a kick that is common to both loads, or a hysteresis that acts before the edge reaches the loads) and is not made here. It was then mended in the comparator (see Hysteresis source kicking its own load). With the hysteresis current steered between the loads (commit cdd165c), ``channel`` on the extracted core gives one edge for the single photoelectron at ss_cold_high, ss_cold_bcs, ss_hot_bcs, ff_hot_wcs, sf_cold and fs_cold, and two at ff_cold_wcs. With switched dummies against both hysteresis switches added (01fcda7), ff_cold_wcs gives one edge too. Both runs came before the reference divider and the load capacitor changed. At ff_hot_low the photoelectron still gives no edge, because the calibration ends at code 63 (see Front end at fast, hot and 1.08 V).

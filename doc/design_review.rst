@@ -137,3 +137,21 @@ The changes made to the plan after the first transistor circuit were read by one
      - costs the 30-minute CI aim
      - Coarse and fine sweeps at 10 nA with operating points only where the search needs them, votes that end once a majority is in, a calibration sweep that stops at its first trip, and a CPU budget for every bench.
      - ``.ci/run`` prints its wall time; the budget is in the design notes
+
+Found in crossed-corner runs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - ff, 70 C, 1.08 and 1.32 V: NMOS sources in triode, cathode standing current 71 uA against a 96 uA cancel, calibration at code 63.
+     - blocks function
+     - NMOS sources two and three times wider, ratios set again.
+     - ``function_ff_hot``, ``snr_ff_hot``, ``threshold_spread_ff_hot``

@@ -53,9 +53,10 @@ def run_deck(template_name, root, workdir, settings, name=None):
         handle.write(compose(template, root, header, netlist, settings))
     print(f"model: running {name}", flush=True)
     wall = time.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    # Keep ngspice's notes apart from its printed figures: stdout is buffered
+    # and stderr is not, so a note can land inside a figure's line.
+    with open(log, "w") as handle, open(os.path.join(workdir, f"{name}.err"), "w") as notes:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle, stderr=notes)
     used = time.time() - wall
     with open(log) as handle:
         text = handle.read()

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import channel_figures  # noqa: E402
 import model_fit  # noqa: E402
+import readme_results  # noqa: E402
 import walk_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -162,8 +163,9 @@ def table(path):
 
 
 def performance_table(values_paths, run):
-    """Every row at every corner, with the source of its figure."""
-    rows, units = {}, {}
+    """Every row at every corner, with the source of its figure. A row run at
+    settings of its own gets a column of its own after the corners."""
+    rows, units, extra = {}, {}, []
     for path, drawn in values_paths:
         try:
             with open(path, newline="") as handle:
@@ -173,23 +175,26 @@ def performance_table(values_paths, run):
         if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
             raise DatasheetError(f"{path} is not a signoff values table")
         for record in records:
-            corner = re.split(r"[\s,]+", record["where"].strip())[0]
+            corner, column = readme_results.condition_of(record["where"])
             if corner not in CORNERS:
                 raise DatasheetError(f"{path}: unknown corner {record['where']!r}")
+            if column not in CORNERS and column not in extra:
+                extra.append(column)
             try:
                 value = float(record["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: {record['value']!r} is no number")
             sigma = re.search(r"sigma of (\d+) samples", record["where"])
             entry = rows.setdefault(record["row"], {"source": source_of(record["row"], drawn)})
-            entry.setdefault(corner, []).append((value, sigma[1] if sigma else None))
+            entry.setdefault(column, []).append((value, sigma[1] if sigma else None))
             units[record["row"]] = record["unit"]
+    columns = list(CORNERS) + sorted(extra)
     lines = [run, "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Unit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
+             "   * - Row", "     - Unit"] + [f"     - {column}" for column in columns] + ["     - Source"]
     for row, entry in rows.items():
         lines += [f"   * - {row}", f"     - {units[row]}"]
-        for corner in CORNERS:
-            lines.append(f"     - {cell_text(entry.get(corner, []))}")
+        for column in columns:
+            lines.append(f"     - {cell_text(entry.get(column, []))}")
         lines.append(f"     - {entry['source']}")
     return "\n".join(lines)
 

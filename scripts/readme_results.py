@@ -36,8 +36,19 @@ def table_text(path):
     return "\n".join(lines)
 
 
+def condition_of(where):
+    """The corner of a values entry, with any setting a row adds to it."""
+    words = re.split(r"[\s,]+", where.split(",")[0].strip())
+    settings = [word for word in words[1:] if re.fullmatch(r"\w+=[-+.\w]+", word)]
+    return words[0], " ".join([words[0]] + settings)
+
+
 def corner_table(path):
-    """Each row's values by corner: one value, or the range over its samples."""
+    """Each row's values by corner: one value, or the range over its samples.
+
+    A row that runs at settings of its own (temp=70.0 vdd=1.08 at a corner,
+    say) gets a column of its own after the corners.
+    """
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -45,31 +56,33 @@ def corner_table(path):
         raise TableError(f"cannot read {path}: {error}")
     if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise TableError(f"{path} is not a signoff values table")
-    found, units, sources, sigmas = {}, {}, {}, {}
+    found, units, sources, sigmas, extra = {}, {}, {}, {}, []
     for number, record in enumerate(records, start=2):
-        words = re.split(r"[\s,]+", record["where"].strip())
-        corner = words[0]
+        corner, column = condition_of(record["where"])
         if corner not in CORNERS:
             raise TableError(f"{path}:{number}: unknown corner {record['where']!r}")
+        if column not in CORNERS and column not in extra:
+            extra.append(column)
         try:
             value = float(record["value"])
         except ValueError:
             raise TableError(f"{path}:{number}: {record['value']!r} is no number")
         spread = re.search(r"sigma of (\d+) samples", record["where"])
         if spread:
-            sigmas[(record["row"], corner)] = spread.group(1)
-        found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+            sigmas[(record["row"], column)] = spread.group(1)
+        found.setdefault(record["row"], {}).setdefault(column, []).append(value)
         units[record["row"]] = record["unit"]
         sources[record["row"]] = record["netlist"]
-    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for row, by_corner in found.items():
+    columns = list(CORNERS) + sorted(extra)
+    lines = ["| Row | Unit | " + " | ".join(columns) + " | From |", "|---|---|" + "---|" * len(columns) + "---|"]
+    for row, by_column in found.items():
         cells = []
-        for corner in CORNERS:
-            values = by_corner.get(corner, [])
+        for column in columns:
+            values = by_column.get(column, [])
             if not values:
                 cells.append("")
-            elif (row, corner) in sigmas and len(values) == 1:
-                cells.append(f"{values[0]:.4g} (sigma of {sigmas[(row, corner)]} samples)")
+            elif (row, column) in sigmas and len(values) == 1:
+                cells.append(f"{values[0]:.4g} (sigma of {sigmas[(row, column)]} samples)")
             elif len(values) == 1:
                 cells.append(f"{values[0]:.4g}")
             else:

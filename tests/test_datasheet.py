@@ -150,6 +150,22 @@ class Tables(unittest.TestCase):
         headroom = lines.index("   * - headroom_quiet")
         self.assertEqual(lines[headroom + 2], "     - -122.6 to -117.9 (2 samples)")
 
+    def test_settings_columns(self):
+        for order in ((1.08, 1.32), (1.32, 1.08)):
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "values.csv")
+                with open(path, "w") as handle:
+                    handle.write("row,where,value,unit,netlist\nsnr,ff_cold,20.5,dB,schematic\n")
+                    for vdd in order:
+                        handle.write(f'snr_hot,"ff_cold temp=70.0 vdd={vdd}",{19.9 if vdd == 1.32 else 20.1},dB,schematic\n')
+                lines = datasheet.performance_table([(path, False)], "run").split("\n")
+            self.assertEqual(lines.index("     - ff_cold temp=70.0 vdd=1.08"), lines.index("     - ff_cold") + 1)
+            self.assertEqual(lines.index("     - ff_cold temp=70.0 vdd=1.32"), lines.index("     - ff_cold") + 2)
+            snr = lines.index("   * - snr")
+            self.assertEqual(lines[snr + 5:snr + 8], ["     - 20.5", "     - ", "     - "])
+            hot = lines.index("   * - snr_hot")
+            self.assertEqual(lines[hot + 5:hot + 8], ["     - ", "     - 20.1", "     - 19.9"])
+
     def test_trimmed_sigmas(self):
         found = datasheet.trimmed_sigmas(os.path.join(CASES, "datasheet_values.csv"))
         self.assertAlmostEqual(found["ss_hot"], 0.06745, places=5)

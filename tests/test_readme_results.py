@@ -65,6 +65,29 @@ class ReadmeResults(unittest.TestCase):
         self.assertIn("| threshold_spread | photoelectron | 0.4 to 0.6 (2 samples) | 0.7 |  |  | schematic |", text)
         self.assertIn("| spread | photoelectron | 0.063 (sigma of 30 samples) |  | 0.066 (sigma of 30 samples) |  | schematic |", text)
 
+    def test_settings_columns(self):
+        print("a row run at settings of its own gets its own columns, never the corner's")
+        for order in ((1.08, 1.32), (1.32, 1.08)):
+            lines = ["row,where,value,unit,netlist", "snr,ff_cold,20.5,dB,schematic"]
+            for vdd in order:
+                lines.append(f'snr_hot,"ff_cold temp=70.0 vdd={vdd}",{19.9 if vdd == 1.32 else 20.1},dB,schematic')
+                lines.append(f'spread_hot,"ff_cold temp=70.0 vdd={vdd}, sigma of 30 samples",{0.07 if vdd == 1.32 else 0.08},photoelectron,schematic')
+            path = written("\n".join(lines) + "\n")
+            try:
+                text = rr.corner_table(path)
+            finally:
+                os.unlink(path)
+            self.assertIn("| Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_cold temp=70.0 vdd=1.08 | ff_cold temp=70.0 vdd=1.32 | From |", text)
+            self.assertIn("| snr | dB |  |  |  | 20.5 |  |  | schematic |", text)
+            self.assertIn("| snr_hot | dB |  |  |  |  | 20.1 | 19.9 | schematic |", text)
+            self.assertIn("| spread_hot | photoelectron |  |  |  |  | 0.08 (sigma of 30 samples) | 0.07 (sigma of 30 samples) | schematic |", text)
+        path = written('row,where,value,unit,netlist\nsnr_hot,"hot temp=70.0 vdd=1.08",20.1,dB,schematic\n')
+        try:
+            with self.assertRaises(rr.TableError):
+                rr.corner_table(path)
+        finally:
+            os.unlink(path)
+
     def test_garbled_values(self):
         print("a garbled value or corner fails")
         for bad in (VALUES.replace("7.5", "7.x"), VALUES.replace("ss_hot", "hot"), VALUES.replace('"ss_cold, sigma', '"cold, sigma')):
