@@ -121,10 +121,12 @@ robustness: netlists layout $(VVP)
 	signoff sim signoff/hesper_trim.toml calibration --corner tt --samples 0 --at vdef=0.074 --out build/robustness_6ms
 
 # Datasheet tables and plots from the last `make signoff` in this folder
+# The sentence goes through the environment, so quotes and backticks in it stay text
 DATASHEET_RUN ?= From the last sign-off run in this working copy (build/signoff).
+export DATASHEET_RUN
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/hesper_trim/spec build/signoff/core/spec --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff/hesper_trim/spec build/signoff/core/spec --run "$$DATASHEET_RUN"
 
 # Model parameters at tt for the logic's bench, fitted by the model bench
 .PHONY: model-params

@@ -80,6 +80,8 @@ Operating conditions
    * - Load on ``vint``
      - 1 pF (the ADC sampler)
 
+On fast silicon at 70 C and 1.32 V the single-photoelectron SNR is 19.87 dB, 0.13 dB short of the specification's 20 dB (pending list).
+
 Start-up
 --------
 
@@ -95,11 +97,11 @@ While armed, the integrator is held in reset. A rising ``trig`` opens ``int_gate
 Performance
 -----------
 
-Every row of the specification at every corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C), ss_cold (ss, 1.08 V, 0 C) and ff_cold (ff, 1.32 V, 0 C). "Extracted core" means the channel with its drawn core extracted (wiring capacitance, parallel fingers merged) and the bias, trim DAC, OTA and integrator from their schematics. "Extracted" means the core alone, and "model" the real-number model with its parameters from block runs at that corner. Rows still open are listed in the project's pending list with their figures.
+Every row of the specification at every corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C), ss_cold (ss, 1.08 V, 0 C) and ff_cold (ff, 1.32 V, 0 C). The columns "ff_cold temp=70" are fast silicon at 70 C with the passives of ff_cold, at 1.08 and 1.32 V, where the rows whose names end in ``_ff_hot`` run. "Extracted core" means the channel with its drawn core extracted (wiring capacitance, parallel fingers merged) and the bias, trim DAC, OTA and integrator from their schematics. "Extracted" means the core alone, and "model" the real-number model with its parameters from block runs at that corner. Rows still open are listed in the project's pending list with their figures.
 
 .. performance begin: written by scripts/datasheet.py
 
-From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-21 (28 min 22 s on 8 cores; core SIGNOFF PASS, channel SIGNOFF OPEN).
+From the last sign-off run in this working copy (build/signoff).
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +112,14 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_cold temp=70 vdd=1.08
+     - ff_cold temp=70 vdd=1.32
      - Source
    * - function_typical
      - events
      - 2
+     - 
+     - 
      - 
      - 
      - 
@@ -124,76 +130,98 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - 2
      - 2
      - 2
+     - 
+     - 
      - extracted core
    * - power
      - mW
-     - 7.721
+     - 7.723
+     - 
+     - 
      - 
      - 
      - 
      - extracted core
    * - snr
      - dB
-     - 20.78
-     - 20.8
-     - 21.39
-     - 20.46
+     - 20.86
+     - 20.93
+     - 21.61
+     - 20.52
+     - 
+     - 
      - extracted core
    * - snr_stretch
      - dB
-     - 20.78
-     - 20.8
-     - 21.39
-     - 20.46
+     - 20.86
+     - 20.93
+     - 21.61
+     - 20.52
+     - 
+     - 
      - extracted core
    * - zin_anode
      - ohm
-     - 23.29
-     - 32.37
-     - 29.04
-     - 17.3
+     - 25.07
+     - 34.83
+     - 30.58
+     - 18.83
+     - 
+     - 
      - extracted core
    * - zin_cathode
      - ohm
-     - 25.02
-     - 38.61
-     - 28.57
-     - 16.29
+     - 24.99
+     - 38.52
+     - 28.36
+     - 16.34
+     - 
+     - 
      - extracted core
    * - walk
      - ps
-     - 169.1
-     - 195.4
-     - 170.3
-     - 159.6
+     - 178.8
+     - 185.1
+     - 183.3
+     - 165.5
+     - 
+     - 
      - extracted core
    * - walk_stretch
      - ps
-     - 169.1
-     - 195.4
-     - 170.3
-     - 159.6
+     - 178.8
+     - 185.1
+     - 183.3
+     - 165.5
+     - 
+     - 
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06748 (sigma, 30 samples)
-     - 0.06446 (sigma, 30 samples)
-     - 0.07253 (sigma, 30 samples)
-     - 0.07275 (sigma, 30 samples)
+     - 0.06464 (sigma, 30 samples)
+     - 0.08166 (sigma, 30 samples)
+     - 0.07143 (sigma, 30 samples)
+     - 0.05758 (sigma, 30 samples)
+     - 
+     - 
      - extracted core
    * - threshold_spread_untrimmed
      - photoelectron
-     - 1.426 (sigma, 30 samples)
-     - 1.563 (sigma, 30 samples)
-     - 1.511 (sigma, 30 samples)
-     - 1.486 (sigma, 30 samples)
+     - 1.728 (sigma, 30 samples)
+     - 1.679 (sigma, 30 samples)
+     - 1.819 (sigma, 30 samples)
+     - 1.789 (sigma, 30 samples)
+     - 
+     - 
      - extracted core
    * - calibration
      - LSB
      - 0 to 0 (5 samples)
-     - 0 to 0 (5 samples)
-     - 0 to 0 (5 samples)
      - 0 to 1 (5 samples)
+     - 0 to 1 (5 samples)
+     - 0 to 0 (5 samples)
+     - 
+     - 
      - extracted core
    * - ota_phase_margin
      - degree
@@ -201,24 +229,32 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - 90.07
      - 94.11
      - 84.75
+     - 
+     - 
      - schematic
    * - energy_inl
      - % of full scale
-     - 0.634
-     - 0.9398
-     - 0.682
-     - 0.4988
+     - 0.5886
+     - 0.9048
+     - 0.654
+     - 0.4568
+     - 
+     - 
      - model
    * - model_agreement
      - ps
-     - 29.83
-     - 13.92
-     - 7.91
-     - 39.81
+     - 36.58
+     - 14.11
+     - 11.25
+     - 44.98
+     - 
+     - 
      - model
    * - logic_bench
      - failures
      - 0
+     - 
+     - 
      - 
      - 
      - 
@@ -229,10 +265,14 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - 
      - 
      - 
+     - 
+     - 
      - logic
    * - flow_violations
      - violations
      - 0
+     - 
+     - 
      - 
      - 
      - 
@@ -243,6 +283,8 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - 
      - 
      - 
+     - 
+     - 
      - logic
    * - slack_fast
      - ns
@@ -250,62 +292,107 @@ From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-
      - 
      - 
      - 
+     - 
+     - 
      - logic
    * - headroom_quiet
      - mV
-     - -52.74 to -3.472 (30 samples)
-     - -107.8 to -97.94 (30 samples)
-     - -127.2 to -118.4 (30 samples)
-     - -22.54 to -12.55 (30 samples)
+     - -115.4 to -107.8 (30 samples)
+     - -122.4 to -115 (30 samples)
+     - -123.9 to -117 (30 samples)
+     - -106.4 to -98.45 (30 samples)
+     - 
+     - 
      - extracted core
    * - headroom_pulse
      - mV
-     - -20.54
-     - -115.2
-     - -133.6
-     - -27.15
+     - -110.8
+     - -117.8
+     - -119.6
+     - -101.6
+     - 
+     - 
      - extracted core
    * - branch_current
      - uA
-     - 100.2
-     - 96.72
-     - 99.39
-     - 104.9
+     - 100.1
+     - 97.34
+     - 93.46
+     - 105.7
+     - 
+     - 
+     - extracted core
+   * - function_ff_hot
+     - events
+     - 
+     - 
+     - 
+     - 
+     - 2
+     - 2
+     - extracted core
+   * - snr_ff_hot
+     - dB
+     - 
+     - 
+     - 
+     - 
+     - 20.03
+     - 19.87
+     - extracted core
+   * - threshold_spread_ff_hot
+     - photoelectron
+     - 
+     - 
+     - 
+     - 
+     - 0.07236 (sigma, 30 samples)
+     - 0.07527 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
-     - 0.4256
-     - 0.1943
-     - 0.1518
-     - 0.6179
+     - 0.4193
+     - 0.1849
+     - 0.1514
+     - 0.6116
+     - 
+     - 
      - extracted core
    * - power_corners
      - mW
-     - 7.709
-     - 6.488
-     - 6.553
-     - 9.08
+     - 7.713
+     - 6.504
+     - 6.532
+     - 9.081
+     - 
+     - 
      - extracted core
    * - booster_loops
      - degree
-     - 85.39
-     - 86.69
-     - 86.57
-     - 84.66
+     - 85.79
+     - 86.61
+     - 86.65
+     - 85.44
+     - 
+     - 
      - extracted core
    * - dump_servo
      - degree
-     - 83.02
-     - 84.89
-     - 84.13
-     - 80.98
+     - 82.97
+     - 84.83
+     - 84.07
+     - 80.92
+     - 
+     - 
      - extracted core
    * - core_zin
      - ohm
-     - 25.02
-     - 38.61
-     - 29.04
-     - 17.3
+     - 25.07
+     - 38.52
+     - 30.58
+     - 18.83
+     - 
+     - 
      - extracted
 
 .. performance end
@@ -335,44 +422,44 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - Run
    * - V_pe, one photoelectron at the comparator input
      - mV
-     - 19.89
-     - 19.02
-     - 20.83
-     - 19.46
+     - 19.67
+     - 19.10
+     - 20.62
+     - 19.26
      - snr
    * - Jitter of one photoelectron, estimate from .noise over the slope at half its peak
      - ps
-     - 2462
-     - 2649
-     - 2361
-     - 2391
+     - 2429
+     - 2606
+     - 2300
+     - 2366
      - snr
    * - Noise at the comparator input below 1 MHz
      - uV
-     - 756
-     - 761
-     - 790
-     - 721
+     - 654
+     - 657
+     - 687
+     - 635
      - snr
    * - Decision noise after the 15-sample vote
      - photoelectron
-     - 0.047
-     - 0.048
-     - 0.045
-     - 0.047
+     - 0.043
+     - 0.044
+     - 0.041
+     - 0.044
      - snr
    * - Trimmed spread with the decision noise, for silicon
      - photoelectron
-     - 0.082
-     - 0.080
-     - 0.085
-     - 0.086
+     - 0.078
+     - 0.093
+     - 0.083
+     - 0.072
      - threshold and snr
    * - I_pe, median of the threshold samples
      - uA
-     - 1.845
-     - 1.648
-     - 1.752
+     - 1.846
+     - 1.659
+     - 1.756
      - 2.000
      - threshold
    * - Baseline shift at 1000 events/s of 200 pC
@@ -384,21 +471,21 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - threshold, estimate
    * - Baseline shift at 10000 events/s of 200 pC
      - photoelectron
-     - 1.084
-     - 1.213
-     - 1.142
+     - 1.083
+     - 1.205
+     - 1.139
      - 1.000
      - threshold, estimate
    * - Baseline shift at 100000 events/s of 200 pC
      - photoelectron
-     - 10.841
-     - 12.133
-     - 11.418
-     - 10.001
+     - 10.835
+     - 12.054
+     - 11.387
+     - 9.999
      - threshold, estimate
    * - Recovery after 200 pC to within 0.1 V_pe
      - ns
-     - 752
+     - 895
      - 
      - 
      - 
@@ -412,17 +499,17 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - channel
    * - Quiet power, core
      - mW
-     - 5.090
-     - 4.296
-     - 4.346
-     - 5.991
+     - 5.093
+     - 4.310
+     - 4.325
+     - 5.994
      - power_blocks
    * - Quiet power, bias
      - mW
      - 2.247
-     - 1.894
-     - 1.915
-     - 2.627
+     - 1.895
+     - 1.916
+     - 2.626
      - power_blocks
    * - Quiet power, dac
      - mW
@@ -447,10 +534,10 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - power_blocks
    * - Quiet power, total
      - mW
-     - 7.709
-     - 6.488
-     - 6.553
-     - 9.080
+     - 7.713
+     - 6.504
+     - 6.532
+     - 9.081
      - power_blocks
    * - Core size (input stage, splitter, comparator)
      - um

@@ -27,9 +27,11 @@ Booster replica fingers
 Front end at fast silicon and 70 C
    On ff devices at 70 C the calibration ended at code 63 at both 1.08 and 1.32 V, and a single photoelectron gave no ``trig`` edge. The L = 4 um NMOS sources on ``gate_na`` and ``gate_nc`` (the anode subtraction units, the cathode bias units, the timing cancel ``xmxc`` and the bias references ``xmnra``, ``xmnrc`` and ``xmncc``) need a V_dsat of 0.32 to 0.33 V there, while their drains sit at 0.24 to 0.28 V, because ``cathode``, ``drain_a`` and the reference drains all follow gate-source voltages that fall when hot. In triode the cathode units carried 1.9 % less than their reference, whose drain sat 16 mV higher, so the cathode branch's standing current, the difference of two 1.7 mA sources, fell from 105 to 71 uA while its cancel still sank 96 uA. The 24 uA left over pulled ``tim_c`` and, through ``lref``, ``tim_a`` down, the cancel cascode went into triode and a photoelectron gave half its signal.
 
-   The sources on ``gate_na`` are now three times wider and those on ``gate_nc`` twice as wide, at the same length and current, so they need 0.21 and 0.25 V at ff and 70 C. The current spread of a unit should stay as it was, since the wider device's smaller VT spread and its smaller overdrive cancel. The subtraction ratios were set again at tt (``MPCA`` 92.88 um, ``MNCC`` 38.0 um) and the energy cancels' lengths too (``MYA`` 3 um by 12.17 um, ``MYC`` 2 um by 12.9 um). The wider sources turned more of the gate filters' kT/C and reference noise into current, so the filters went from 2 kohm and 196 pF to 4 kohm and 392 pF.
+   The sources on ``gate_na`` are now three times wider and those on ``gate_nc`` twice as wide, at the same length and current, so they need 0.21 and 0.25 V at ff and 70 C. The subtraction ratios were set again at tt (``MPCA`` 92.88 um, ``MNCC`` 38.0 um) and the energy cancels' lengths too (``MYA`` 3 um by 12.17 um, ``MYC`` 2 um by 12.9 um). The wider sources turned more of the gate filters' kT/C and reference noise into current, so the filters went from 2 kohm and 196 pF to 4 kohm and 392 pF.
 
-   Figures from ``signoff sim signoff/hesper_trim.toml`` at commit 2f7e2fb (the wider sources) on the extracted core, with ff at 70 C written ff_hot below. Quiet, nominal devices on the schematics, the least margins at ff_hot are ``xmsa`` 40 mV, ``xmic`` 10 mV, ``xmxc`` 18 mV and the references 11 to 43 mV, where they were -61, -66, -88 and -58 to -44 mV. The loads sit 17 mV apart at 1.08 V and 38 mV at 1.32 V, against 108 and 178 mV. ``channel`` at ff_hot calibrates to codes 35 and 39 and gives one edge for each event (``events_ok`` 2 at both supplies). ``threshold`` over 30 samples gives a trimmed sigma of 0.0725 and 0.0757 photoelectron (untrimmed 1.87 and 1.90). ``snr`` on that commit read 19.65 and 19.52 dB at ff_hot and 20.46, 20.53, 21.16 and 20.14 dB at tt, ss_hot, ss_cold and ff_cold, 0.23 to 0.33 dB below the narrow sources. With the new gate filters the same bench gives 20.03 and 19.87 dB at ff_hot and 20.74 and 20.52 dB at ff and 0 C. ``walk`` at commit 2f7e2fb reads 179.1, 185.4, 183.5 and 166.0 ps at the four corners, against 169.1, 195.4, 170.3 and 159.6 ps before, because the wider drains load ``drain_a`` and the cathode.
+   With ff at 70 C written ff_hot, the CI run of ad0e323 (fresh clone, extracted core) gives at ff_hot, at 1.08 and 1.32 V, one edge for each event after the calibration (``events_ok`` 2), a trimmed sigma of 0.0724 and 0.0753 photoelectron over 30 samples, and 20.03 and 19.87 dB of SNR. A run of commit 2f7e2fb, before the gate filters changed, calibrated to codes 35 and 39 there, with an untrimmed sigma of 1.90 and 1.87. At the four corners SNR reads 20.86, 20.93, 21.61 and 20.52 dB (tt, ss_hot, ss_cold, ff_cold), against 20.78, 20.80, 21.39 and 20.46 dB before the change. Quiet, on nominal devices and the schematics, the least margins at ff_hot are ``xmsa`` 40 mV, ``xmic`` 10 mV, ``xmxc`` 18 mV and the references 11 to 43 mV, where they were -61, -66, -88 and -58 to -44 mV, and the loads sit 17 mV apart at 1.08 V and 38 mV at 1.32 V, against 108 and 178 mV.
+
+   The change costs elsewhere, in the same CI run. The untrimmed sigma at the four corners went from 1.43 to 1.56 photoelectron to 1.68 to 1.82, and the trimmed sigma is 0.0646, 0.0817, 0.0714 and 0.0576 against 0.0675, 0.0645, 0.0725 and 0.0728. Walk reads 178.8, 185.1, 183.3 and 165.5 ps against 169.1, 195.4, 170.3 and 159.6 ps, because the wider drains load ``drain_a`` and the cathode. The model's crossing times agree within 45.0 ps at ff_cold against 39.8 ps. The low-voltage cascodes of the NMOS references, ``xbias.xmnka`` and ``xbias.xmnkc``, now sit 60 to 120 mV below saturation at every corner (``headroom_quiet`` -98 to -124 mV against -3 to -127 mV before), since a wider reference at the same current leaves its gate only 0.0 to 0.1 V above the drain level it must hold. The references then act as plain diodes a few tens of millivolts off their copies' drain level, which the ratios set at tt absorb.
 
    Attempts on the schematics, with the SNR at ff_hot at 1.08 and 1.32 V:
 
@@ -39,7 +41,7 @@ Front end at fast silicon and 70 C
    - The cathode booster ``xmbc`` at half its width, which lifts ``cathode`` by 55 mV: the cathode standing current rose by 24 uA at every corner, because the references' drains do not follow the cathode. Not taken.
    - Anode sources three and cathode sources twice as wide, taken, then the gate filters at 392 pF (19.96 and 19.80 dB on the extracted core), at 588 pF (20.08 and 19.92 dB) and at 4 kohm and 392 pF (20.03 and 19.87 dB, taken).
 
-   SNR at ff_hot and 1.32 V stays 0.13 dB short. There the photoelectron is 16.8 mV against 19.3 mV at ff and 0 C, because the low-value loads of that passive corner and the lower gain of the anode timing copy (1.32 uA of 2 uA, against 1.43 uA at 0 C, since the subtraction units take 20 % of the signal through their output conductance) meet the noise of 70 C. With high-value passives at ff_hot (crossed corner ff_hot_wcs) the widened core gives 20.38 and 20.24 dB with the old gate filters. The low-voltage cascodes of the wider references, ``xbias.xmnka`` and ``xbias.xmnkc``, leave saturation at ff_hot (-98 and -52 mV on the schematics), since an L = 4 um reference leaves only about its threshold, 0.12 V there, between its gate and its drain. Closing both needs the level budget of a front end whose input levels do not come from gate-source voltages.
+   SNR at ff_hot and 1.32 V stays 0.13 dB short. There the photoelectron is 16.8 mV against 19.3 mV at ff and 0 C, because the low-value loads of that passive corner and the lower gain of the anode timing copy (1.32 uA of 2 uA, against 1.43 uA at 0 C, since the subtraction units take 20 % of the signal through their output conductance) meet the noise of 70 C. With high-value passives at ff_hot (crossed corner ff_hot_wcs) the widened core gives 20.38 and 20.24 dB with the old gate filters. Closing it, and giving the reference cascodes their room back, needs the level budget of a front end whose input levels do not come from gate-source voltages, or references whose drains a servo holds at their copies' level.
 
 Timing path
 -----------
@@ -383,7 +385,7 @@ Threshold bench run time
    Each threshold sample took about 140 s in the first bench and 60 s with the search on operating points. Its cost is now 11 operating points (2.5 s each at tt) and about 360 DC points (25 ms each). The untrimmed trip comes first, swept from -20 to 20 uA in 0.5 uA steps and then across one coarse step in 10 nA steps, and the DC transimpedance is read from the coarse sweep. The photoelectron arrives 20 ns into the transient, so the operating points do not see it and no ``reset`` (2.6 s of parsing) is needed. A sample takes 33 s at tt and 44 s at ss_cold.
 
 Threshold bench cost per operating point
-   On the merged extracted core at tt one threshold sample takes about 32 s, and 26 s of it go to eleven operating points solved from scratch (two for each trip sweep, one before the transient, six in the trim search), each about 700 Newton iterations of gmin stepping. Two cheaper searches were tried on six samples and dropped. One DC sweep of the code from 0 to 63 at 0.25 steps, with the bits ramped between whole codes, gave the same codes but took 44,500 iterations (150 s). A trip found in three sweeps (1 uA, 0.1 uA, 5 nA steps) gave the same trips within 0.002 photoelectron but added an operating point, which cost more than the 80 sweep points it saved. ``option noopiter`` saves 14 % of the iterations of an operating point and was left out at first; it is now set in the threshold bench (see CI time, second round).
+   On the merged extracted core at tt one threshold sample takes about 32 s, and 26 s of it go to eleven operating points solved from scratch (two for each trip sweep, one before the transient, six in the trim search), each about 700 Newton iterations of gmin stepping. Two cheaper searches were tried on six samples and dropped. One DC sweep of the code from 0 to 63 at 0.25 steps, with the bits ramped between whole codes, gave the same codes but took 44,500 iterations (150 s). A trip found in three sweeps (1 uA, 0.1 uA, 5 nA steps) gave the same trips within 0.002 photoelectron but added an operating point, which cost more than the 80 sweep points it saved. ``option noopiter`` saves 14 % of the iterations of an operating point. It was set in the threshold bench for a while and taken out again (see Threshold sweep without an operating point).
 
 Second operating point
    Source stepping (``option gminsteps=0``) lands the front end in another DC solution at tt, with ``tim_c`` at 0.10 V and ``tim_a`` at 0.61 V, where gmin stepping gives 0.50 and 0.53 V. Every bench reaches the intended point through gmin stepping, and the channel's transient starts there. The second solution was not traced further. The ``startup`` bench shows that the front end passes through it during a power-up ramp and leaves it near 0.55 V (see Power-up).
@@ -428,7 +430,7 @@ CI time, second round
    The CI run of c5c2418 took 35 min 28 s on the machine that judged it. In the run of 3574105 (its spec folder read with file times) every bench but one had finished 23 minutes into the channel's sign-off, and the last 2.7 minutes were the calibration run at ss_cold sample 2 alone (735 s, see Calibration's first operating point before the logic runs). The planted faults then took 5 minutes, nearly all of it the model bench at four corners under ``feedback_cap_one_unit``. What was changed, each checked on the run named:
 
    - Walk at ff_cold took 722 s against 161 to 184 s at the other corners. One charge's 30 ns transient (ff_cold, code 36) took 41,940 Newton iterations for 4,056 time points, ten a point, which is the transient's iteration limit, from the first quiet nanoseconds on. Holding nodes near 0 V to 10 uV instead of 1 uV (``vntol=1e-5``) took it to 6,866 iterations and 32 s from 115 s, with the trig and load delays within 0.03 ps; ``abstol=1e-10`` did the same, ``reltol=1e-3`` and ``chgtol`` did not. The walk bench now sets ``vntol=1e-5``; signals there are millivolts. At ff_cold ``calibration`` is slower too (176 s a sample against 103 at tt), but ``vntol`` left one of its samples at 2 min 34 s against 2 min 37 s, so it is not set there.
-   - The threshold bench sets ``option noopiter``: one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron. The untrimmed trip, which is only reported, now comes from the 0.5 uA sweep alone (within one step, about 0.3 photoelectron, against its sigma of about 1.5), which saves an operating point and 51 sweep points. ``signoff sim signoff/hesper_trim.toml threshold --corner tt -j 8`` then took 23 s a sample with eight runs at once, and gave a trimmed sigma of 0.0675 and an untrimmed sigma of 1.43 photoelectron.
+   - The threshold bench set ``option noopiter`` (since taken out again, see Threshold sweep without an operating point): one tt sample took 26.7 s instead of 32.7 s with the same figures, and ss_cold sample 2 32 s instead of 35 s with the trimmed threshold moved by 2e-6 photoelectron. The untrimmed trip, which is only reported, now comes from the 0.5 uA sweep alone (within one step, about 0.3 photoelectron, against its sigma of about 1.5), which saves an operating point and 51 sweep points. ``signoff sim signoff/hesper_trim.toml threshold --corner tt -j 8`` then took 23 s a sample with eight runs at once, and gave a trimmed sigma of 0.0675 and an untrimmed sigma of 1.43 photoelectron.
    - The model bench ran its comparator ramps and hysteresis run after the DAC, trip and transfer run, 141 s at tt in the CI run; the ramps and hysteresis are now a run of their own beside the DAC, trip and transfer run and the crossing and energy runs, and ``signoff sim signoff/hesper_trim.toml model --corner tt`` took 107 s (energy_inl 0.634 %, crossing_error 28.8 ps against 29.8 in the CI run of 3574105, on another build of the extracted netlist).
    - The model's comparator fit walked every row of every ramp for each trial area. It now keeps each ramp's running overdrive integral per exponent and finds the turn by bisection on it, with the same fitted values at tt and ss_cold (46 s to 13 s at tt, on the ramps of the 3574105 run). The fit runs at four corners in the channel's sign-off and again under the planted fault.
    - The power-up bench at ss_cold failed in one of the last three CI runs and passed in two on the same deck. Magic writes the extracted netlist's lines in a different order in each build (in two builds of the same ``core.tcl`` the first 370 lines, the wiring capacitors, come in another order and numbering), and the run depends on that order: on the netlist of the 3574105 run and three shuffles of its core's lines, the run at the default reltol stopped with "timestep too small" at the cathode's snap in one of four, and with ``vntol=1e-5`` in two of four, while at ``reltol=1e-4`` it passed in all nine orders tried (that netlist and eight shuffles), and at tt, ss_hot and ff_cold, at 61 s a run. The bench now sets ``reltol=1e-4``.
@@ -436,6 +438,9 @@ CI time, second round
    The CI run of ddb8765 with these changes (fresh clone, empty HOME) took 25 min 14 s and ended SIGNOFF PASS on the core and SIGNOFF OPEN on the channel, with walk, headroom_quiet and headroom_pulse the only misses. In its threshold bench one trim-search operating point (ss_cold sample 13, trial code 21) still converged only through ngspice's transient fallback; the sample trims to 0.46 photoelectron, inside the spread of the others.
 
    A second CI run of the same circuits and benches (fcb1b53, whose only code change keys the model bench's block runs by name) took 28 min 22 s: every bench took 10 to 17 % longer (threshold 60.4 CPU minutes against 53.0, calibration 52.9 against 45.5), the spec check 23.3 minutes and the faults 4.1, with the same figures. No other job ran on the machine, so that is the spread between runs here. A machine 10 % slower than this one, as the one that judged c5c2418 was, would put such a run near 31 minutes. Two cheaper solver settings were tried on one threshold sample and dropped: larger or smaller gmin steps (``gminfactor`` 3 to 1000) each took longer, and at 3 the search landed on code 34 instead of 32; the KLU solver took 60 s against 22 s.
+
+CI time with the rows at 70 C
+   The rows on fast silicon at 70 C add 60 threshold samples, two channel runs and two SNR runs. The CI run of ad0e323 (fresh clone, empty HOME, 8 cores) took 18 min 29 s in all, with 15.3 minutes for the channel's spec check and 2.6 for its planted faults. Read from the run and log times of its spec folder as in the table above: ``threshold`` 180 runs and 46.5 CPU minutes (41 s at most), ``calibration`` 20 runs and 28.2 (152 s at most), ``walk`` 12.1, ``model`` 8.7, ``channel`` 6 runs and 7.7, ``headroom`` 7.1, ``snr`` 6 runs and 3.0, and under 2.5 minutes for each of the others. Every bench stays inside its budget. A run of the widened core takes less time than one of the narrow core did (threshold 53.0 CPU minutes for 120 runs and calibration 45.5 in the CI run of ddb8765), even with ``option noopiter`` out of the threshold bench; why was not looked into.
 
 Trim range against the untrimmed spread
    With the references in four or more instances at L = 4 um, the untrimmed sigma is 1.6 to 1.8 photoelectrons (threshold bench, 28 to 30 samples at tt and ss_hot, a corner run before the node shunts were added), while the DAC's LSB of 0.13 V_pe was sized for a sigma of 1.3 and gives a range of about +-4.1 V_pe. In that run one sample at tt (untrimmed -4.4) and one at ss_hot (-5.8) lay beyond the range, and their trimmed thresholds of 1.23 and -1.65 photoelectrons made the sigma of the trimmed values 0.21 and 0.41, while the other samples trimmed to a sigma of about 0.04. The ``make test`` run gives the same picture at tt and ff_cold, and one ss_hot sample at -29 photoelectrons, which turned out to be a bench fault (see Photoelectron read from an unsettled transient). The LSB now follows the measured spread (see Trim DAC scale).
@@ -445,6 +450,12 @@ Calibration run stopped below its own crossing
 
 Start-up with the couplings charging
    ``make robustness`` runs ``calibration`` at tt on the schematics with the cathode coupling short of its settled charge at reset release. With the SiPM bias just switched on (2.75 mA into the cathode pin at release) the search lands on code 31, 32 codes away from an exhaustive sweep made right after it, so the code means nothing. Six milliseconds after a 30 V switch-on (7.4 uA left) the search and the sweep agree, but the code is 49 against 31 with the couplings settled. That is 18 codes, about 2.3 V_pe towards firing once the current has decayed, against a 0.5 V_pe threshold. Reset release must therefore wait at least 12 ms after the SiPM bias reaches its final value, which leaves under 0.02 V_pe from 60 V, and the README says so.
+
+Threshold sweep without an operating point
+   On the core with the widened NMOS sources, ``threshold`` at ss_cold sample 27 gave no figure: the first point of its coarse sweep (-20 uA at code 32) failed dynamic and true gmin stepping, source stepping and the transient fallback. An ``op`` at the same test current converged, and so did the sweep itself once ``option noopiter`` was taken out, because the direct Newton attempt then leaves gmin stepping a starting point from which it completes. The option is out of the threshold bench. All 30 ss_cold samples then give a figure, and one of them (sample 6) still reaches the operating point of its fine trip sweep only through the transient fallback, as ss_cold sample 13 did in its trim search on the narrower sources.
+
+Figure line split by a solver note
+   On the same core the ``model`` bench stopped at ss_cold with "0 values of quiet_next". ngspice writes its figures to a buffered stdout and its notes to an unbuffered stderr, and both went into one log, so "Note: Starting dynamic gmin stepping" from the next operating point landed between ``quiet_next =`` and its value. ``model/model_run.py`` now writes stderr to a file of its own (``NAME.err``), and ``tests/test_model_run.py`` checks it with a stand-in ngspice that writes a note in mid-line.
 
 Headroom and trim
 -----------------

@@ -13,7 +13,7 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the specification's tolerance. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (159.6 to 195.4 ps against 150 ps) and the front end's headroom rows miss; they stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. Two CI runs (`.ci/run` in a fresh clone with an empty HOME) of the same circuits and benches took 25 min 14 s and 28 min 22 s on 8 cores; the figures below come from the second.
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.5 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
 
 <!-- results begin: written by scripts/readme_results.py -->
 From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-21 with an empty HOME, which passed in 28 min 22 s on 8 cores (the same circuits and benches had passed in 25 min 14 s at ddb8765 earlier that day). In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
