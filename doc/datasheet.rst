@@ -101,7 +101,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From the last sign-off run in this working copy (build/signoff).
+From make test run by .ci/run in a fresh clone of commit 392d348 on 2026-12-21 with an empty HOME, which passed in 21 min 34 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ From the last sign-off run in this working copy (build/signoff).
      - 178.8
      - 185.1
      - 183.3
-     - 165.5
+     - 165.6
      - 
      - 
      - extracted core
@@ -192,14 +192,14 @@ From the last sign-off run in this working copy (build/signoff).
      - 178.8
      - 185.1
      - 183.3
-     - 165.5
+     - 165.6
      - 
      - 
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06464 (sigma, 30 samples)
-     - 0.08166 (sigma, 30 samples)
+     - 0.06459 (sigma, 30 samples)
+     - 0.08167 (sigma, 30 samples)
      - 0.07143 (sigma, 30 samples)
      - 0.05758 (sigma, 30 samples)
      - 
@@ -237,14 +237,14 @@ From the last sign-off run in this working copy (build/signoff).
      - 0.5886
      - 0.9048
      - 0.654
-     - 0.4568
+     - 0.4569
      - 
      - 
      - model
    * - model_agreement
      - ps
-     - 36.58
-     - 14.11
+     - 31.59
+     - 14.1
      - 11.25
      - 44.98
      - 
@@ -346,14 +346,14 @@ From the last sign-off run in this working copy (build/signoff).
      - 
      - 
      - 
-     - 0.07236 (sigma, 30 samples)
-     - 0.07527 (sigma, 30 samples)
+     - 0.07237 (sigma, 30 samples)
+     - 0.07528 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
-     - 0.4193
+     - 0.4192
      - 0.1849
-     - 0.1514
+     - 0.1515
      - 0.6116
      - 
      - 

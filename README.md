@@ -13,72 +13,78 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.5 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.6 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
 
 <!-- results begin: written by scripts/readme_results.py -->
-From `make test` run by `.ci/run` in a fresh clone of commit fcb1b53 on 2026-12-21 with an empty HOME, which passed in 28 min 22 s on 8 cores (the same circuits and benches had passed in 25 min 14 s at ddb8765 earlier that day). In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
+From `make test` run by `.ci/run` in a fresh clone of commit 392d348 on 2026-12-21 with an empty HOME, which passed in 21 min 34 s on 8 cores (the same circuits and benches had passed in 18 min 29 s at ad0e323 earlier that day). In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
 | after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage | at least 2 | 2 | events | tt | 2 | 2 | met on the schematic |
-| supply power with a quiet input, from a transient, transistors | at most 10 | 7.7206 | mW | tt | 7.7206 | 7.7206 | met on the schematic |
-| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted | at least 20 | 20.462 | dB | ff_cold | 20.462 | 21.386 | met on the schematic |
-| snr_stretch | at least 26 | 20.462 | dB | ff_cold | 20.462 | 21.386 | missed on the schematic (stretch) |
-| input impedance of the anode input at 1 MHz, transistors | at most 50 | 32.374 | ohm | ss_hot | 17.304 | 32.374 | met on the schematic |
-| input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.607 | ohm | ss_hot | 16.288 | 38.607 | met on the schematic |
-| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 195.45 | ps | ss_hot | 159.57 | 195.45 | missed on the schematic |
-| walk_stretch | at most 80 | 195.45 | ps | ss_hot | 159.57 | 195.45 | missed on the schematic (stretch) |
-| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.072754 | photoelectron | ff_cold, sigma of 30 samples | 0.064455 | 0.072754 | met on the schematic |
-| threshold before trim, reported beside the trimmed spread | no limit | 1.4259 | photoelectron | tt, sigma of 30 samples | 1.4259 | 1.5628 | measured on the schematic (stretch) |
-| start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ff_cold sample 2 | 0 | 1 | met on the schematic |
+| supply power with a quiet input, from a transient, transistors | at most 10 | 7.723 | mW | tt | 7.723 | 7.723 | met on the schematic |
+| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted | at least 20 | 20.517 | dB | ff_cold | 20.517 | 21.607 | met on the schematic |
+| snr_stretch | at least 26 | 20.517 | dB | ff_cold | 20.517 | 21.607 | missed on the schematic (stretch) |
+| input impedance of the anode input at 1 MHz, transistors | at most 50 | 34.831 | ohm | ss_hot | 18.835 | 34.831 | met on the schematic |
+| input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.518 | ohm | ss_hot | 16.336 | 38.518 | met on the schematic |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 185.08 | ps | ss_hot | 165.61 | 185.08 | missed on the schematic |
+| walk_stretch | at most 80 | 185.08 | ps | ss_hot | 165.61 | 185.08 | missed on the schematic (stretch) |
+| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.081668 | photoelectron | ss_hot, sigma of 30 samples | 0.057575 | 0.081668 | met on the schematic |
+| threshold before trim, reported beside the trimmed spread | no limit | 1.7277 | photoelectron | tt, sigma of 30 samples | 1.6789 | 1.8195 | measured on the schematic (stretch) |
+| start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_hot sample 5 | 0 | 1 | met on the schematic |
 | integrator OTA loop with its feedback capacitor and next-stage load | at least 60 | 84.755 | degree | ff_cold | 84.755 | 94.112 | met on the schematic |
-| energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 | 0.9398 | % of full scale | ss_hot | 0.4988 | 0.9398 | met on the schematic |
-| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 39.81 | ps | ff_cold | 7.91 | 39.81 | met on the schematic |
+| energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 | 0.9048 | % of full scale | ss_hot | 0.4569 | 0.9048 | met on the schematic |
+| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 44.98 | ps | ff_cold | 11.25 | 44.98 | met on the schematic |
 | self-checking bench of the logic around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and DRC violations of the logic through the kit's stock OpenROAD flow | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.2944 | ns | tt | 0.2944 | 0.2944 | met |
 | worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1244 | ns | tt | 0.1244 | 0.1244 | met |
-| least V_DS - V_dsat of the front end's mA sources and cascodes, input quiet at mid code | at least 50 | -127.23 | mV | ss_cold sample 26 | -127.23 | -3.4716 | missed on the schematic |
-| least V_DS - V_dsat of the same devices through a 250 pC pulse, timing copies aside, nominal devices | at least 50 | -133.56 | mV | ss_cold | -133.56 | -20.536 | missed on the schematic |
-| least current in the common gates and mirror diodes through a 250 pC pulse, nominal devices | at least 1 | 96.719 | uA | ss_hot | 96.719 | 104.88 | met on the schematic |
-| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6179 | mV | ff_cold | 0.1518 | 0.6179 | met on the schematic |
-| quiet supply power from the armed operating point at every corner, the sum over the blocks | at most 10 | 9.0799 | mW | ff_cold | 6.4879 | 9.0799 | met on the schematic |
-| phase margin of the worse booster loop of the input stage, quiet, mid code | at least 45 | 84.656 | degree | ff_cold | 84.656 | 86.693 | met |
-| phase margin of the integrator's dump servo, armed | at least 45 | 80.977 | degree | ff_cold | 80.977 | 84.89 | met |
+| least V_DS - V_dsat of the front end's mA sources and cascodes, input quiet at mid code | at least 50 | -123.9 | mV | ss_cold sample 15 | -123.9 | -98.449 | missed on the schematic |
+| least V_DS - V_dsat of the same devices through a 250 pC pulse, timing copies aside, nominal devices | at least 50 | -119.61 | mV | ss_cold | -119.61 | -101.61 | missed on the schematic |
+| least current in the common gates and mirror diodes through a 250 pC pulse, nominal devices | at least 1 | 93.458 | uA | ss_cold | 93.458 | 105.74 | met on the schematic |
+| after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage, ff at 70 C | at least 2 | 2 | events | ff_cold temp=70 vdd=1.08 | 2 | 2 | met on the schematic |
+| single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted, ff at 70 C | at least 20 | 19.868 | dB | ff_cold temp=70 vdd=1.32 | 19.868 | 20.034 | missed on the schematic |
+| threshold after trim, threshold current on, DC mismatch bench on transistors, ff at 70 C | at most 0.1 | 0.075285 | photoelectron | ff_cold temp=70 vdd=1.32, sigma of 30 samples | 0.072366 | 0.075285 | met on the schematic |
+| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6116 | mV | ff_cold | 0.15154 | 0.6116 | met on the schematic |
+| quiet supply power from the armed operating point at every corner, the sum over the blocks | at most 10 | 9.0814 | mW | ff_cold | 6.5038 | 9.0814 | met on the schematic |
+| phase margin of the worse booster loop of the input stage, quiet, mid code | at least 45 | 85.441 | degree | ff_cold | 85.441 | 86.65 | met |
+| phase margin of the integrator's dump servo, armed | at least 45 | 80.921 | degree | ff_cold | 80.921 | 84.832 | met |
 
 Values by corner:
 
-| Row | Unit | tt | ss_hot | ss_cold | ff_cold | From |
-|---|---|---|---|---|---|---|
-| function_typical | events | 2 |  |  |  | schematic |
-| function | events | 2 | 2 | 2 | 2 | schematic |
-| power | mW | 7.721 |  |  |  | schematic |
-| snr | dB | 20.78 | 20.8 | 21.39 | 20.46 | schematic |
-| snr_stretch | dB | 20.78 | 20.8 | 21.39 | 20.46 | schematic |
-| zin_anode | ohm | 23.29 | 32.37 | 29.04 | 17.3 | schematic |
-| zin_cathode | ohm | 25.02 | 38.61 | 28.57 | 16.29 | schematic |
-| walk | ps | 169.1 | 195.4 | 170.3 | 159.6 | schematic |
-| walk_stretch | ps | 169.1 | 195.4 | 170.3 | 159.6 | schematic |
-| threshold_spread | photoelectron | 0.06748 (sigma of 30 samples) | 0.06446 (sigma of 30 samples) | 0.07253 (sigma of 30 samples) | 0.07275 (sigma of 30 samples) | schematic |
-| threshold_spread_untrimmed | photoelectron | 1.426 (sigma of 30 samples) | 1.563 (sigma of 30 samples) | 1.511 (sigma of 30 samples) | 1.486 (sigma of 30 samples) | schematic |
-| calibration | LSB | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 0 (5 samples) | 0 to 1 (5 samples) | schematic |
-| ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 | schematic |
-| energy_inl | % of full scale | 0.634 | 0.9398 | 0.682 | 0.4988 | schematic |
-| model_agreement | ps | 29.83 | 13.92 | 7.91 | 39.81 | schematic |
-| logic_bench | failures | 0 |  |  |  | configured |
-| logic_reset | outputs | 0 |  |  |  | configured |
-| flow_violations | violations | 0 |  |  |  | configured |
-| slack_slow | ns | 0.2944 |  |  |  | configured |
-| slack_fast | ns | 0.1244 |  |  |  | configured |
-| headroom_quiet | mV | -52.74 to -3.472 (30 samples) | -107.8 to -97.94 (30 samples) | -127.2 to -118.4 (30 samples) | -22.54 to -12.55 (30 samples) | schematic |
-| headroom_pulse | mV | -20.54 | -115.2 | -133.6 | -27.15 | schematic |
-| branch_current | uA | 100.2 | 96.72 | 99.39 | 104.9 | schematic |
-| startup | mV | 0.4256 | 0.1943 | 0.1518 | 0.6179 | schematic |
-| power_corners | mW | 7.709 | 6.488 | 6.553 | 9.08 | schematic |
-| booster_loops | degree | 85.39 | 86.69 | 86.57 | 84.66 | configured |
-| dump_servo | degree | 83.02 | 84.89 | 84.13 | 80.98 | configured |
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_cold temp=70 vdd=1.08 | ff_cold temp=70 vdd=1.32 | From |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | events | 2 |  |  |  |  |  | schematic |
+| function | events | 2 | 2 | 2 | 2 |  |  | schematic |
+| power | mW | 7.723 |  |  |  |  |  | schematic |
+| snr | dB | 20.86 | 20.93 | 21.61 | 20.52 |  |  | schematic |
+| snr_stretch | dB | 20.86 | 20.93 | 21.61 | 20.52 |  |  | schematic |
+| zin_anode | ohm | 25.07 | 34.83 | 30.58 | 18.83 |  |  | schematic |
+| zin_cathode | ohm | 24.99 | 38.52 | 28.36 | 16.34 |  |  | schematic |
+| walk | ps | 178.8 | 185.1 | 183.3 | 165.6 |  |  | schematic |
+| walk_stretch | ps | 178.8 | 185.1 | 183.3 | 165.6 |  |  | schematic |
+| threshold_spread | photoelectron | 0.06459 (sigma of 30 samples) | 0.08167 (sigma of 30 samples) | 0.07143 (sigma of 30 samples) | 0.05758 (sigma of 30 samples) |  |  | schematic |
+| threshold_spread_untrimmed | photoelectron | 1.728 (sigma of 30 samples) | 1.679 (sigma of 30 samples) | 1.819 (sigma of 30 samples) | 1.789 (sigma of 30 samples) |  |  | schematic |
+| calibration | LSB | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 1 (5 samples) | 0 to 0 (5 samples) |  |  | schematic |
+| ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 |  |  | schematic |
+| energy_inl | % of full scale | 0.5886 | 0.9048 | 0.654 | 0.4569 |  |  | schematic |
+| model_agreement | ps | 31.59 | 14.1 | 11.25 | 44.98 |  |  | schematic |
+| logic_bench | failures | 0 |  |  |  |  |  | configured |
+| logic_reset | outputs | 0 |  |  |  |  |  | configured |
+| flow_violations | violations | 0 |  |  |  |  |  | configured |
+| slack_slow | ns | 0.2944 |  |  |  |  |  | configured |
+| slack_fast | ns | 0.1244 |  |  |  |  |  | configured |
+| headroom_quiet | mV | -115.4 to -107.8 (30 samples) | -122.4 to -115 (30 samples) | -123.9 to -117 (30 samples) | -106.4 to -98.45 (30 samples) |  |  | schematic |
+| headroom_pulse | mV | -110.8 | -117.8 | -119.6 | -101.6 |  |  | schematic |
+| branch_current | uA | 100.1 | 97.34 | 93.46 | 105.7 |  |  | schematic |
+| function_ff_hot | events |  |  |  |  | 2 | 2 | schematic |
+| snr_ff_hot | dB |  |  |  |  | 20.03 | 19.87 | schematic |
+| threshold_spread_ff_hot | photoelectron |  |  |  |  | 0.07237 (sigma of 30 samples) | 0.07528 (sigma of 30 samples) | schematic |
+| startup | mV | 0.4192 | 0.1849 | 0.1515 | 0.6116 |  |  | schematic |
+| power_corners | mW | 7.713 | 6.504 | 6.532 | 9.081 |  |  | schematic |
+| booster_loops | degree | 85.79 | 86.61 | 86.65 | 85.44 |  |  | configured |
+| dump_servo | degree | 82.97 | 84.83 | 84.07 | 80.92 |  |  | configured |
 <!-- results end -->
 
 
