@@ -74,7 +74,7 @@ C {lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=tim_a}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=vk_pa}
 C {lab_pin.sym} 820 270 0 1 {name=l35 sig_type=std_logic lab=xta}
 C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {energy cancel, 3u as the MSA density, length trimmed for zero quiet ener at tt} 1160 345 0 0 0 0.15 0.15 {}
+T {energy cancel, widened with the MSA, length trimmed for zero quiet ener at tt} 1160 345 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MYA l=12.17u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=gate_na}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1620 570 0 1 {name=l65 sig_type=std_logic lab=tim_c}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=vk_nc}
 C {lab_pin.sym} 1620 630 0 1 {name=l67 sig_type=std_logic lab=xtc}
 C {lab_pin.sym} 1620 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {energy cancel, 2u as the MIC density, length trimmed for zero quiet ener at tt} 1960 645 0 0 0 0.15 0.15 {}
+T {energy cancel, widened with the MIC, length trimmed for zero quiet ener at tt} 1960 645 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MYC l=12.9u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l69 sig_type=std_logic lab=ener}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=gate_nc}
