@@ -38,7 +38,7 @@ def table_text(path):
 
 def condition_of(where):
     """The corner of a values entry, with any setting a row adds to it."""
-    words = re.split(r"[\s,]+", where.split(",")[0].strip())
+    words = where.split(",")[0].split() or [""]
     settings = [word for word in words[1:] if re.fullmatch(r"\w+=[-+.\w]+", word)]
     return words[0], " ".join([words[0]] + settings)
 
