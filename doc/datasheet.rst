@@ -1,7 +1,7 @@
 Hesper-Trim datasheet
 =====================
 
-Hesper-Trim is one readout channel for a silicon photomultiplier (SiPM) in a PET/MR detector module, on IHP SG13G2 with sg13_lv devices. You connect the SiPM's anode and cathode through coupling capacitors, and the channel gives you a timing edge (``trig``) at a leading-edge threshold of 0.5 photoelectron and an integrator voltage (``vint``) that measures the charge of the event. At start-up the channel trims its own threshold offset with a 6-bit current DAC, so that the threshold spread between channels stays below 0.1 photoelectron sigma.
+Hesper-Trim is one readout channel for a silicon photomultiplier (SiPM) in a PET/MR detector module, on IHP SG13G2 with sg13_lv devices. You connect the SiPM's anode and cathode through coupling capacitors, and the channel gives you a timing edge (``trig``) at a leading-edge threshold that the trim sets about half an LSB above its 0.5 photoelectron threshold current, 0.57 to 0.65 photoelectron on average at the four corners and 0.66 to 0.68 on fast silicon at 70 C (threshold bench of the run under Performance, extracted core), and an integrator voltage (``vint``) that measures the charge of the event. At start-up the channel trims its own threshold offset with a 6-bit current DAC, so that the threshold spread between channels stays below 0.1 photoelectron sigma.
 
 The SiPM is read differentially. The anode drives a PMOS common-gate branch and the cathode an NMOS common-gate branch, each held at a low input impedance by a booster loop. Scaled mirrors split each branch into a timing copy and an energy copy, and a matched source from the same branch's bias cancels the standing part of every copy. The timing copies meet in a pair of resistive loads returned to one reference, so a pulse pulls the loads apart while common-mode pickup moves them together. A differential preamplifier and a positive-feedback stage with switchable hysteresis turn the load difference into ``trig``. The energy copies are summed into a gated integrator built on a folded-cascode OTA.
 
@@ -51,7 +51,7 @@ Ports
      - timing edge
    * - ``vint``
      - analog out
-     - integrator output, falling 1.67 mV/pC from V_ref and held after the gate
+     - integrator output, falling from V_ref by 1.33 to 1.69 mV/pC over the corners (200 pC in the channel bench of the run under Performance, extracted core) and held after the gate
    * - ``cal_done``, ``trim[5:0]``
      - out
      - calibration finished, and the code it found
@@ -85,7 +85,7 @@ On fast silicon at 70 C and 1.32 V the single-photoelectron SNR is 19.87 dB, 0.1
 Start-up
 --------
 
-You must release ``rst_n`` at least 6 ms after ``vdd`` and ``iref`` are up and at least 12 ms after the SiPM bias has settled. The 100 nF couplings charge through the SiPM's 10 kohm bias resistors with a 1 ms time constant, and a charging current still flowing at release is trimmed out as an offset that later decays. After any change of the SiPM bias, pulse ``rst_n`` again to run the calibration anew.
+You must release ``rst_n`` at least 6 ms after ``vdd`` and ``iref`` are up and at least 12 ms after the SiPM bias has settled. The 100 nF couplings charge through the SiPM's 10 kohm bias resistors with a 1 ms time constant, and a charging current still flowing at release is trimmed out as an offset that later decays. The trim holds only at the temperature and supply at which it ran, so pulse ``rst_n`` again once the module has reached its working temperature, and after any change of temperature, supply or SiPM bias.
 
 After release the logic holds the integrator in reset, drives ``thr_en`` and ``hyst_en`` low and waits 16 clocks for the front end to settle. It then sets each trim bit from the MSB and decides it by a majority of 15 samples of ``trig``, each taken 4 clocks after its own one-clock ``cmp_rst`` pulse, clearing the bit when the comparator fires. A bit's vote ends as soon as 8 equal samples are in. One pedestal gate of the normal length follows with the input quiet, and ``vint`` is held 8 clocks so that your readout can subtract the pedestal. ``cal_done`` then rises and ``thr_en`` and ``hyst_en`` follow their configuration inputs. The calibration time is given in the table of characteristics below.
 

@@ -122,6 +122,23 @@ def sample_thresholds(spec, corner):
     return found
 
 
+def mean_trimmed(found):
+    """Mean trimmed threshold of (untrimmed, trimmed) samples, in photoelectrons."""
+    if not found:
+        raise DatasheetError("no threshold samples to average")
+    return sum(trimmed for _, trimmed in found) / len(found)
+
+
+def integrator_gain(path, event=2):
+    """Integrator gain in mV/pC from the channel bench's figures: the fall of
+    vint over an event's charge, the pedestal already taken off."""
+    charge = one_printed(path, f"event{event}_charge_pc")
+    step = one_printed(path, f"event{event}_step_mv")
+    if charge <= 0:
+        raise DatasheetError(f"{path}: event {event} has no positive charge")
+    return -step / charge
+
+
 def walk_delays(spec, corner):
     path = os.path.join(spec, "walk", corner, "run.log")
     try:
@@ -253,10 +270,17 @@ def characteristics(spec, magic_log):
         if not currents:
             raise DatasheetError(f"no I_pe at {corner}")
         ipe[corner] = sorted(currents)[len(currents) // 2]
+    means = {c: mean_trimmed(sample_thresholds(spec, c)) for c in CORNERS}
+    add("Trimmed threshold, mean of the samples", "photoelectron", [f"{means[c]:.3f}" for c in CORNERS],
+        "threshold")
     add("I_pe, median of the threshold samples", "uA", [f"{ipe[c] * 1e6:.3f}" for c in CORNERS], "threshold")
     for rate in RATES_PER_S:
         add(f"Baseline shift at {rate:.0f} events/s of {EVENT_PC:.0f} pC", "photoelectron",
             [f"{baseline_shift_pe(EVENT_PC, rate, ipe[c]):.3f}" for c in CORNERS], "threshold, estimate")
+
+    gains = {c: integrator_gain(os.path.join(spec, "channel", c, "post.log")) for c in CORNERS}
+    add(f"Fall of vint over the charge of {EVENT_PC:.0f} pC, pedestal taken off", "mV/pC",
+        [f"{gains[c]:.2f}" for c in CORNERS], "channel")
 
     channel = table(os.path.join(spec, "channel", "tt", "channel.txt"))
     times = channel_figures.column(channel, "time")

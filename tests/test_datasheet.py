@@ -100,6 +100,42 @@ class Printed(unittest.TestCase):
                 datasheet.one_printed(path, "vpe_mv")
 
 
+class TrimmedMean(unittest.TestCase):
+    def test_known_mean(self):
+        self.assertAlmostEqual(datasheet.mean_trimmed([(-1.0, 0.5), (2.0, 0.7)]), 0.6)
+
+    def test_trimmed_not_untrimmed(self):
+        self.assertAlmostEqual(datasheet.mean_trimmed([(0.5, -1.0), (0.7, 2.0)]), 0.5)
+
+    def test_none_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.mean_trimmed([])
+
+
+class IntegratorGain(unittest.TestCase):
+    def gain(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "post.log")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return datasheet.integrator_gain(path)
+
+    def test_known_gain(self):
+        text = ("event1_charge_pc = 0.16\nevent1_step_mv = -0.2\n"
+                "event2_charge_pc = 200\nevent2_step_mv = -300\n")
+        self.assertAlmostEqual(self.gain(text), 1.5)
+
+    def test_rising_step_is_negative(self):
+        self.assertAlmostEqual(self.gain("event2_charge_pc = 200\nevent2_step_mv = 300\n"), -1.5)
+
+    def test_missing_and_garbled_fail(self):
+        for text in ("event2_charge_pc = 200\n", "event2_charge_pc = 200\nevent2_step_mv = nan\n",
+                     "event2_charge_pc = 0\nevent2_step_mv = -3\n", "event2_charge_pc = 200\n"
+                     "event2_step_mv = -300\nevent2_step_mv = -300\n"):
+            with self.assertRaises(datasheet.DatasheetError):
+                self.gain(text)
+
+
 class ModelSweep(unittest.TestCase):
     def write(self, folder, lines):
         path = os.path.join(folder, "model", "tt")

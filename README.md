@@ -100,11 +100,11 @@ In `signoff/hesper_trim.toml` the core is simulated from its extracted netlist w
 | `rst_n` | in | asynchronous reset; calibration starts at its release |
 | `cfg_thr_en`, `cfg_hyst_en` | in | threshold and hysteresis enables after calibration |
 | `trig` | out | timing edge |
-| `vint` | analog out | integrator output, falling 1.67 mV/pC from V_ref, held after the gate |
+| `vint` | analog out | integrator output, falling from V_ref by 1.33 to 1.69 mV/pC over the corners (200 pC in the channel bench of the CI run above, extracted core), held after the gate |
 | `cal_done`, `trim[5:0]` | out | calibration finished and its code |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
-Release `rst_n` at least 6 ms after vdd and iref are up, and at least 12 ms after the SiPM bias reaches its final value. The 100 nF couplings settle through the 10 kohm bias resistors with a 1 ms time constant, and a charging current still flowing at release is trimmed out as an offset that later decays. Pulse `rst_n` again after any change of the SiPM bias to run the calibration anew.
+Release `rst_n` at least 6 ms after vdd and iref are up, and at least 12 ms after the SiPM bias reaches its final value. The 100 nF couplings settle through the 10 kohm bias resistors with a 1 ms time constant, and a charging current still flowing at release is trimmed out as an offset that later decays. The trim holds only at the temperature and supply at which it ran, so pulse `rst_n` again once the module has reached its working temperature, and after any change of temperature, supply or SiPM bias.
 
 ## Operation
 
