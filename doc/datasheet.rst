@@ -101,7 +101,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From make test run by .ci/run in a fresh clone of commit 392d348 on 2026-12-21 with an empty HOME, which passed in 21 min 34 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
+From make test run by .ci/run in a fresh clone of commit 86d51e3 on 2026-12-21 with an empty HOME, which passed in 18 min 30 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ From make test run by .ci/run in a fresh clone of commit 392d348 on 2026-12-21 w
      - extracted core
    * - walk
      - ps
-     - 178.8
+     - 178.7
      - 185.1
      - 183.3
-     - 165.6
+     - 165.7
      - 
      - 
      - extracted core
    * - walk_stretch
      - ps
-     - 178.8
+     - 178.7
      - 185.1
      - 183.3
-     - 165.6
+     - 165.7
      - 
      - 
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06459 (sigma, 30 samples)
-     - 0.08167 (sigma, 30 samples)
-     - 0.07143 (sigma, 30 samples)
+     - 0.06462 (sigma, 30 samples)
+     - 0.08166 (sigma, 30 samples)
+     - 0.07144 (sigma, 30 samples)
      - 0.05758 (sigma, 30 samples)
      - 
      - 
@@ -237,14 +237,14 @@ From make test run by .ci/run in a fresh clone of commit 392d348 on 2026-12-21 w
      - 0.5886
      - 0.9048
      - 0.654
-     - 0.4569
+     - 0.4577
      - 
      - 
      - model
    * - model_agreement
      - ps
-     - 31.59
-     - 14.1
+     - 29.61
+     - 14.11
      - 11.25
      - 44.98
      - 
@@ -346,14 +346,14 @@ From make test run by .ci/run in a fresh clone of commit 392d348 on 2026-12-21 w
      - 
      - 
      - 
-     - 0.07237 (sigma, 30 samples)
+     - 0.07235 (sigma, 30 samples)
      - 0.07528 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
      - 0.4192
      - 0.1849
-     - 0.1515
+     - 0.1514
      - 0.6116
      - 
      - 
@@ -455,6 +455,13 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - 0.083
      - 0.072
      - threshold and snr
+   * - Trimmed threshold, mean of the samples
+     - photoelectron
+     - 0.581
+     - 0.654
+     - 0.568
+     - 0.595
+     - threshold
    * - I_pe, median of the threshold samples
      - uA
      - 1.846
@@ -483,6 +490,13 @@ The recovery is the time after the onset of a 200 pC pulse until the load differ
      - 11.387
      - 9.999
      - threshold, estimate
+   * - Fall of vint over the charge of 200 pC, pedestal taken off
+     - mV/pC
+     - 1.50
+     - 1.34
+     - 1.33
+     - 1.69
+     - channel
    * - Recovery after 200 pC to within 0.1 V_pe
      - ns
      - 895
