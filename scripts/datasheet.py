@@ -104,8 +104,8 @@ def baseline_shift_pe(charge_pc, rate_per_s, ipe_a):
     return charge_pc * 1e-12 * rate_per_s / ipe_a
 
 
-def sample_thresholds(spec, corner):
-    """Untrimmed and trimmed threshold of each mismatch sample."""
+def sample_logs(spec, corner):
+    """The threshold bench's log of each mismatch sample at a corner, by sample number."""
     folder = os.path.join(spec, "threshold")
     pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
     try:
@@ -115,11 +115,13 @@ def sample_thresholds(spec, corner):
     samples = sorted((int(m[1]), name) for name in names if (m := pattern.match(name)))
     if not samples:
         raise DatasheetError(f"no threshold samples at {corner}")
-    found = []
-    for _, name in samples:
-        log = os.path.join(folder, name, "run.log")
-        found.append((one_printed(log, "untrimmed_pe"), one_printed(log, "trimmed_pe")))
-    return found
+    return [os.path.join(folder, name, "run.log") for _, name in samples]
+
+
+def sample_thresholds(spec, corner):
+    """Untrimmed and trimmed threshold of each mismatch sample."""
+    return [(one_printed(log, "untrimmed_pe"), one_printed(log, "trimmed_pe"))
+            for log in sample_logs(spec, corner)]
 
 
 def mean_trimmed(found):
@@ -263,12 +265,7 @@ def characteristics(spec, magic_log):
 
     ipe = {}
     for corner in CORNERS:
-        samples = os.path.join(spec, "threshold")
-        logs = [os.path.join(samples, n, "run.log") for n in sorted(os.listdir(samples))
-                if n.startswith(f"{corner}_sample_")]
-        currents = [one_printed(log, "ipe") for log in logs]
-        if not currents:
-            raise DatasheetError(f"no I_pe at {corner}")
+        currents = [one_printed(log, "ipe") for log in sample_logs(spec, corner)]
         ipe[corner] = sorted(currents)[len(currents) // 2]
     means = {c: mean_trimmed(sample_thresholds(spec, c)) for c in CORNERS}
     add("Trimmed threshold, mean of the samples", "photoelectron", [f"{means[c]:.3f}" for c in CORNERS],
@@ -314,9 +311,9 @@ def trimmed_sigmas(path):
         raise DatasheetError(f"cannot read {path}: {error}")
     found = {}
     for record in records:
-        corner = re.split(r"[\s,]+", record["where"].strip())[0]
+        _, column = readme_results.condition_of(record["where"])
         try:
-            found[corner] = float(record["value"])
+            found[column] = float(record["value"])
         except ValueError:
             raise DatasheetError(f"{path}: {record['value']!r} is no number")
     missing = [corner for corner in CORNERS if corner not in found]

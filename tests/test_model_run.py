@@ -1,6 +1,7 @@
 # Model bench's deck runner
 
 import os
+import shutil
 import stat
 import sys
 import tempfile
@@ -22,6 +23,7 @@ exit ${FAKE_EXIT:-0}
 class RunDeck(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
         for sub in ("bin", "benches/model", "work"):
             os.makedirs(os.path.join(self.folder, sub))
         fake = os.path.join(self.folder, "bin", "ngspice")

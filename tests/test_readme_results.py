@@ -30,6 +30,15 @@ def written(text):
     return handle.name
 
 
+def corner_table_of(text):
+    """corner_table of a values table given as text."""
+    path = written(text)
+    try:
+        return rr.corner_table(path)
+    finally:
+        os.unlink(path)
+
+
 class ReadmeResults(unittest.TestCase):
     def test_renews_between_markers(self):
         print("the table replaces the old one and nothing else")
@@ -56,11 +65,7 @@ class ReadmeResults(unittest.TestCase):
 
     def test_corner_table(self):
         print("values land under their corners, samples as a range")
-        path = written(VALUES)
-        try:
-            text = rr.corner_table(path)
-        finally:
-            os.unlink(path)
+        text = corner_table_of(VALUES)
         self.assertIn("| power | mW | 7.5 |  |  |  | schematic |", text)
         self.assertIn("| threshold_spread | photoelectron | 0.4 to 0.6 (2 samples) | 0.7 |  |  | schematic |", text)
         self.assertIn("| spread | photoelectron | 0.063 (sigma of 30 samples) |  | 0.066 (sigma of 30 samples) |  | schematic |", text)
@@ -72,31 +77,19 @@ class ReadmeResults(unittest.TestCase):
             for vdd in order:
                 lines.append(f'snr_hot,"ff_cold temp=70.0 vdd={vdd}",{19.9 if vdd == 1.32 else 20.1},dB,schematic')
                 lines.append(f'spread_hot,"ff_cold temp=70.0 vdd={vdd}, sigma of 30 samples",{0.07 if vdd == 1.32 else 0.08},photoelectron,schematic')
-            path = written("\n".join(lines) + "\n")
-            try:
-                text = rr.corner_table(path)
-            finally:
-                os.unlink(path)
+            text = corner_table_of("\n".join(lines) + "\n")
             self.assertIn("| Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_cold temp=70.0 vdd=1.08 | ff_cold temp=70.0 vdd=1.32 | From |", text)
             self.assertIn("| snr | dB |  |  |  | 20.5 |  |  | schematic |", text)
             self.assertIn("| snr_hot | dB |  |  |  |  | 20.1 | 19.9 | schematic |", text)
             self.assertIn("| spread_hot | photoelectron |  |  |  |  | 0.08 (sigma of 30 samples) | 0.07 (sigma of 30 samples) | schematic |", text)
-        path = written('row,where,value,unit,netlist\nsnr_hot,"hot temp=70.0 vdd=1.08",20.1,dB,schematic\n')
-        try:
-            with self.assertRaises(rr.TableError):
-                rr.corner_table(path)
-        finally:
-            os.unlink(path)
+        with self.assertRaises(rr.TableError):
+            corner_table_of('row,where,value,unit,netlist\nsnr_hot,"hot temp=70.0 vdd=1.08",20.1,dB,schematic\n')
 
     def test_garbled_values(self):
         print("a garbled value or corner fails")
         for bad in (VALUES.replace("7.5", "7.x"), VALUES.replace("ss_hot", "hot"), VALUES.replace('"ss_cold, sigma', '"cold, sigma')):
-            path = written(bad)
-            try:
-                with self.assertRaises(rr.TableError):
-                    rr.corner_table(path)
-            finally:
-                os.unlink(path)
+            with self.assertRaises(rr.TableError):
+                corner_table_of(bad)
 
     def test_missing_markers(self):
         print("a README without markers fails")
