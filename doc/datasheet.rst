@@ -101,7 +101,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From make test run by .ci/run in a fresh clone of commit 86d51e3 on 2026-12-21 with an empty HOME, which passed in 18 min 30 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
+From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 with an empty HOME, which passed in 20 min 40 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ From make test run by .ci/run in a fresh clone of commit 86d51e3 on 2026-12-21 w
      - photoelectron
      - 0.06462 (sigma, 30 samples)
      - 0.08166 (sigma, 30 samples)
-     - 0.07144 (sigma, 30 samples)
+     - 0.07143 (sigma, 30 samples)
      - 0.05758 (sigma, 30 samples)
      - 
      - 
@@ -237,15 +237,15 @@ From make test run by .ci/run in a fresh clone of commit 86d51e3 on 2026-12-21 w
      - 0.5886
      - 0.9048
      - 0.654
-     - 0.4577
+     - 0.4579
      - 
      - 
      - model
    * - model_agreement
      - ps
-     - 29.61
-     - 14.11
-     - 11.25
+     - 31.59
+     - 14.1
+     - 11.26
      - 44.98
      - 
      - 
@@ -346,15 +346,15 @@ From make test run by .ci/run in a fresh clone of commit 86d51e3 on 2026-12-21 w
      - 
      - 
      - 
-     - 0.07235 (sigma, 30 samples)
-     - 0.07528 (sigma, 30 samples)
+     - 0.07236 (sigma, 30 samples)
+     - 0.07527 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
-     - 0.4192
+     - 0.4193
      - 0.1849
      - 0.1514
-     - 0.6116
+     - 0.6117
      - 
      - 
      - extracted core
