@@ -777,7 +777,38 @@ You run each block's shortest bench at all eight corners with
 
 ``signoff sim benches/blocks/crossed.toml BENCH --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,fs_cold -j 2 --out build/so_crossed_BENCH``
 
-after ``make netlists layout rtl``, with ``--samples 0`` for ``headroom``. The benches are ``zin`` (one AC analysis) and ``snr`` (``.noise`` and one 150 ns transient) for the front end and splitter, ``walk`` for the comparator and the timing path, ``dac_scale`` for the trim DAC, ``ota_loop`` for the OTA and integrator, ``headroom`` on nominal devices for the bias and front-end levels, and ``channel`` for the whole channel with its logic. ``threshold`` and ``calibration`` are mismatch runs of 30 and 5 samples and were not run. Every bench but ``ota_loop`` simulates the extracted core (``build/layout/core_merged.spice``) with bias, trim_dac, ota and integrator as schematics. ``ota_loop`` simulates the ota and integrator schematics. The figures below come from commit 284b149.
+after ``make netlists layout rtl``, with ``--samples 0`` for ``headroom``. The benches are ``zin`` (one AC analysis) and ``snr`` (``.noise`` and one 150 ns transient) for the front end and splitter, ``walk`` for the comparator and the timing path, ``loops`` for the boosters and the dump servo, ``dac_scale`` for the trim DAC, ``ota_loop`` for the OTA and integrator, ``headroom`` on nominal devices and ``startup`` for the bias and front-end levels, ``power_blocks`` for the quiet power, and ``channel`` for the whole channel with its logic. Every bench but ``ota_loop`` simulates the extracted core (``build/layout/core_merged.spice``) with bias, trim_dac, ota and integrator as schematics. ``ota_loop`` simulates the ota and integrator schematics. The rows whose names end in ``_ff_hot`` run each bench again at 70 C and at 1.08 and 1.32 V, with the passives of the corner named.
+
+On the core of the CI run
+   Commit d06efdf, whose circuits are those of the CI run of 396d565, ran every bench above at all eight corners, and ``threshold`` too, with its 30 mismatch samples (``signoff sim benches/blocks/crossed.toml walk channel snr zin dac_scale ota_loop`` with ``-j 6``, ``headroom --samples 0``, ``startup power_blocks loops`` and ``threshold -j 8``, each with the eight corners above). The first run took 10.5 minutes on 6 cores, the ``headroom`` and ``startup`` runs 1.4 and 4.7 minutes on 2 cores each beside it, and ``threshold`` 34 minutes on 8 cores. ``calibration`` (5 mismatch samples of the whole channel) was not run. The ``channel`` bench still runs the start-up search on nominal devices at each corner.
+
+============ ============= ======== ===== ===== =========== ========= ========= ====== ======== =====
+Corner       channel       200 pC   snr   walk  zin a / c   threshold headroom  ota PM start-up power
+             (code)        step, mV dB    ps    ohm         sigma, pe quiet, mV degree mV       mW
+============ ============= ======== ===== ===== =========== ========= ========= ====== ======== =====
+ss_cold_high 2 events (40) -274.9   21.42 170.8 24.1 / 22.5 0.0724    -121.4    91.1   0.47     8.63
+ff_hot_low   2 events (35) -328.6   20.03 188.7 26.8 / 27.1 0.0723    -98.0     76.9   0.40     6.82
+ss_cold_bcs  2 events (33) -324.3   21.01 178.2 27.9 / 25.0 0.0632    -119.6    81.5   0.14     6.56
+ss_hot_bcs   2 events (27) -327.3   20.23 191.3 32.1 / 34.5 0.0684    -117.7    75.2   0.18     6.54
+ff_cold_wcs  2 events (35) -277.9   21.24 168.1 20.9 / 18.8 0.0614    -101.5    89.8   0.72     9.04
+ff_hot_wcs   2 events (35) -269.5   20.74 199.0 29.5 / 30.4 0.0684    -98.0     91.7   0.47     6.79
+sf_cold      2 events (36) -297.4   21.15 176.2 26.1 / 24.7 0.0666    -116.0    90.0   0.25     6.74
+fs_cold      2 events (29) -292.4   21.23 169.7 25.2 / 24.9 0.0620    -106.8    90.4   0.25     6.75
+============ ============= ======== ===== ===== =========== ========= ========= ====== ======== =====
+
+Each event gave one ``trig`` edge at every corner. The 200 pC step is net of the pedestal against -333.9 mV expected, and the power is the sum over the blocks from ``power_blocks``. The booster loops keep 85.2 to 86.8 degrees of phase margin and the dump servo 82.3 to 84.1 degrees. The trim DAC's LSB is 0.214 to 0.240 photoelectron and its threshold current 0.453 to 0.538 photoelectron. The trimmed codes of the threshold samples run from 5 to 59, so no sample reached either end of the range. The untrimmed spread is 1.67 to 1.93 photoelectron sigma.
+
+At 70 C and both supplies, with each corner's passives (the ``_ff_hot`` rows), the channel gives 2 events at all 16 points. Over those points the SNR runs from 19.87 to 20.93 dB and the trimmed spread from 0.058 to 0.082 photoelectron sigma. The one SNR below 20 dB is ff with low-value passives at 1.32 V, which is the locked ff_cold corner at 70 C and already stands on the pending list as ``snr_ff_hot``. Slow silicon at 70 C and 1.32 V gives 20.84 dB with high-value passives and 20.13 dB with low-value ones.
+
+At the eight corners themselves, of the binding rows these benches judge only two miss, and both miss at the four locked corners for the same causes:
+
+- ``walk`` is 168.1 to 199.0 ps against 150 ps. The worst cases are ff_hot_wcs at 199.0 ps and ss_hot_bcs at 191.3 ps, against 185.1 ps at the worst locked corner (ss_hot). Both are at 70 C and 1.08 V, as ss_hot is. What adds the 6 to 14 ps beyond ss_hot there was not separated.
+- ``headroom_quiet`` is -121.4 to -98.0 mV and ``headroom_pulse`` -121.6 to -98.1 mV against 50 mV. At every corner the worst device is the bias block's reference cascode ``xbias.xmnka``, as at the locked corners.
+
+The stretch rows of SNR and walk miss too, as at the locked corners. Walk and headroom stand on the pending list as ``crossed_walk`` and ``crossed_headroom``. Their attempts are those of the ``walk`` and headroom rows. Nothing was mended in this run.
+
+Earlier runs
+   The runs below used earlier cores. The figures of the first table come from commit 284b149.
 
 ============== ============ ============================================================== ======================
 Corner         Bench        Figures                                                        Result

@@ -155,3 +155,8 @@ Found in crossed-corner runs
      - blocks function
      - NMOS sources two and three times wider, ratios set again.
      - ``function_ff_hot``, ``snr_ff_hot``, ``threshold_spread_ff_hot``
+   * - X2
+     - ff, 70 C, 1.08 V with high-value passives: walk 199.0 ps, and 168.1 to 199.0 ps over the eight crossed corners. Headroom -98.0 to -121.6 mV at all eight, set by ``xbias.xmnka``.
+     - misses walk and headroom rows, as at the locked corners
+     - None here: the causes and attempts are those of the ``walk`` and headroom rows, which stay pending.
+     - crossed-corner run of d06efdf in the design notes; ``crossed_walk``, ``crossed_headroom`` on the pending list

@@ -13,7 +13,7 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.7 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.7 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. At eight crossed corners within the specification's ranges (slow silicon at 0 C and 1.32 V, fast silicon at 70 C and 1.08 V, each process corner against the other end's passives, and the skewed sf and fs corners), each block's shortest bench and the threshold bench ran once outside CI on the extracted core of commit d06efdf, whose circuits are those of the CI run below. The channel works at all eight, and every binding row that those benches judge holds there but walk (168.1 to 199.0 ps) and headroom, which miss at the locked corners too (design notes, Crossed corners). The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
 
 <!-- results begin: written by scripts/readme_results.py -->
 From `make test` run by `.ci/run` in a fresh clone of commit 396d565 on 2026-12-21 with an empty HOME, which passed in 20 min 40 s on 8 cores. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
