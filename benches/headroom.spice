@@ -154,7 +154,20 @@ alterparam qpe = 250p
 reset
 destroy all
 save $probes i(v.xsipm.vpe)
+* Gear integration: with the trapezoidal rule this run stopped 3 ps after its
+* start with "timestep too small" at ss_cold on one extraction of the core,
+* whose elements Magic had written in another order, and on 1 of 16 random
+* orders of the core's element lines; with gear none of them stopped, and the
+* figures agree with the trapezoidal ones to 0.01 mV and 0.01 uA
+option method=gear
 tran 0.1n 80n 0 0.1n
+
+* A run that stopped before its end prints no pulse figure
+let tend = time[length(time) - 1]
+if tend lt 79.9e-9
+  echo "error: the pulse run stopped at $&tend s, before 80 ns"
+  quit
+end
 
 * Least V_DS - V_dsat over the run, which holds the pulse peak
 let least = 1
