@@ -103,7 +103,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 with an empty HOME, which passed in 20 min 40 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
+From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 with an empty HOME, which passed in 26 min 03 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 w
      - 178.7
      - 185.1
      - 183.3
-     - 165.7
+     - 165.6
      - 
      - 
      - extracted core
@@ -194,13 +194,13 @@ From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 w
      - 178.7
      - 185.1
      - 183.3
-     - 165.7
+     - 165.6
      - 
      - 
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06462 (sigma, 30 samples)
+     - 0.06459 (sigma, 30 samples)
      - 0.08166 (sigma, 30 samples)
      - 0.07143 (sigma, 30 samples)
      - 0.05758 (sigma, 30 samples)
@@ -239,15 +239,15 @@ From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 w
      - 0.5886
      - 0.9048
      - 0.654
-     - 0.4579
+     - 0.4578
      - 
      - 
      - model
    * - model_agreement
      - ps
      - 31.59
-     - 14.1
-     - 11.26
+     - 14.12
+     - 11.22
      - 44.98
      - 
      - 
@@ -349,14 +349,14 @@ From make test run by .ci/run in a fresh clone of commit 396d565 on 2026-12-21 w
      - 
      - 
      - 0.07236 (sigma, 30 samples)
-     - 0.07527 (sigma, 30 samples)
+     - 0.07528 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
-     - 0.4193
+     - 0.4192
      - 0.1849
      - 0.1514
-     - 0.6117
+     - 0.6116
      - 
      - 
      - extracted core
