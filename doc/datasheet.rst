@@ -82,7 +82,7 @@ Operating conditions
 
 On fast silicon at 70 C and 1.32 V the single-photoelectron SNR is 19.87 dB, 0.13 dB short of the specification's 20 dB (pending list).
 
-The performance table below covers four corners. At eight more corners that cross process, supply, temperature and the passives' corners within these ranges, each block's shortest bench and the threshold bench ran once outside CI, on the extracted core of commit d06efdf, whose circuits are those of the CI run below (design notes, Crossed corners). There the channel gives one edge for each event, the trimmed spread is 0.061 to 0.072 photoelectron sigma and the SNR 20.03 to 21.42 dB, while walk is 168.1 to 199.0 ps, worst with fast silicon, 70 C, 1.08 V and high-value passives.
+The performance table below covers four corners. At eight more corners that cross process, supply, temperature and the passives' corners within these ranges, each block's shortest bench and the threshold bench ran once outside CI, on the extracted core of commit d06efdf, whose circuits are those of the CI run below (design notes, Crossed corners). There the channel gives one edge for each event, the trimmed spread is 0.061 to 0.072 photoelectron sigma and the SNR 20.03 to 21.42 dB, while walk is 168.1 to 199.0 ps, worst with fast silicon, 70 C, 1.08 V and high-value passives, and the front end's headroom rows miss as they do at the four corners.
 
 Start-up
 --------
