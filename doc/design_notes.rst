@@ -458,7 +458,7 @@ Figure line split by a solver note
    On the same core the ``model`` bench stopped at ss_cold with "0 values of quiet_next". ngspice writes its figures to a buffered stdout and its notes to an unbuffered stderr, and both went into one log, so "Note: Starting dynamic gmin stepping" from the next operating point landed between ``quiet_next =`` and its value. ``model/model_run.py`` now writes stderr to a file of its own (``NAME.err``), and ``tests/test_model_run.py`` checks it with a stand-in ngspice that writes a note in mid-line.
 
 Headroom pulse run stopped by the extraction's order
-   In the fresh-clone CI run of 9e7f415 the ``headroom`` bench's pulse run at ss_cold stopped 2.8 ps after its start with "timestep too small" (at ``e.xbias_xmprc.eb#branch``), and signoff gave the ``headroom_pulse`` and ``branch_current`` rows no value. The same circuits had passed in three earlier CI runs. Magic had written that clone's extracted core with its elements in another order and its unnamed inner nets numbered differently: the devices and capacitances are the same once the net numbers are set aside. The deck still printed figures from the 22 points it had. Put in 16 random orders, the core's element lines stopped the same run once (at ``l.xsipm.la#branch``), and raising the transient iteration limit (``itl4=100``) did not help. With gear integration none of the 25 orders tried stopped, and the figures at ss_cold agree with the trapezoidal ones to 0.01 mV and 0.01 uA. At the four corners they match those of the CI run of 396d565 to the four digits it gives (-110.8, -117.8, -119.6 and -101.6 mV). The pulse run now uses gear, and the deck prints no pulse figure when the run ends before 80 ns. The other benches keep the trapezoidal rule, and signoff fails any run that stops.
+   In the fresh-clone CI run of 9e7f415 the ``headroom`` bench's pulse run at ss_cold stopped 2.8 ps after its start with "timestep too small" (at ``e.xbias_xmprc.eb#branch``), and signoff gave the ``headroom_pulse`` and ``branch_current`` rows no value, while the same circuits had passed in three earlier CI runs. The cause is the one the power-up bench met (CI time, second round): Magic writes the extracted core's lines in another order and numbers its unnamed nets differently in each build. The deck still printed figures from the 22 points it had. In 16 random orders of the core's element lines the run stopped once (at ``l.xsipm.la#branch``), and ``itl4=100`` did not help. With gear integration none of the 25 orders tried stopped, the figures at ss_cold agree with the trapezoidal ones to 0.01 mV and 0.01 uA, and at the four corners they match those of the CI run of 396d565 to the four digits it gives (-110.8, -117.8, -119.6 and -101.6 mV). The pulse run now uses gear, as the power-up bench does and the model's energy runs do on a retry, and the deck prints no pulse figure when the run ends before 80 ns. The walk, snr and channel transients keep the trapezoidal rule; signoff fails any run that stops.
 
 Headroom and trim
 -----------------
