@@ -103,7 +103,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 
 .. performance begin: written by scripts/datasheet.py
 
-From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 with an empty HOME, which passed in 26 min 03 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
+From make test run by .ci/run in a fresh clone of commit 47216b6 on 2026-12-21 with an empty HOME, which passed in 27 min 00 s on 8 cores, with signoff/core.toml at SIGNOFF PASS and signoff/hesper_trim.toml at SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 w
      - 178.7
      - 185.1
      - 183.3
-     - 165.6
+     - 165.5
      - 
      - 
      - extracted core
@@ -194,14 +194,14 @@ From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 w
      - 178.7
      - 185.1
      - 183.3
-     - 165.6
+     - 165.5
      - 
      - 
      - extracted core
    * - threshold_spread
      - photoelectron
-     - 0.06459 (sigma, 30 samples)
-     - 0.08166 (sigma, 30 samples)
+     - 0.06464 (sigma, 30 samples)
+     - 0.08167 (sigma, 30 samples)
      - 0.07143 (sigma, 30 samples)
      - 0.05758 (sigma, 30 samples)
      - 
@@ -246,8 +246,8 @@ From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 w
    * - model_agreement
      - ps
      - 31.59
-     - 14.12
-     - 11.22
+     - 14.1
+     - 11.24
      - 44.98
      - 
      - 
@@ -348,15 +348,15 @@ From make test run by .ci/run in a fresh clone of commit d609c4a on 2026-12-21 w
      - 
      - 
      - 
-     - 0.07236 (sigma, 30 samples)
-     - 0.07528 (sigma, 30 samples)
+     - 0.07237 (sigma, 30 samples)
+     - 0.07527 (sigma, 30 samples)
      - extracted core
    * - startup
      - mV
      - 0.4192
-     - 0.1849
+     - 0.1848
      - 0.1514
-     - 0.6116
+     - 0.6115
      - 
      - 
      - extracted core

@@ -13,10 +13,10 @@ Hesper-Trim is one SiPM readout channel for a PET/MR detector-module chip on IHP
 
 ## Results
 
-The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.6 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. At eight crossed corners within the specification's ranges (slow silicon at 0 C and 1.32 V, fast silicon at 70 C and 1.08 V, each process corner against the other end's passives, and the skewed sf and fs corners), each block's shortest bench and the threshold bench ran once outside CI on the extracted core of commit d06efdf, whose circuits are those of the CI run below. The channel works at all eight, and every binding row that those benches judge holds there but walk (168.1 to 199.0 ps) and headroom, which miss at the locked corners too (design notes, Crossed corners). The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
+The whole channel works at every corner with its core (input stage, splitter and comparator) drawn and extracted, and on fast silicon at 70 C at both ends of the supply range: after the start-up trim a single photoelectron and a 200 pC pulse each give one `trig` edge and a `vint` step within the channel bench's window. The trimmed threshold spread, the product's main figure, stays below 0.1 photoelectron sigma over 30 mismatch samples at each of the four corners and on fast silicon at 70 C. The real-number model takes its parameters from block runs at each corner, gives an energy INL within 1 % of full scale and agrees with the transistors on threshold-crossing time within 50 ps. The logic passes its self-checking bench around the model and its reset test in Icarus, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow and fast corners with a 5 % derate. Four planted faults (one in the OTA, one in the integrator that moves the model's energy INL, one in the drawn core and one in the logic) are each caught. All 20 mismatch samples of the start-up calibration (5 at each corner) land within 1 LSB of an exhaustive code sweep. Walk (165.5 to 185.1 ps against 150 ps), the front end's headroom rows and the single-photoelectron SNR on fast silicon at 70 C and 1.32 V (19.87 dB against 20 dB) miss. They stand on the pending list with their figures and attempts. At eight crossed corners within the specification's ranges (slow silicon at 0 C and 1.32 V, fast silicon at 70 C and 1.08 V, each process corner against the other end's passives, and the skewed sf and fs corners), each block's shortest bench and the threshold bench ran once outside CI on the extracted core of commit d06efdf, whose circuits are those of the CI run below. The channel works at all eight, and every binding row that those benches judge holds there but walk (168.1 to 199.0 ps) and headroom, which miss at the locked corners too (design notes, Crossed corners). The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the main curves and the channel's characteristics. The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME).
 
 <!-- results begin: written by scripts/readme_results.py -->
-From `make test` run by `.ci/run` in a fresh clone of commit d609c4a on 2026-12-21 with an empty HOME, which passed in 26 min 03 s on 8 cores. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
+From `make test` run by `.ci/run` in a fresh clone of commit 47216b6 on 2026-12-21 with an empty HOME, which passed in 27 min 00 s on 8 cores. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/hesper_trim.toml` SIGNOFF OPEN, every miss on the pending list. The core is simulated from its extracted netlist and the bias, trim DAC, OTA and integrator from their schematics, although signoff labels every row of this configuration "on the schematic"; energy_inl and model_agreement come from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,14 +27,14 @@ From `make test` run by `.ci/run` in a fresh clone of commit d609c4a on 2026-12-
 | snr_stretch | at least 26 | 20.517 | dB | ff_cold | 20.517 | 21.607 | missed on the schematic (stretch) |
 | input impedance of the anode input at 1 MHz, transistors | at most 50 | 34.831 | ohm | ss_hot | 18.835 | 34.831 | met on the schematic |
 | input impedance of the cathode input at 1 MHz, transistors | at most 50 | 38.518 | ohm | ss_hot | 16.336 | 38.518 | met on the schematic |
-| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 185.09 | ps | ss_hot | 165.55 | 185.09 | missed on the schematic |
-| walk_stretch | at most 80 | 185.09 | ps | ss_hot | 165.55 | 185.09 | missed on the schematic (stretch) |
-| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.081663 | photoelectron | ss_hot, sigma of 30 samples | 0.057576 | 0.081663 | met on the schematic |
-| threshold before trim, reported beside the trimmed spread | no limit | 1.7277 | photoelectron | tt, sigma of 30 samples | 1.6789 | 1.8191 | measured on the schematic (stretch) |
+| timing-edge walk from 160 to 240 pC, extracted | at most 150 | 185.08 | ps | ss_hot | 165.46 | 185.08 | missed on the schematic |
+| walk_stretch | at most 80 | 185.08 | ps | ss_hot | 165.46 | 185.08 | missed on the schematic (stretch) |
+| threshold after trim, threshold current on, DC mismatch bench on transistors | at most 0.1 | 0.081668 | photoelectron | ss_hot, sigma of 30 samples | 0.057576 | 0.081668 | met on the schematic |
+| threshold before trim, reported beside the trimmed spread | no limit | 1.7277 | photoelectron | tt, sigma of 30 samples | 1.6789 | 1.8195 | measured on the schematic (stretch) |
 | start-up binary search against an exhaustive sweep of the trim code, whole channel on transistors | at most 1 | 1 | LSB | ss_hot sample 5 | 0 | 1 | met on the schematic |
 | integrator OTA loop with its feedback capacitor and next-stage load | at least 60 | 84.755 | degree | ff_cold | 84.755 | 94.112 | met on the schematic |
 | energy integral nonlinearity from 10 to 250 pC, model with parameters from block runs | at most 1 | 0.9048 | % of full scale | ss_hot | 0.4578 | 0.9048 | met on the schematic |
-| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 44.98 | ps | ff_cold | 11.22 | 44.98 | met on the schematic |
+| model against transistors on threshold-crossing time across the charge sweep | at most 50 | 44.98 | ps | ff_cold | 11.24 | 44.98 | met on the schematic |
 | self-checking bench of the logic around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and DRC violations of the logic through the kit's stock OpenROAD flow | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -45,8 +45,8 @@ From `make test` run by `.ci/run` in a fresh clone of commit d609c4a on 2026-12-
 | least current in the common gates and mirror diodes through a 250 pC pulse, nominal devices | at least 1 | 93.458 | uA | ss_cold | 93.458 | 105.74 | met on the schematic |
 | after the start-up trim, a single photoelectron and a 511 keV pulse each give one timing edge and an integrator voltage, ff at 70 C | at least 2 | 2 | events | ff_cold temp=70 vdd=1.08 | 2 | 2 | met on the schematic |
 | single-photoelectron peak over rms noise at the comparator input, noise from .noise, extracted, ff at 70 C | at least 20 | 19.868 | dB | ff_cold temp=70 vdd=1.32 | 19.868 | 20.034 | missed on the schematic |
-| threshold after trim, threshold current on, DC mismatch bench on transistors, ff at 70 C | at most 0.1 | 0.075275 | photoelectron | ff_cold temp=70 vdd=1.32, sigma of 30 samples | 0.072364 | 0.075275 | met on the schematic |
-| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6116 | mV | ff_cold | 0.15144 | 0.6116 | met on the schematic |
+| threshold after trim, threshold current on, DC mismatch bench on transistors, ff at 70 C | at most 0.1 | 0.075269 | photoelectron | ff_cold temp=70 vdd=1.32, sigma of 30 samples | 0.072369 | 0.075269 | met on the schematic |
+| quiet load difference 6 ms after a 100 us power-up ramp, against the intended operating point | at most 5 | 0.6115 | mV | ff_cold | 0.15144 | 0.6115 | met on the schematic |
 | quiet supply power from the armed operating point at every corner, the sum over the blocks | at most 10 | 9.0814 | mW | ff_cold | 6.5038 | 9.0814 | met on the schematic |
 | phase margin of the worse booster loop of the input stage, quiet, mid code | at least 45 | 85.441 | degree | ff_cold | 85.441 | 86.65 | met |
 | phase margin of the integrator's dump servo, armed | at least 45 | 80.921 | degree | ff_cold | 80.921 | 84.832 | met |
@@ -62,14 +62,14 @@ Values by corner:
 | snr_stretch | dB | 20.86 | 20.93 | 21.61 | 20.52 |  |  | schematic |
 | zin_anode | ohm | 25.07 | 34.83 | 30.58 | 18.83 |  |  | schematic |
 | zin_cathode | ohm | 24.99 | 38.52 | 28.36 | 16.34 |  |  | schematic |
-| walk | ps | 178.7 | 185.1 | 183.3 | 165.6 |  |  | schematic |
-| walk_stretch | ps | 178.7 | 185.1 | 183.3 | 165.6 |  |  | schematic |
-| threshold_spread | photoelectron | 0.06459 (sigma of 30 samples) | 0.08166 (sigma of 30 samples) | 0.07143 (sigma of 30 samples) | 0.05758 (sigma of 30 samples) |  |  | schematic |
+| walk | ps | 178.7 | 185.1 | 183.3 | 165.5 |  |  | schematic |
+| walk_stretch | ps | 178.7 | 185.1 | 183.3 | 165.5 |  |  | schematic |
+| threshold_spread | photoelectron | 0.06464 (sigma of 30 samples) | 0.08167 (sigma of 30 samples) | 0.07143 (sigma of 30 samples) | 0.05758 (sigma of 30 samples) |  |  | schematic |
 | threshold_spread_untrimmed | photoelectron | 1.728 (sigma of 30 samples) | 1.679 (sigma of 30 samples) | 1.819 (sigma of 30 samples) | 1.789 (sigma of 30 samples) |  |  | schematic |
 | calibration | LSB | 0 to 0 (5 samples) | 0 to 1 (5 samples) | 0 to 1 (5 samples) | 0 to 0 (5 samples) |  |  | schematic |
 | ota_phase_margin | degree | 88.73 | 90.07 | 94.11 | 84.75 |  |  | schematic |
 | energy_inl | % of full scale | 0.5886 | 0.9048 | 0.654 | 0.4578 |  |  | schematic |
-| model_agreement | ps | 31.59 | 14.12 | 11.22 | 44.98 |  |  | schematic |
+| model_agreement | ps | 31.59 | 14.1 | 11.24 | 44.98 |  |  | schematic |
 | logic_bench | failures | 0 |  |  |  |  |  | configured |
 | logic_reset | outputs | 0 |  |  |  |  |  | configured |
 | flow_violations | violations | 0 |  |  |  |  |  | configured |
@@ -80,8 +80,8 @@ Values by corner:
 | branch_current | uA | 100.1 | 97.34 | 93.46 | 105.7 |  |  | schematic |
 | function_ff_hot | events |  |  |  |  | 2 | 2 | schematic |
 | snr_ff_hot | dB |  |  |  |  | 20.03 | 19.87 | schematic |
-| threshold_spread_ff_hot | photoelectron |  |  |  |  | 0.07236 (sigma of 30 samples) | 0.07528 (sigma of 30 samples) | schematic |
-| startup | mV | 0.4192 | 0.1849 | 0.1514 | 0.6116 |  |  | schematic |
+| threshold_spread_ff_hot | photoelectron |  |  |  |  | 0.07237 (sigma of 30 samples) | 0.07527 (sigma of 30 samples) | schematic |
+| startup | mV | 0.4192 | 0.1848 | 0.1514 | 0.6115 |  |  | schematic |
 | power_corners | mW | 7.713 | 6.504 | 6.532 | 9.081 |  |  | schematic |
 | booster_loops | degree | 85.79 | 86.61 | 86.65 | 85.44 |  |  | configured |
 | dump_servo | degree | 82.97 | 84.83 | 84.07 | 80.92 |  |  | configured |
